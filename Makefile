@@ -1,0 +1,53 @@
+CELLS := vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
+BENCHES := dc psr startup settle loop trim
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all schematics netlist tt test unit signoff check-schematics clean
+
+all: netlist
+
+# schematics are typed out from the device lists and committed
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch xschem/%.sym: cells/%.spice scripts/draw_schematic.tcl
+	tclsh scripts/draw_schematic.tcl $< xschem
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/netlist $*.sch
+	@test -s $@ || { echo "no netlist for $*" >&2; exit 1; }
+
+check-schematics:
+	@rm -rf build/redrawn && mkdir -p build/redrawn
+	@for cell in $(CELLS); do \
+	    tclsh scripts/draw_schematic.tcl cells/$$cell.spice build/redrawn || exit 1; \
+	    cmp -s build/redrawn/$$cell.sch xschem/$$cell.sch && cmp -s build/redrawn/$$cell.sym xschem/$$cell.sym \
+	        || { echo "xschem/$$cell is not what cells/$$cell.spice gives; run make schematics" >&2; exit 1; }; \
+	done
+
+# main job: every bench at the typical corner, then its table
+tt: netlist
+	@for bench in $(BENCHES); do \
+	    signoff sim signoff/vref.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+	@tclsh scripts/tt_table.tcl $(BENCHES)
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: netlist
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+test: check-schematics unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+bight-vref dc: operating point, line regulation, ptat match and halver load
+.include $ROOT/spice/bight_vref.spice
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/benches/harness.spice
+vvdd VDD 0 {vdd}
+.option gmin=1e-15
+
+.control
+* operating point at code 10000
+op
+let bias_current = i(vibias)
+let bias_na = bias_current * 1e9
+echo "ibias_na = $&bias_na"
+if bias_current < 20e-9
+  echo "core at zero current, no figure"
+  quit 1
+end
+let vref_value = v(VREF)
+let vr_value = v(xdut.VR)
+let vptat_value = v(VDD) - v(xdut.vptat)
+echo "vref_v = $&vref_value"
+echo "vr_v = $&vr_value"
+echo "vptat_v = $&vptat_value"
+
+* line regulation over the supply range
+dc vvdd 1.62 1.98 0.01
+let sweep_bias = i(vibias)
+if vecmin(sweep_bias) < 20e-9
+  echo "core leaves its bias during the supply sweep, no figure"
+  quit 1
+end
+let vref_sweep = v(VREF)
+let last = length(vref_sweep) - 1
+let line_pct = abs(vref_sweep[last] - vref_sweep[0]) / (0.36 * op1.vref_value) * 100
+echo "line_pct_v = $&line_pct"
+
+* ptat voltage in both ranges
+alter @erange[gain] = 0
+op
+let vptat_low = v(VDD) - v(xdut.vptat)
+alter @erange[gain] = 1
+op
+let vptat_fast = v(VDD) - v(xdut.vptat)
+let vptat_match = abs(vptat_fast / vptat_low - 1) * 100
+echo "vptat_low_v = $&vptat_low"
+echo "vptat_fast_v = $&vptat_fast"
+echo "vptat_match_pct = $&vptat_match"
+.endc
+.end

@@ -1,0 +1,41 @@
+.subckt vref_startup VDD VSS RANGE nbias VR VH VREF
+* range decode
+XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
+XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
+
+* core kick
+XMK1 kup1 VR VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments, hvt and L = 80 keep the leak with VR up near 10 nA at ff_hot
+XMK2 kup2 VR kup1 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
+XMK3 kup3 VR kup2 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
+XMK4 kick VR kup3 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
+XMK5 kick nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; a fifth of a core unit, beats the pull-up leak once biased
+XMK6 kickb kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; kick inverter
+XMK7 kickb kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; kick inverter
+XMK8 nbias kickb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ; tens of uA into nbias overrides the mn0 stage of the core
+
+* timer current
+XMT1 tref hold tn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; cuts the timer current once released
+XMT2 tn1 nbias tn2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; about 1/24 of a core unit
+XMT3 tn2 nbias tn3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; series copy, quarters the current in the fast range
+XMT4 tn3 nbias tn4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; series copy
+XMT5 tn4 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; series copy
+XMT6 tn2 rangeb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; shorts the three copies in the low-power range
+XMT7 tref tref VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ; mirror input, 320 times the output density
+XMT8 tnode tref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; about 90 pA into the timing capacitor
+
+* timing capacitor
+XC1 tnode VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; 2 pF sets about 20 ms
+XMR tnode kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; resets the timer while the core is unbiased
+
+* trip latch
+XML1 hold tnode VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; trip inverter
+XML2 hold tnode VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; trip inverter
+XML3 tnode hold VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; regenerative pull-up, weak so that the reset wins
+
+* switch driver
+XMD1 swg hold VR VR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 ; parks the open switch gate on VR, a quiet level
+XMD2 swg hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; closes the switch until release
+
+* precharge switch
+XMS VREF swg VH VH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ; shortest lvt gate keeps the release step small, well on VH
+.ends

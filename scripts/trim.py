@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+import argparse
+import ctypes
+import ctypes.util
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+COLD = -40.0
+HOT = 85.0
+BITS = 5
+UNTRIMMED_CODE = 0b10000
+SWEEP_POINTS = 11
+MIN_SUPPLY_CURRENT = 100e-9
+MIN_BIAS_CURRENT = 20e-9
+TOP = Path("spice/bight_vref.spice")
+WIRES = Path("spice/wire_loads.spice")
+
+ERROR_LINE = re.compile(
+    r"\berror\b|fatal|simulation\(s\) aborted|interrupted|timestep too small|no such (command|vector|function)|"
+    r"could not find|can't find|cannot open|unable to open|not a valid|undefined parameter|"
+    r"too (few|many) parameters|unknown subckt",
+    re.I)
+
+
+class TrimError(Exception):
+    pass
+
+
+def successive_approximation(vref, bits=BITS):
+    """Search the trim code with vref(code, temperature) in volts, starting from the middle code."""
+    code = 0
+    for bit in reversed(range(bits)):
+        code |= 1 << bit
+        cold = vref(code, COLD)
+        hot = vref(code, HOT)
+
+        # higher cold than hot means the bias is too low, so the bit stays
+        if not cold > hot:
+            code &= ~(1 << bit)
+    return code
+
+
+def sweep_temperatures(points=SWEEP_POINTS):
+    step = (HOT - COLD) / (points - 1)
+    return [COLD + index * step for index in range(points)]
+
+
+def box_tc_ppm(temperatures, values):
+    if len(values) < 2 or len(values) != len(temperatures):
+        raise TrimError(f"box method needs matching temperatures and values, got {len(temperatures)} and {len(values)}")
+    span = max(temperatures) - min(temperatures)
+    mean = sum(values) / len(values)
+    if span <= 0 or not mean > 0:
+        raise TrimError(f"box method needs a temperature span and a positive mean (span {span}, mean {mean})")
+    return (max(values) - min(values)) / (mean * span) * 1e6
+
+
+def scalar(values, name):
+    """The one finite number of an operating-point vector, or TrimError."""
+    if values is None:
+        raise TrimError(f"vector {name} is missing")
+    if len(values) != 1:
+        raise TrimError(f"vector {name} has {len(values)} values, expected one")
+    value = values[0]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimError(f"vector {name} holds {value!r}, not a finite number")
+    return float(value)
+
+
+def check_log(lines, what):
+    bad = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if bad:
+        raise TrimError(f"ngspice failed on {what}: " + " | ".join(bad[:3]))
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+class Ngspice:
+    """libngspice in this process, so the models load once and the mismatch draw stays fixed."""
+
+    def __init__(self, library=None):
+        path = library or ctypes.util.find_library("ngspice") or "libngspice.so.0"
+        try:
+            self.library = ctypes.CDLL(path)
+        except OSError as error:
+            raise TrimError(f"cannot load {path}: {error}") from None
+        self.output = []
+        self.exit_status = None
+
+        send_char = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        send_stat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        controlled_exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                           ctypes.c_void_p)
+        self.callbacks = (send_char(self.on_output), send_stat(lambda *_: 0), controlled_exit(self.on_exit))
+        self.library.ngSpice_Init.argtypes = [send_char, send_stat, controlled_exit] + [ctypes.c_void_p] * 4
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
+
+    def on_output(self, text, identity, user):
+        line = text.decode(errors="replace")
+        self.output.append(line[7:] if line.startswith(("stdout ", "stderr ")) else line)
+        return 0
+
+    def on_exit(self, status, unload, quit, identity, user):
+        self.exit_status = status
+        return 0
+
+    def command(self, text):
+        start = len(self.output)
+        status = self.library.ngSpice_Command(text.encode())
+        if self.exit_status is not None:
+            raise TrimError(f"ngspice exited with status {self.exit_status} on '{text}'")
+        check_log(self.output[start:], f"'{text}'")
+        if status != 0:
+            raise TrimError(f"ngspice returned {status} on '{text}'")
+
+    def plot(self):
+        name = self.library.ngSpice_CurPlot()
+        return name.decode() if name else ""
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata:
+            return None
+        return info.contents.v_realdata[:info.contents.v_length]
+
+
+def bench_deck(header, netlist, top, wires):
+    lines = ["* trim search bench", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"',
+             f'.include "{wires}"',
+             ".option num_threads=1 gmin=1e-15", "",
+             "vsupply VDD 0 {vdd}", "vground VSS 0 0",
+             "vrange range_drive 0 0", "rrange range_drive RANGE 1k"]
+    for bit in reversed(range(BITS)):
+        level = "{vdd}" if UNTRIMMED_CODE >> bit & 1 else 0
+        lines += [f"vtrim{bit} trim{bit}_drive 0 {level}", f"rtrim{bit} trim{bit}_drive TRIM{bit} 1k"]
+    lines += ["", "xvref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref", "",
+              "* next-stage loads",
+              "xload VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+              "vibias IBIAS ibias_load 0",
+              "xsink ibias_load ibias_load VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    """Operating points of the whole reference at one trim code, range and temperature."""
+
+    def __init__(self, spice, deck, vdd):
+        self.spice = spice
+        self.vdd = vdd
+        self.levels = {}
+        spice.command("set ngbehavior=hsa")
+        spice.command("set ng_nomodcheck")
+        spice.command(f"source {deck}")
+
+    def drive(self, source, level):
+        if self.levels.get(source) != level:
+            self.spice.command(f"alter {source} dc = {level}")
+            self.levels[source] = level
+
+    def vref(self, code, temperature, fast=False):
+        if not 0 <= code < 1 << BITS:
+            raise TrimError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+        for bit in range(BITS):
+            self.drive(f"vtrim{bit}", self.vdd if code >> bit & 1 else 0)
+        self.drive("vrange", self.vdd if fast else 0)
+        self.spice.command(f"option temp = {temperature}")
+
+        # a fresh dc solution at every point stands for the power cycle that the product needs after each change
+        before = self.spice.plot()
+        self.spice.command("op")
+        plot = self.spice.plot()
+        if not plot or plot == before:
+            raise TrimError(f"op at code {code}, {temperature} C left no new plot")
+
+        vref = scalar(self.spice.vector(f"{plot}.vref"), "vref")
+        supply = -scalar(self.spice.vector(f"{plot}.vsupply#branch"), "vsupply#branch")
+        bias = scalar(self.spice.vector(f"{plot}.vibias#branch"), "vibias#branch")
+        if not (supply > MIN_SUPPLY_CURRENT and bias > MIN_BIAS_CURRENT):
+            raise TrimError(f"supply current {supply:.3e} A and IBIAS {bias:.3e} A at code {code}, {temperature} C: "
+                            "the core is not biased")
+        return vref
+
+
+def trim(bench, fast, temperature):
+    """The three figures of one corner or sample: box TC after trim, trim code and untrimmed VREF."""
+    untrimmed = bench.vref(UNTRIMMED_CODE, temperature, fast)
+    code = successive_approximation(lambda code, point: bench.vref(code, point, False))
+    temperatures = sweep_temperatures()
+    values = [bench.vref(code, point, fast) for point in temperatures]
+    return box_tc_ppm(temperatures, values), code, untrimmed
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise TrimError(f"{name} is not set")
+    return value.strip()
+
+
+def number_setting(name):
+    text = setting(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{name} = {text!r} is not a finite number")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim search and temperature sweep of bight_vref at one corner.")
+    parser.add_argument("--top", type=Path, default=TOP, help="top cell file (default: %(default)s)")
+    parser.add_argument("--wires", type=Path, default=WIRES, help="estimated wire loads (default: %(default)s)")
+    parser.add_argument("--library", help="path of libngspice (default: found on the system)")
+    options = parser.parse_args(argv)
+
+    try:
+        header = Path(setting("SIGNOFF_HEADER"))
+        netlist = Path(setting("SIGNOFF_NETLIST"))
+        folder = Path(setting("SIGNOFF_DIR"))
+        vdd = number_setting("SIGNOFF_VDD")
+        temperature = number_setting("SIGNOFF_TEMP")
+        fast = setting("SIGNOFF_FAST")
+        if fast not in ("0", "1"):
+            raise TrimError(f"SIGNOFF_FAST = {fast!r}, expected 0 or 1")
+        for path in (header, netlist, options.top, options.wires):
+            if not path.is_file():
+                raise TrimError(f"{path} does not exist")
+        folder.mkdir(parents=True, exist_ok=True)
+
+        deck = folder / "trim.sp"
+        deck.write_text(bench_deck(header.resolve(), netlist.resolve(), options.top.resolve(), options.wires.resolve()))
+        bench = Bench(Ngspice(options.library), deck.resolve(), vdd)
+        tc, code, untrimmed = trim(bench, fast == "1", temperature)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    print(f"tc_ppm = {tc:.2f}")
+    print(f"code = {code}")
+    print(f"vref_untrimmed_v = {untrimmed:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
