@@ -6,6 +6,9 @@ vvdd VDD 0 {vdd}
 .option gmin=1e-15
 
 .control
+let fast_range = @erange[gain]
+set range_text = "$&fast_range"
+
 * operating point at code 10000
 op
 let bias_current = i(vibias)
@@ -38,12 +41,30 @@ echo "line_pct_v = $&line_pct"
 alter @erange[gain] = 0
 op
 let vptat_low = v(VDD) - v(xdut.vptat)
+echo "vptat_low_v = $&vptat_low"
+set vptat_low_text = "$&vptat_low"
 alter @erange[gain] = 1
 op
 let vptat_fast = v(VDD) - v(xdut.vptat)
-let vptat_match = abs(vptat_fast / vptat_low - 1) * 100
-echo "vptat_low_v = $&vptat_low"
 echo "vptat_fast_v = $&vptat_fast"
+let vptat_match = abs(vptat_fast / $vptat_low_text - 1) * 100
 echo "vptat_match_pct = $&vptat_match"
+
+* halver load against mp6 at code 11111, in the run's range
+alter @erange[gain] = $range_text
+alter @etrim3[gain] = 1
+alter @etrim2[gain] = 1
+alter @etrim1[gain] = 1
+alter @etrim0[gain] = 1
+op
+let halver = abs(@m.xdut.xhalver.xmu1.msky130_fd_pr__pfet_01v8_lvt[id])
+let mp6 = abs(@m.xdut.xrefgen.xmp6.msky130_fd_pr__pfet_01v8_lvt[id])
+let mp6 = mp6 + abs(@m.xdut.xrefgen.xmp6a.msky130_fd_pr__pfet_01v8_lvt[id])
+let mp6 = mp6 + abs(@m.xdut.xrefgen.xmp6b.msky130_fd_pr__pfet_01v8_lvt[id])
+let mp6 = mp6 + abs(@m.xdut.xrefgen.xmp6c.msky130_fd_pr__pfet_01v8_lvt[id])
+let halver_pct = halver / mp6 * 100
+let vr_top = v(xdut.VR)
+echo "vr_code31_v = $&vr_top"
+echo "halver_pct = $&halver_pct"
 .endc
 .end

@@ -52,5 +52,5 @@ XMN4 pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; mirror unit, fee
 XMP4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=168 L=8 nf=24 ; 24 units, 7 nA each, weak inversion keeps vdsat low
 
 * bias output
-XMP7 IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=98 L=8 nf=14 ; 14 units, 100 nA
+XMP7 IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=84 L=8 nf=12 ; 12 units, 100 nA with the drain near 0.7 V
 .ends

@@ -21,5 +21,5 @@ XMS2 gfast rangeb vgate VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2 ; passes the 
 XMS3 gfast RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; parks the copies off in the low-power range
 
 * current sink
-XMNQ vgate nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; one nmos mirror unit, 150 nA
+XMNQ vgate nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; one nmos mirror unit, same current as MN1
 .ends

@@ -1,22 +1,18 @@
 .subckt vref_refgen VDD VSS RANGE pbias VR
-* range decode
-XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
-XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
-
 * active load
 XMP5 VR pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=189 L=8 nf=27 ; 27 trim units, weak inversion for headroom
 
 * reference diode
-XMP6 mid VSS VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; upper half of a W/L = 1/25.4 stack, L of 8 or more keeps the kt1 bin
-XMP6L VSS VSS mid VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; lower half of the stack, common gate
+XMP6 mid VSS VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; upper half of a W/L = 1/27.6 stack, L of 8 or more keeps the kt1 bin
+XMP6L VSS VSS mid VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; lower half of the stack, common gate
 
 * fast range copies
-XMP6A midA gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; copy of MP6, upper half
-XMP6AL VSS gfast midA VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; copy of MP6, lower half
-XMP6B midB gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; copy of MP6, upper half
-XMP6BL VSS gfast midB VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; copy of MP6, lower half
-XMP6C midC gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; copy of MP6, upper half
-XMP6CL VSS gfast midC VR sky130_fd_pr__pfet_01v8_lvt W=1 L=12.7 nf=1 ; copy of MP6, lower half
+XMP6A midA gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, upper half
+XMP6AL VSS gfast midA VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, lower half
+XMP6B midB gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, upper half
+XMP6BL VSS gfast midB VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, lower half
+XMP6C midC gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, upper half
+XMP6CL VSS gfast midC VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, lower half
 
 * copy gate switch
 XMS1 gfast RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; grounds the copy gates in the fast range

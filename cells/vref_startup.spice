@@ -4,28 +4,35 @@ XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static log
 XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 
 * core kick
-XMK1 kup1 VR VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments, hvt and L = 80 keep the leak with VR up near 10 nA at ff_hot
+XMK1 kup1 VR VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments, hvt and L = 80 hold the leak with VR up near 10 nA at ff_hot
 XMK2 kup2 VR kup1 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
 XMK3 kup3 VR kup2 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
 XMK4 kick VR kup3 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
-XMK5 kick nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; a fifth of a core unit, beats the pull-up leak once biased
+XMK5 kick nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; a tenth of a core unit, still beats the ff_hot pull-up leak once biased
 XMK6 kickb kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; kick inverter
 XMK7 kickb kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; kick inverter
-XMK8 nbias kickb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ; tens of uA into nbias overrides the mn0 stage of the core
+XMK8 nbias kickb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ; several uA into nbias outweighs the mn0 stage of the core
 
 * timer current
 XMT1 tref hold tn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; cuts the timer current once released
-XMT2 tn1 nbias tn2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; about 1/24 of a core unit
+XMT2 tn1 nbias tn2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; a few nA, W of 0.5 because W = 0.42 at L = 20 fails the ss model check
 XMT3 tn2 nbias tn3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; series copy, quarters the current in the fast range
 XMT4 tn3 nbias tn4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; series copy
 XMT5 tn4 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ; series copy
 XMT6 tn2 rangeb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; shorts the three copies in the low-power range
-XMT7 tref tref VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ; mirror input, 320 times the output density
-XMT8 tnode tref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; about 90 pA into the timing capacitor
+XMT7 tref tref VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ; mirror input
+XMT8 tn5 tref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments, 1/2560 of the input gives about 9 pA
+XMT9 tn6 tref tn5 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
+XMT10 tn7 tref tn6 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
+XMT11 tn8 tref tn7 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
+XMT12 tn9 tref tn8 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
+XMT13 tn10 tref tn9 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
+XMT14 tn11 tref tn10 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
+XMT15 tnode tref tn11 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
 
 * timing capacitor
-XC1 tnode VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; 2 pF sets about 20 ms
-XMR tnode kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; resets the timer while the core is unbiased
+XC1 tnode VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; 2 pF, release about 40 ms after bias at ss_cold
+XMRS tnode kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; resets the timer while the core is unbiased, L = 4 keeps its ff_hot leak far below the timer current
 
 * trip latch
 XML1 hold tnode VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; trip inverter

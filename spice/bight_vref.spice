@@ -6,7 +6,7 @@ xrefgen VDD VSS RANGE pbias VR vref_refgen
 xtrimdac VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pbias VR vref_trimdac
 xhalver VR VH VSS vref_halver
 xlpf VH VREF VSS vref_lpf
-xstartup VDD VSS RANGE pbias nbias VR VH VREF vref_startup
+xstartup VDD VSS RANGE nbias VR VH VREF vref_startup
 xwires VDD VSS vptat pbias nbias VR VH VREF bight_vref_wires
 .ends
 

@@ -1,0 +1,51 @@
+bight-vref settle: filtered VREF to 0.1 % of its dc value after power-up, with the precharge
+.include $ROOT/spice/bight_vref.spice
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/benches/harness.spice
+vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+cload VREF 0 1p
+
+.control
+option gmin=1e-15
+op
+let vref_dc = v(VREF)
+let supply_level = v(VDD)
+if i(vibias) < 20e-9
+  echo "operating point at zero current, no figure"
+  quit 1
+end
+set vref_dc_text = "$&vref_dc"
+set supply_text = "$&supply_level"
+save v(VREF) i(vibias)
+
+* 10 us ramp at gmin 1e-15, the same at 1e-12, then a 10 ms ramp
+set case = 0
+set ramp_text = 10e-6
+foreach figure t_vref_ms t_vref_gmin12_ms t_vref_slow_ramp_ms
+  if $case = 1
+    option gmin=1e-12
+  end
+  if $case = 2
+    option gmin=1e-15
+    alter @vvdd[pwl] = [ 0 0 10m $supply_text ]
+    set ramp_text = 10e-3
+  end
+  tran 1u 110m 0 2u
+  let last = length(v(VREF)) - 1
+  if i(vibias)[last] < 20e-9
+    echo "core ends at zero current, no figure"
+    quit 1
+  end
+  if abs(v(VREF)[last] / $vref_dc_text - 1) > 1e-3
+    echo "VREF ends away from its dc value, no figure"
+    quit 1
+  end
+  let error = abs(v(VREF) / $vref_dc_text - 1)
+  meas tran t_outside when error=1e-3 cross=last
+  let settle_ms = (t_outside - $ramp_text) * 1e3
+  echo "$figure = $&settle_ms"
+  let next_case = $case + 1
+  set case = "$&next_case"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 0 100 0 {}
+L 4 -100 160 100 160 {}
+L 4 -100 0 -100 160 {}
+L 4 100 0 100 160 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
+L 4 -120 20 -100 20 {}
+T {VDD} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=VSS dir=inout}
+L 4 -120 40 -100 40 {}
+T {VSS} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=RANGE dir=inout}
+L 4 -120 60 -100 60 {}
+T {RANGE} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=nbias dir=inout}
+L 4 -120 80 -100 80 {}
+T {nbias} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VR dir=inout}
+L 4 -120 100 -100 100 {}
+T {VR} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=VH dir=inout}
+L 4 -120 120 -100 120 {}
+T {VH} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=VREF dir=inout}
+L 4 -120 140 -100 140 {}
+T {VREF} -95 134 0 0 0.2 0.2 {}
+T {@symname} -100 -20 0 0 0.25 0.25 {}
+T {@name} -100 165 0 0 0.25 0.25 {}
