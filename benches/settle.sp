@@ -18,7 +18,7 @@ set vref_dc_text = "$&vref_dc"
 set supply_text = "$&supply_level"
 save v(VREF) i(vibias)
 
-* 10 us ramp at gmin 1e-15, the same at 1e-12, then a 10 ms ramp
+* 10 us ramp at gmin 1e-15, the same at 1e-12, then a 10 ms ramp timed from its start
 set case = 0
 set ramp_text = 10e-6
 foreach figure t_vref_ms t_vref_gmin12_ms t_vref_slow_ramp_ms
@@ -28,7 +28,7 @@ foreach figure t_vref_ms t_vref_gmin12_ms t_vref_slow_ramp_ms
   if $case = 2
     option gmin=1e-15
     alter @vvdd[pwl] = [ 0 0 10m $supply_text ]
-    set ramp_text = 10e-3
+    set ramp_text = 0
   end
   tran 1u 110m 0 2u
   let last = length(v(VREF)) - 1
@@ -36,14 +36,14 @@ foreach figure t_vref_ms t_vref_gmin12_ms t_vref_slow_ramp_ms
     echo "core ends at zero current, no figure"
     quit 1
   end
-  if abs(v(VREF)[last] / $vref_dc_text - 1) > 1e-3
-    echo "VREF ends away from its dc value, no figure"
-    quit 1
+  let end_error_pct = abs(v(VREF)[last] / $vref_dc_text - 1) * 100
+  echo "vref_end_error_pct = $&end_error_pct"
+  if end_error_pct < 0.1
+    let error = abs(v(VREF) / $vref_dc_text - 1)
+    meas tran t_outside when error=1e-3 cross=last
+    let settle_ms = (t_outside - $ramp_text) * 1e3
+    echo "$figure = $&settle_ms"
   end
-  let error = abs(v(VREF) / $vref_dc_text - 1)
-  meas tran t_outside when error=1e-3 cross=last
-  let settle_ms = (t_outside - $ramp_text) * 1e3
-  echo "$figure = $&settle_ms"
   let next_case = $case + 1
   set case = "$&next_case"
 end

@@ -1,0 +1,56 @@
+Design notes
+============
+
+These notes keep every design failure met while the schematic was built, with its cause and fix, and the places where the circuit moved away from the plan. Figures come from schematic simulations in ngspice 45 on sky130A. Where a figure comes from a bench of the project, the bench and corner are named; the rest come from single-block decks that are not part of the project.
+
+Departures from the plan
+------------------------
+
+V-to-I pair in pfet_01v8_hvt
+   The plan put MP1 and MP2 in pfet_01v8_lvt. In this kit the subthreshold voltage difference of the PTAT pair grows only as about T^0.3 to T^0.8, not as T, so the bias current is less than proportional to mu T^2. With an lvt pair the zero-TC point of VR sat at 1.14 to 1.17 V, above the 1.03 to 1.07 V window. An hvt pair (W = 1 um, L = 20 um) moves it to 1.07 V at tt. VR at code 10000 is 1.069 V at tt, 1.127 V at ss_cold and 1.010 V at ff_hot (dc bench, low-power range).
+
+Second compensation capacitor
+   The Miller capacitor CC alone, from node 2 to the ground-referenced node 3, let supply ripple above the loop bandwidth reach node 2, and VR showed -4 dB of rejection at 100 kHz. CV, a MIM capacitor from node 2 to VDD, sets the dominant pole and holds the gate of MP0 to VDD above the loop bandwidth. Three switched copies of CV keep the crossover in the fast range, where the first fast-range cut had only 45 degrees of margin.
+
+Loop topology
+   Node 2 drives the gate of MP0, MP0 feeds MN0, and MN0 is the diode master of every NMOS mirror (node 3, nbias). MP1 is diode-connected, and the loop holds node 2 at node 1 so MN1 and MN2 see equal drain voltages. MP2 is two MP1 units. pbias is made by the diode MP4 from MN4, and every PMOS mirror (MP5, the trim legs, the IBIAS leg) hangs on it.
+
+Halver
+   Each half of the halver is 20 series pfet_01v8_lvt segments of W = 1 um and L = 20 um with a common gate, one device of W/L = 1/400. A regular pfet_01v8 carries only 10 to 60 fA at ss_cold, too little to charge VREF. An lvt device of W/L = 1/20 takes 14 % of the MP6 current at ff_hot. At 1/400 the halver takes 0.71 % of MP6 at ff_hot with code 11111 (dc bench, ff_hot, low-power range) and 0.27 % at tt. At tt it carries about 0.86 nA, above the plan's 0.7 nA, because VR sits at 1.07 V rather than lower in the window.
+
+Release of the VREF precharge
+   The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor, 36 to 68 ms after the core biases. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The settle bench shows VREF within 0.1 % of its dc value 1.0 to 26.3 ms after the ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15.
+
+Power cycle after a code change
+   The pseudo-resistor MP7 conducts about 3 pS at tt and far less at ss_cold, so VREF follows a change of TRIM or RANGE only after a power cycle, which repeats the precharge. The trim procedure therefore takes every reading as a fresh operating point, which stands for a power cycle at every code and temperature.
+
+Design failures
+---------------
+
+Latch through MP0 on pbias
+   The first core loaded MN0, a high-gain common-source stage, with MP0 on pbias. That closed a positive loop through pbias, and the core latched at the rail. The loop topology above replaced it.
+
+Second equilibrium at 2 nA
+   With MP2 made of four MP1 units, the subthreshold slopes of the PTAT pair and of the V-to-I pair were nearly equal in this kit, and the core had a stable state near 2 nA. MP2 is now two MP1 units.
+
+Model bins
+   Several sizes have no model in the kit's continuous cards, and ngspice stops with "could not find a valid modelname". pfet_01v8_lvt has no bin above L = 20.2 um or below L = 0.35 um, and nfet_03v3_nvt none above L = 0.908 um. Long devices are series segments with a common gate, and MN6 is built by width and fingers. The hvt bin of W 5 to 7 um and L 8 to 20 um gives a negative mobility, so MP2 is two separate instances and the mirror unit is W = 7 um. Devices of W = 0.42 um with L of 16 um or more fail the card's parameter check at ss, so the long start-up devices use W = 0.5 um, and a pfet_01v8 of 2 um fingers at L = 4 um fails its saturation-velocity check, so the timer mirror input is W = 8 um, L = 1 um in four fingers. In one deck ngspice named vref_lpf's MN6 for an L = 0.15 um switch in vref_startup, so an error of this kind is checked against every device's L.
+
+Temperature sweep from the cold end
+   A dc sweep of temperature that starts at -40 C can start the core in its zero-current state and follow it. Design sweeps run from hot to cold, and every bench prints the core current beside its figures and prints no figure at zero current.
+
+Precharge released too early
+   The first timer, one long device with a 1/40 mirror, released the switch 12.5 ms after bias at tt and 16.5 ms at ss_cold, before VREF settled at ss_cold (about 20 ms). The bias-derived timer runs faster at ss_cold than at tt, so the ss_cold margin sets its length, now eight series segments.
+
+Start-up kick
+   An nfet kick on pbias pushed VR to 1.7 V without restarting the loop, because MN0 clamps nbias, and the kick then oscillated. A source-follower kick into nbias was too weak because of body effect. The kick is now a PMOS into nbias, driven through an inverter from a VR-gated pull-up. That pull-up cannot tell the collapsed core at tt (VDD - VR = 1.12 V) from the biased core at ff_hot (1.11 V), so its trip point is a compromise. A RANGE-switched sense stack and a fixed long reference device both left the kick stuck on at ff_hot in the fast range, and were dropped.
+
+Rows still missed
+-----------------
+
+Start-up time
+   The limits are VR within 1 % in 100 us (low-power) and 20 us (fast) after a 10 us supply ramp. The attempts so far, all on the schematic:
+
+   1. A 1 uA kick into nbias held 20 us after the ramp (core alone, single-block deck): fast range 38 to 44 us. A kick held only 5 us let the core fall back to zero.
+   2. The start-up cell with its VR-gated kick into nbias (startup bench, signoff run of the whole IP): low-power 239 us at tt and 121 us at ff_hot, no figure at ss_cold, where the core ends at 0.9 nA. In the fast range the core reaches its bias only at ff_hot (113 us). MN0 fights the kick while node 2 sits high and discharges slowly through CC and CV.
+   3. A pull-down on node 2 while the kick is on, with node 2 brought out of a scratch copy of vref_cgbc (single-block decks): low-power 76 us at tt and 87 us at ss_cold, but 310 us at ff_hot.

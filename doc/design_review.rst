@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it read the requirements and the plan and worked concrete cases through by hand: headroom, range, stability and start-up at the worst corner, and the budgets. A second reading of the plan later added three cases on the VREF precharge (R8 to R10). Each case that held is kept below with its severity, the fix, and the run that covers it. The state column says what has been run on the schematic so far. Runs named "signoff run" are `signoff run signoff/vref.toml` over tt, ss_cold and ff_hot in both ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R1
+     - VR window too wide. A zero-TC VR of 1.15 V at typical becomes 1.26 V at ss_cold, so VREF reaches 0.63 V. The short and narrow bins of pfet_01v8_lvt make it worse.
+     - high
+     - VR at zero TC between 1.03 and 1.07 V at typical. MP6 and the halver use W of 1 um or more and L of 8 um or more.
+     - dc bench prints vr_v beside vref_v; rows vref_nominal and vref_every_corner. Run: signoff run, met. VR is 1.069 V at tt and VREF spans 0.500 to 0.563 V over the corners.
+   * - R2
+     - Supply rejection from 1 to 80 MHz summed to 30.3 dB, because the core path and the direct coupling to VREF are capacitive and in phase there.
+     - high
+     - Cb/Ca of 64 or more, and VDD-to-VREF coupling of Cb/256 or less.
+     - psr bench, row psr. Run: signoff run on the schematic with estimated wire loads, met (least 42.6 dB, ff_hot, low-power). The extracted run waits for the layout.
+   * - R3
+     - Trim step larger than planned at low codes, because ILSB is a fixed current and MP6 carries only 63 % of its current at code 00000.
+     - medium
+     - ILSB is 2.3 % of the MP6 current at code 10000, and the range covers every corner and sample with codes to spare.
+     - trim bench, rows tc_trimmed and tc_mismatch. Run: signoff run, met; the search ends at codes 16 and 17 at the corners. The code sweep at typical outside CI has not been run.
+   * - R4
+     - The halver current grows about six times from 27 to 85 C, to 7 % of MP6 at ff_hot with code 11111, which bends VR at the hot end.
+     - medium
+     - The halver carries 1 % or less of MP6 at ff_hot with code 11111. Benches set gmin to 1e-15.
+     - dc bench prints halver_pct at code 11111. Run: signoff run, 0.71 % at ff_hot in the low-power range.
+   * - R5
+     - RANGE changes the inversion level of the PTAT pair, moving VPTAT by 3.7 % and the TC by about 69 ppm/C between the ranges.
+     - high
+     - Three gate-switched copies of each PTAT device, so every current density is the same in both ranges.
+     - dc bench prints vptat_match_pct; the trim bench applies the low-power code in the fast range. Run: signoff run, 0.17 to 0.19 %, and tc_trimmed met in both ranges.
+   * - R6
+     - VREF takes seconds at typical and days at ss_cold to settle after power-up, because MP7 at VSG = 0 conducts almost nothing.
+     - high
+     - A precharge switch from VH to VREF, closed while the core comes up, with its junctions in a well tied to VH.
+     - settle bench, t_vref_ms at gmin of 1e-15 and 1e-12. Run: signoff run, 1.0 to 26.3 ms, and the two gmin values agree within 0.4 ms.
+   * - R7
+     - Refgen headroom checked at the wrong corner. At ss, 1.62 V and 85 C with code 11111, VR reaches about 1.30 V, and MP5 can leave saturation.
+     - high
+     - MP5 and the trim legs keep a saturation voltage of 0.15 V or less at 85 C.
+     - dc, psr and startup benches once at ss, 1.62 V, 85 C, code 11111. Not run as a bench yet. A single-block deck of the core gave VR of 1.217 V with MP5 keeping 0.40 V against a saturation voltage of 0.05 V.
+   * - R8
+     - The halver cannot charge VREF before the switch opens. At ss_cold it carries picoamperes, so 1 pF alone has a time constant of milliseconds, and an early release leaves VREF low for days.
+     - high
+     - The halver carries 50 pA at ss_cold, and the switch opens 36 to 68 ms after the core biases, after VREF has settled. The settle bench compares VREF with its dc value under a 1 pF load.
+     - settle bench. Run: signoff run, VREF within 0.1 % at 19.2 ms (low-power) and 26.3 ms (fast) at ss_cold.
+   * - R9
+     - VREF does not follow a trim code change at -40 C, because the precharge switch stays open. A real trim then misreads the cold value.
+     - high
+     - The trim procedure takes every reading after a power cycle, which repeats the precharge. In simulation every reading is a fresh operating point.
+     - trim bench. A transient of a code step at ss_cold has not been run, and an on-chip re-precharge on a TRIM or RANGE change has not been built.
+   * - R10
+     - With a slow supply ramp the precharge ends before VR reaches its final value.
+     - high
+     - The release timer runs 36 to 68 ms after the core biases, longer than a 10 ms ramp.
+     - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp. Run: signoff run, VREF within 0.1 % before release at every corner.

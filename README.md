@@ -1,0 +1,66 @@
+# bight-vref
+
+bight-vref is an all-MOSFET, resistorless voltage reference for SKY130 (sky130A), built as hard IP for an industrial sensor interface. A composite-transistor PTAT generator biases a constant-gm bias circuit, whose current is proportional to mobility and to the square of absolute temperature. That current biases a diode-connected pfet_01v8_lvt (MP6) whose source voltage VR has zero temperature coefficient near 1.07 V. A matched PMOS halver divides VR by two, and a compact MOSFET low-pass filter turns the halver's output into VREF. The bias loop's gain cancels supply injection at low frequency, and the filter removes it at high frequency. A 5-bit current DAC trims the MP6 current and with it the temperature coefficient. RANGE selects a low-power range or a fast range with four times the bias. The design follows the all-MOSFET voltage reference with wide-bandwidth PSR of the IEEE brief on 0.18 um CMOS (Section II).
+
+```
+ VDD ─┬────────────┬───────────────┬──────────────┬───────────┐
+      │            │               │              │           │
+  vref_startup   vref_ptat ─vptat─► vref_cgbc ─pbias─► vref_refgen ◄── vref_trimdac ◄── TRIM4..TRIM0
+  (kick, VREF    (composite        (MN0/MP0 loop,  (MP5 load,            
+   precharge)     PTAT pair)        CC, CV)         MP6 diode) ──VR──► vref_halver ──VH──► vref_lpf ──► VREF
+                                    │    ▲ RANGE                        (VR/2)              (MP7, MN6)
+                                    └──► IBIAS
+```
+
+The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The top cell `spice/bight_vref.spice` is hand-written SPICE, and the estimated wire loads of the schematic sit in `spice/wire_loads.spice`. The trim procedure is `scripts/trim.py`.
+
+## Results at tt
+
+Schematic, from `signoff run signoff/vref.toml` (benches at tt, 1.8 V, 27 C, code 10000). The full table over corners is left by each run in `build/signoff/vref/spec/table.md`.
+
+| Figure | Bench | Low-power | Fast | Limit |
+|---|---|---|---|---|
+| VREF, untrimmed | dc | 0.5345 V | 0.5301 V | 0.45 to 0.60 V |
+| VR | dc | 1.0690 V | 1.0603 V | |
+| VPTAT | dc | 100.61 mV | 100.80 mV | |
+| Line regulation | dc | 1.36 %/V | 0.96 %/V | 6 %/V or less |
+| Least PSR, 10 Hz to 80 MHz | psr | 76.4 dB | 79.3 dB | 30 dB or more |
+| PSR at 10 MHz | psr | 84.3 dB | 83.3 dB | 45 dB (stretch) |
+| Supply current | startup | 1.30 uA | no figure | 2 uA and 8 uA or less |
+| Start-up of VR to 1 % | startup | 239 us | no figure | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up | settle | 1.96 ms | 2.08 ms | reported |
+| Bias-loop phase margin | loop | 81.3 deg | 79.2 deg | 45 deg or more |
+| TC after trim, -40 to 85 C | trim | 35.2 ppm/C | 40.0 ppm/C | 120 ppm/C or less |
+| Trim code found | trim | 16 | 16 | |
+
+"No figure" means the fast range does not reach its bias within the start-up bench's transient, so that run prints nothing. The open items are listed in `signoff/pending`.
+
+## Ports
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | |
+| VSS | ground | 0 V | |
+| RANGE | input, static | 0 or VDD | 0 low-power, VDD fast (four times the bias) |
+| TRIM4 to TRIM0 | input, static | 0 or VDD | TRIM4 is the MSB; a higher code gives more MP6 current; 10000 is untrimmed |
+| VREF | output | 0.45 to 0.60 V | up to 1 pF, no dc load |
+| IBIAS | output, sourcing | 100 nA low-power, 400 nA fast | compliance 0.2 V to VDD - 0.4 V |
+
+VREF follows a change of TRIM or RANGE only after a power cycle, because the filter's pseudo-resistor takes seconds to days to recharge it. After power-up, VREF is valid once the precharge switch opens, 36 to 68 ms after the core biases.
+
+## Set-up
+
+On a machine with the tools below, from the project root:
+
+```
+make tt      # netlists the schematics, runs every bench at tt and prints their table
+make test    # checks the schematics, runs the unit tests and signoff run on every configuration
+```
+
+CI runs `.ci/run`, which installs the Debian packages it needs and then calls `make test`.
+
+## Tools
+
+- `signoff`, the project's sign-off command. `signoff run signoff/vref.toml` runs the benches at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has open items, all of them listed in `signoff/pending`.
+- ngspice 45, xschem 3.4, Tcl 8.6, Python 3 (standard library, and libngspice for the trim procedure), GNU make.
+- The sky130A PDK under `$PDK_ROOT`.
