@@ -3,6 +3,8 @@ BENCHES := dc psr startup settle loop trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
+.SECONDARY: $(CELLS:%=xschem/%.sym)
+
 .PHONY: all schematics netlist tt test unit signoff check-schematics clean
 
 all: netlist

@@ -5,13 +5,13 @@ vvdd VDD 0 {vdd}
 
 * the top cell's wiring, with the loop broken between nbias and ngate
 xptat VDD 0 RANGE ngate vptat vref_ptat
-xcgbc VDD 0 RANGE vptat nbias ngate pbias IBIAS vref_cgbc
+xcgbc VDD 0 RANGE vptat nbias ngate node2 pbias IBIAS vref_cgbc
 xrefgen VDD 0 RANGE pbias VR vref_refgen
 xtrimdac VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pbias VR vref_trimdac
 xhalver VR VH 0 vref_halver
 xlpf VH VREF 0 vref_lpf
-xstartup VDD 0 RANGE nbias VR VH VREF vref_startup
-xwires VDD 0 vptat pbias nbias VR VH VREF bight_vref_wires
+xstartup VDD 0 RANGE nbias node2 pbias VR VH VREF vref_startup
+xwires VDD 0 vptat node2 pbias nbias VR VH VREF bight_vref_wires
 
 * the ptat sink sits on the mn1 side so every loop path crosses the break
 vprobe ngate nbias dc 0 ac 0

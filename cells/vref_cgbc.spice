@@ -1,4 +1,4 @@
-.subckt vref_cgbc VDD VSS RANGE vptat nbias ngate pbias IBIAS
+.subckt vref_cgbc VDD VSS RANGE vptat nbias ngate node2 pbias IBIAS
 * range decode
 XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
@@ -15,9 +15,7 @@ XCC node2 nbias sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 ; miller capacitor, ke
 XCV node2 VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; dominant pole at node2, holds MP0 gate to VDD above the loop bandwidth
 
 * fast range compensation
-XCVA cfast VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; copy of CV, keeps the crossover in the fast range
-XCVB cfast VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; copy of CV
-XCVC cfast VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; copy of CV
+XCVA cfast VDD sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 ; 1.4 pF, fast-range crossover near 38 kHz settles start-up in 10 us and leaves 63 degrees
 XMS7 cfast RANGE node2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; node2 sits near 0.3 V at ss_cold, so an nmos pass
 XMS8 cfast RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; parks the copies at VDD in the low-power range
 

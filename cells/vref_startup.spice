@@ -1,17 +1,20 @@
-.subckt vref_startup VDD VSS RANGE nbias VR VH VREF
+.subckt vref_startup VDD VSS RANGE nbias node2 pbias VR VH VREF
 * range decode
 XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 
 * core kick
-XMK1 kup1 VR VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments, hvt and L = 80 hold the leak with VR up near 10 nA at ff_hot
-XMK2 kup2 VR kup1 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
-XMK3 kup3 VR kup2 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
-XMK4 kick VR kup3 VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ; one of four series segments
-XMK5 kick nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; a tenth of a core unit, still beats the ff_hot pull-up leak once biased
-XMK6 kickb kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; kick inverter
-XMK7 kickb kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; kick inverter
-XMK8 nbias kickb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ; several uA into nbias outweighs the mn0 stage of the core
+XMK1 kup1 VR VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four series segments, L = 80 keeps the pull-up near 6 nA at ff_hot with VR up and 4 nA at ss_cold with VR down
+XMK2 kup2 VR kup1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four series segments
+XMK3 kup3 VR kup2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four series segments
+XMK4 kick VR kup3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four series segments
+XMK5 kick nbias ksense VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; a tenth of a core unit, still beats the ff_hot pull-up once biased
+XMK6 ksense VR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; in series, so a high nbias alone cannot end the kick
+XCK kick VDD sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 ; 50 fF, the kick follows the supply ramp at ss_cold
+
+* kick drivers
+XMK7 node2 kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ; about 100 uA pulls the mp0 gate and its 3.7 pF down within 0.1 us, leaks 2 pA at ff_hot
+XMK8 pbias kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; about 6 uA slews the pbias gate area in a few us, weak so that pbias does not undershoot far
 
 * timer current
 XMT1 tref hold tn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; cuts the timer current once released

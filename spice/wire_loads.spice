@@ -1,7 +1,8 @@
-* estimated wire loads of the schematic: about 0.1 fF per um of minimum metal 1 to 2 to the substrate,
-* with the routes placed from the floorplan of the plan (core 120 x 100 um)
-.subckt bight_vref_wires VDD VSS vptat pbias nbias VR VH VREF
+* estimated wire loads of the schematic, at about 0.1 fF per um of route to the substrate,
+* with route lengths estimated for a core of about 0.03 mm2
+.subckt bight_vref_wires VDD VSS vptat node2 pbias nbias VR VH VREF
 cvptat vptat VSS 10f
+cnode2 node2 VSS 5f
 cpbias pbias VSS 15f
 cnbias nbias VSS 10f
 cvr VR VSS 8f

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 -100 180 100 180 {}
-L 4 -100 0 -100 180 {}
-L 4 100 0 100 180 {}
+L 4 -100 200 100 200 {}
+L 4 -100 0 -100 200 {}
+L 4 100 0 100 200 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
 L 4 -120 20 -100 20 {}
 T {VDD} -95 14 0 0 0.2 0.2 {}
@@ -29,11 +29,14 @@ T {nbias} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=ngate dir=inout}
 L 4 -120 120 -100 120 {}
 T {ngate} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=pbias dir=inout}
+B 5 -122.5 137.5 -117.5 142.5 {name=node2 dir=inout}
 L 4 -120 140 -100 140 {}
-T {pbias} -95 134 0 0 0.2 0.2 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=IBIAS dir=inout}
+T {node2} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=pbias dir=inout}
 L 4 -120 160 -100 160 {}
-T {IBIAS} -95 154 0 0 0.2 0.2 {}
+T {pbias} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=IBIAS dir=inout}
+L 4 -120 180 -100 180 {}
+T {IBIAS} -95 174 0 0 0.2 0.2 {}
 T {@symname} -100 -20 0 0 0.25 0.25 {}
-T {@name} -100 185 0 0 0.25 0.25 {}
+T {@name} -100 205 0 0 0.25 0.25 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 -100 160 100 160 {}
-L 4 -100 0 -100 160 {}
-L 4 100 0 100 160 {}
+L 4 -100 200 100 200 {}
+L 4 -100 0 -100 200 {}
+L 4 100 0 100 200 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
 L 4 -120 20 -100 20 {}
 T {VDD} -95 14 0 0 0.2 0.2 {}
@@ -23,14 +23,20 @@ T {RANGE} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=nbias dir=inout}
 L 4 -120 80 -100 80 {}
 T {nbias} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VR dir=inout}
+B 5 -122.5 97.5 -117.5 102.5 {name=node2 dir=inout}
 L 4 -120 100 -100 100 {}
-T {VR} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=VH dir=inout}
+T {node2} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=pbias dir=inout}
 L 4 -120 120 -100 120 {}
-T {VH} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=VREF dir=inout}
+T {pbias} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=VR dir=inout}
 L 4 -120 140 -100 140 {}
-T {VREF} -95 134 0 0 0.2 0.2 {}
+T {VR} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=VH dir=inout}
+L 4 -120 160 -100 160 {}
+T {VH} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=VREF dir=inout}
+L 4 -120 180 -100 180 {}
+T {VREF} -95 174 0 0 0.2 0.2 {}
 T {@symname} -100 -20 0 0 0.25 0.25 {}
-T {@name} -100 165 0 0 0.25 0.25 {}
+T {@name} -100 205 0 0 0.25 0.25 {}
