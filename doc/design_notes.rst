@@ -10,7 +10,7 @@ V-to-I pair in pfet_01v8_hvt
    The plan put MP1 and MP2 in pfet_01v8_lvt. In this kit the subthreshold voltage difference of the PTAT pair grows only as about T^0.3 to T^0.8, not as T, so the bias current is less than proportional to mu T^2. With an lvt pair the zero-TC point of VR sat at 1.14 to 1.17 V, above the 1.03 to 1.07 V window. An hvt pair (W = 1 um, L = 20 um) moves it to 1.07 V at tt. VR at code 10000 is 1.069 V at tt, 1.127 V at ss_cold and 1.010 V at ff_hot (dc bench, low-power range).
 
 Second compensation capacitor
-   The Miller capacitor CC alone, from node 2 to the ground-referenced node 3, let supply ripple above the loop bandwidth reach node 2, and VR showed -4 dB of rejection at 100 kHz. CV, a MIM capacitor from node 2 to VDD, sets the dominant pole and holds the gate of MP0 to VDD above the loop bandwidth. Three switched copies of CV keep the crossover in the fast range, where the first fast-range cut had only 45 degrees of margin.
+   The Miller capacitor CC alone, from node 2 to the ground-referenced node 3, let supply ripple above the loop bandwidth reach node 2, and VR showed -4 dB of rejection at 100 kHz. CV, a MIM capacitor from node 2 to VDD, sets the dominant pole and holds the gate of MP0 to VDD above the loop bandwidth. A switched copy of CV keeps the crossover in the fast range, where the first fast-range cut, with CV alone, had only 45 degrees of margin.
 
 Loop topology
    Node 2 drives the gate of MP0, MP0 feeds MN0, and MN0 is the diode master of every NMOS mirror (node 3, nbias). MP1 is diode-connected, and the loop holds node 2 at node 1 so MN1 and MN2 see equal drain voltages. MP2 is two MP1 units. pbias is made by the diode MP4 from MN4, and every PMOS mirror (MP5, the trim legs, the IBIAS leg) hangs on it.
@@ -19,7 +19,10 @@ Halver
    Each half of the halver is 20 series pfet_01v8_lvt segments of W = 1 um and L = 20 um with a common gate, one device of W/L = 1/400. A regular pfet_01v8 carries only 10 to 60 fA at ss_cold, too little to charge VREF. An lvt device of W/L = 1/20 takes 14 % of the MP6 current at ff_hot. At 1/400 the halver takes 0.71 % of MP6 at ff_hot with code 11111 (dc bench, ff_hot, low-power range) and 0.27 % at tt. At tt it carries about 0.86 nA, above the plan's 0.7 nA, because VR sits at 1.07 V rather than lower in the window.
 
 Release of the VREF precharge
-   The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor, 36 to 68 ms after the core biases. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The settle bench shows VREF within 0.1 % of its dc value 1.0 to 26.3 ms after the ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15.
+   The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor, 36 to 68 ms after the core biases. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The settle bench shows VREF within 0.1 % of its dc value 0.94 to 17.6 ms after a 10 us ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15 (signoff run). After a 10 ms ramp it takes 9.5 to 26.3 ms from the start of the ramp, still before release.
+
+Spread of VREF
+   The untrimmed VREF spreads by 4.2 % (low-power) and 3.0 % (fast) sigma/mean over 30 mismatch samples at tt (trim bench, signoff run), above the plan's 2 %. The specification asks only that it be reported. The trim still finds codes 15 to 20 for every sample, inside the 0 to 31 range.
 
 Power cycle after a code change
    The pseudo-resistor MP7 conducts about 3 pS at tt and far less at ss_cold, so VREF follows a change of TRIM or RANGE only after a power cycle, which repeats the precharge. The trim procedure therefore takes every reading as a fresh operating point, which stands for a power cycle at every code and temperature.
@@ -43,14 +46,44 @@ Precharge released too early
    The first timer, one long device with a 1/40 mirror, released the switch 12.5 ms after bias at tt and 16.5 ms at ss_cold, before VREF settled at ss_cold (about 20 ms). The bias-derived timer runs faster at ss_cold than at tt, so the ss_cold margin sets its length, now eight series segments.
 
 Start-up kick
-   An nfet kick on pbias pushed VR to 1.7 V without restarting the loop, because MN0 clamps nbias, and the kick then oscillated. A source-follower kick into nbias was too weak because of body effect. The kick is now a PMOS into nbias, driven through an inverter from a VR-gated pull-up. That pull-up cannot tell the collapsed core at tt (VDD - VR = 1.12 V) from the biased core at ff_hot (1.11 V), so its trip point is a compromise. A RANGE-switched sense stack and a fixed long reference device both left the kick stuck on at ff_hot in the fast range, and were dropped.
+   An nfet kick on pbias pushed VR to 1.7 V without restarting the loop, because MN0 clamps nbias, and the kick then oscillated. A source-follower kick into nbias was too weak because of body effect. A PMOS that injected current into nbias gave a false sign of bias instead: MN4 pulled pbias down, VR overshot and ended the kick while node 2 still sat near 0.8 V, and the fast range fell back to about 1 nA at ss_cold. An hvt pull-up on the kick node, gated by VR, was far weaker than the nbias sense at -40 C, so ss_cold never started. The kick now acts on node 2 and pbias only, its pull-up is a standard-threshold PMOS stack, and the kick ends only when both nbias and VR are up.
 
-Rows still missed
------------------
+Slow settling in the fast range
+   After the kick, the fast range was limited by the loop's own settling, a time constant of about 6 us with 8 pF on node 2. The fast range now switches in one copy of CV of about 1.4 pF instead of three of 2 pF. The crossover moves from 17 kHz to 39 kHz and VR settles in half the time, for a phase margin of 59.6 to 69.1 degrees instead of about 80 (loop bench, signoff run). The plan's 55 degrees still holds.
 
 Start-up time
-   The limits are VR within 1 % in 100 us (low-power) and 20 us (fast) after a 10 us supply ramp. The attempts so far, all on the schematic:
+-------------
 
-   1. A 1 uA kick into nbias held 20 us after the ramp (core alone, single-block deck): fast range 38 to 44 us. A kick held only 5 us let the core fall back to zero.
-   2. The start-up cell with its VR-gated kick into nbias (startup bench, signoff run of the whole IP): low-power 239 us at tt and 121 us at ff_hot, no figure at ss_cold, where the core ends at 0.9 nA. In the fast range the core reaches its bias only at ff_hot (113 us). MN0 fights the kick while node 2 sits high and discharges slowly through CC and CV.
-   3. A pull-down on node 2 while the kick is on, with node 2 brought out of a scratch copy of vref_cgbc (single-block decks): low-power 76 us at tt and 87 us at ss_cold, but 310 us at ff_hot.
+The limits are VR within 1 % in 100 us (low-power) and 20 us (fast) after a 10 us supply ramp. The start-up cell pulls node 2 (the gate of MP0, with CV on it) to VSS with about 100 uA and pbias down with about 6 uA while its kick node is high. A 50 fF capacitor from the kick node to VDD makes the kick follow the supply ramp. The kick ends once nbias and VR are both up, and its pull-up then leaks about 6 nA at ff_hot.
+
+The attempts, as t_start_us at tt / ss_cold / ff_hot on the schematic (startup bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Low-power (us)
+     - Fast (us)
+   * - VR-gated kick into nbias
+     - 239 / none / 121
+     - none / none / 113
+   * - pull-down on node 2 added to that kick
+     - 40 / none / 30
+     - 84 / none / 24
+   * - kick ended by VR and nbias in series
+     - 30 / 54 / 29
+     - 42 / none / 32
+   * - injection into nbias removed, standard-threshold pull-up
+     - 34 / 48.5 / 30
+     - 25 / 29.5 / 23
+   * - one switched CV copy instead of three
+     - unchanged
+     - 11.6 / 17.7 / 8.6
+   * - kick capacitor to VDD and pbias pull-down
+     - 28.7 / 30.5 / 25.7
+     - 9.6 / 12.2 / 7.3
+   * - final sizes (node 2 pull-down W = 1 um, L = 1 um, CV copy 26 x 26 um)
+     - 28.6 / 30.3 / 25.3
+     - 6.5 / 9.5 / 4.2
+
+"None" means the core ended at zero current. The last row is the signoff run. At ss, 1.62 V and 85 C with code 11111 (a single run outside CI), the final cell gave 34.6 us and 10.0 us. A core held in its zero-current state for 50 us restarts within about 19 us once released.

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - Trim step larger than planned at low codes, because ILSB is a fixed current and MP6 carries only 63 % of its current at code 00000.
      - medium
      - ILSB is 2.3 % of the MP6 current at code 10000, and the range covers every corner and sample with codes to spare.
-     - trim bench, rows tc_trimmed and tc_mismatch. Run: signoff run, met; the search ends at codes 16 and 17 at the corners. The code sweep at typical outside CI has not been run.
+     - trim bench, rows tc_trimmed and tc_mismatch. Run: signoff run, met (at most 39.9 ppm/C at the corners and 41.4 ppm/C over the mismatch samples). The search ends at codes 16 and 17 at the corners and 15 to 20 over the samples. The code sweep at typical outside CI has not been run.
    * - R4
      - The halver current grows about six times from 27 to 85 C, to 7 % of MP6 at ff_hot with code 11111, which bends VR at the hot end.
      - medium
@@ -41,17 +41,17 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - VREF takes seconds at typical and days at ss_cold to settle after power-up, because MP7 at VSG = 0 conducts almost nothing.
      - high
      - A precharge switch from VH to VREF, closed while the core comes up, with its junctions in a well tied to VH.
-     - settle bench, t_vref_ms at gmin of 1e-15 and 1e-12. Run: signoff run, 1.0 to 26.3 ms, and the two gmin values agree within 0.4 ms.
+     - settle bench, t_vref_ms at gmin of 1e-15 and 1e-12, and row vref_precharged. Run: signoff run, 0.94 to 17.6 ms, and the two gmin values agree within 0.05 ms.
    * - R7
      - Refgen headroom checked at the wrong corner. At ss, 1.62 V and 85 C with code 11111, VR reaches about 1.30 V, and MP5 can leave saturation.
      - high
      - MP5 and the trim legs keep a saturation voltage of 0.15 V or less at 85 C.
-     - dc, psr and startup benches once at ss, 1.62 V, 85 C, code 11111. Not run as a bench yet. A single-block deck of the core gave VR of 1.217 V with MP5 keeping 0.40 V against a saturation voltage of 0.05 V.
+     - dc, psr, startup and loop benches once at ss, 1.62 V, 85 C, code 11111, outside CI. Run: VR 1.220 V (low-power), least PSR 62.7 dB, start-up 34.6 us and 10.0 us, phase margin 84.3 and 70.0 degrees, all limits of those rows met. A single-block deck of the core showed MP5 keeping 0.40 V against a saturation voltage of 0.05 V.
    * - R8
      - The halver cannot charge VREF before the switch opens. At ss_cold it carries picoamperes, so 1 pF alone has a time constant of milliseconds, and an early release leaves VREF low for days.
      - high
      - The halver carries 50 pA at ss_cold, and the switch opens 36 to 68 ms after the core biases, after VREF has settled. The settle bench compares VREF with its dc value under a 1 pF load.
-     - settle bench. Run: signoff run, VREF within 0.1 % at 19.2 ms (low-power) and 26.3 ms (fast) at ss_cold.
+     - settle bench, row vref_precharged (VREF within 0.1 % of its dc value 110 ms after power-up). Run: signoff run, met; at ss_cold VREF is within 0.1 % at 16.5 ms (low-power) and 17.6 ms (fast), and ends 0.074 % from its dc value.
    * - R9
      - VREF does not follow a trim code change at -40 C, because the precharge switch stays open. A real trim then misreads the cold value.
      - high
@@ -61,4 +61,4 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - With a slow supply ramp the precharge ends before VR reaches its final value.
      - high
      - The release timer runs 36 to 68 ms after the core biases, longer than a 10 ms ramp.
-     - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp. Run: signoff run, VREF within 0.1 % before release at every corner.
+     - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp, and row vref_precharged. Run: signoff run, VREF within 0.1 % 9.5 to 26.3 ms after the ramp starts at every corner, before the switch opens.

@@ -25,15 +25,15 @@ Schematic, from `signoff run signoff/vref.toml` (benches at tt, 1.8 V, 27 C, cod
 | VPTAT | dc | 100.61 mV | 100.80 mV | |
 | Line regulation | dc | 1.36 %/V | 0.96 %/V | 6 %/V or less |
 | Least PSR, 10 Hz to 80 MHz | psr | 76.4 dB | 79.3 dB | 30 dB or more |
-| PSR at 10 MHz | psr | 84.3 dB | 83.3 dB | 45 dB (stretch) |
-| Supply current | startup | 1.30 uA | no figure | 2 uA and 8 uA or less |
-| Start-up of VR to 1 % | startup | 239 us | no figure | 100 us and 20 us or less |
-| VREF to 0.1 % after power-up | settle | 1.96 ms | 2.08 ms | reported |
-| Bias-loop phase margin | loop | 81.3 deg | 79.2 deg | 45 deg or more |
-| TC after trim, -40 to 85 C | trim | 35.2 ppm/C | 40.0 ppm/C | 120 ppm/C or less |
+| PSR at 10 MHz | psr | 81.6 dB | 83.4 dB | 45 dB (stretch) |
+| Supply current | startup | 1.30 uA | 5.09 uA | 2 uA and 8 uA or less |
+| Start-up of VR to 1 % | startup | 28.6 us | 6.5 us | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up | settle | 1.75 ms | 1.82 ms | reported |
+| Bias-loop phase margin | loop | 81.4 deg | 62.9 deg | 45 deg or more |
+| TC after trim, -40 to 85 C | trim | 35.1 ppm/C | 39.9 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 16 | 16 | |
 
-"No figure" means the fast range does not reach its bias within the start-up bench's transient, so that run prints nothing. The open items are listed in `signoff/pending`.
+Over the three corners every row is met on the schematic except the model's agreement, which waits for the Verilog-A model. The least PSR over the corners is 42.5 dB (ff_hot, low-power), and the least phase margin is 59.6 degrees (ff_hot, fast). The open items are listed in `signoff/pending`.
 
 ## Ports
 
