@@ -25,7 +25,7 @@ Spread of VREF
    The untrimmed VREF spreads by 4.2 % (low-power) and 3.0 % (fast) sigma/mean over 30 mismatch samples at tt (trim bench, signoff run), above the plan's 2 %. The specification asks only that it be reported. The trim still finds codes 15 to 20 for every sample, inside the 0 to 31 range.
 
 Power cycle after a code change
-   The pseudo-resistor MP7 conducts about 3 pS at tt and far less at ss_cold, so VREF follows a change of TRIM or RANGE only after a power cycle, which repeats the precharge. The trim procedure therefore takes every reading as a fresh operating point, which stands for a power cycle at every code and temperature.
+   The pseudo-resistor MP7 conducts about 3 pS at tt and far less at ss_cold, so VREF follows a change of TRIM or RANGE only after a power cycle, which repeats the precharge. A transient at ss_cold (outside CI) changed the code from 10000 to 11000 after the switch had opened: VH rose by 18.4 mV and VREF stayed within 4 uV of its old value for the 30 ms simulated. The trim procedure therefore needs a power cycle before every reading. In simulation it takes every reading as a fresh operating point, which stands for that power cycle. At ss_cold a power-up leaves VREF up to 0.074 % from its dc value (settle bench), less than the change of one code step.
 
 Design failures
 ---------------
@@ -38,6 +38,12 @@ Second equilibrium at 2 nA
 
 Model bins
    Several sizes have no model in the kit's continuous cards, and ngspice stops with "could not find a valid modelname". pfet_01v8_lvt has no bin above L = 20.2 um or below L = 0.35 um, and nfet_03v3_nvt none above L = 0.908 um. Long devices are series segments with a common gate, and MN6 is built by width and fingers. The hvt bin of W 5 to 7 um and L 8 to 20 um gives a negative mobility, so MP2 is two separate instances and the mirror unit is W = 7 um. Devices of W = 0.42 um with L of 16 um or more fail the card's parameter check at ss, so the long start-up devices use W = 0.5 um, and a pfet_01v8 of 2 um fingers at L = 4 um fails its saturation-velocity check, so the timer mirror input is W = 8 um, L = 1 um in four fingers. In one deck ngspice named vref_lpf's MN6 for an L = 0.15 um switch in vref_startup, so an error of this kind is checked against every device's L.
+
+Filter at ss_cold
+   At ss_cold MP7 conducts about 1e-16 S, less than the simulator's gmin across its junctions, so the pole of the filter and the offset of VREF from VH there (30 to 70 uV in single-block decks) are set by gmin and leakage, not by MP7. The settle bench therefore runs at gmin of 1e-15 and 1e-12, and the results agree. The schematic has no well diodes, so the leakage of the VH and VR wells to the substrate is not yet in these figures.
+
+Scratch decks and the kit's compatibility mode
+   Decks run outside signoff need `set ngbehavior=hsa` in a .spiceinit beside them. Without it nfet_03v3_nvt finds no model.
 
 Temperature sweep from the cold end
    A dc sweep of temperature that starts at -40 C can start the core in its zero-current state and follow it. Design sweeps run from hot to cold, and every bench prints the core current beside its figures and prints no figure at zero current.

@@ -1,9 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/draw_schematic.tcl cells/CELL.spice xschem
-#
-# Types out the xschem schematic and symbol of one leaf cell from its device
-# list. Devices sit on a grid with a net label on every pin, and the note
-# that follows each device line is placed beside it as text.
+# devices sit on a grid with a net label on every pin and their note beside them
 
 set kit_symbols {
     nfet_01v8 nfet_01v8_lvt nfet_03v3_nvt

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/tt_table.tcl BENCH ...
-#
-# Prints the rows that `signoff sim ... --corner tt` left for each bench, then
-# every figure that each run printed.
 
 proc read_file {path} {
     set handle [open $path r]
