@@ -33,6 +33,8 @@ Schematic, from `signoff run signoff/vref.toml` (benches at tt, 1.8 V, 27 C, cod
 | TC after trim, -40 to 85 C | trim | 35.1 ppm/C | 39.9 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 16 | 16 | |
 
+Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
+
 Over the three corners every row is met on the schematic except the model's agreement, which waits for the Verilog-A model. The least PSR over the corners is 42.5 dB (ff_hot, low-power), and the least phase margin is 59.6 degrees (ff_hot, fast). The open items are listed in `signoff/pending`.
 
 ## Ports
