@@ -21,6 +21,9 @@ Halver
 Release of the VREF precharge
    The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor, 36 to 68 ms after the core biases. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The settle bench shows VREF within 0.1 % of its dc value 0.94 to 17.6 ms after a 10 us ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15 (signoff run). After a 10 ms ramp it takes 9.5 to 26.3 ms from the start of the ramp, still before release.
 
+Trim step
+   A sweep of every code at tt in the low-power range (single deck outside CI, five temperatures from -40 to 85 C) moves the box TC by 29 ppm/C per code at code 00000 and by 13 ppm/C at code 11111, inside the plan's 30 ppm/C. The TC is least between codes 16 and 17 (27.9 ppm/C at 17), where the curvature of VR sets the floor. The search picks code 16 (35 ppm/C) because the cold reading at 17 is 0.08 mV below the hot one.
+
 Spread of VREF
    The untrimmed VREF spreads by 4.2 % (low-power) and 3.0 % (fast) sigma/mean over 30 mismatch samples at tt (trim bench, signoff run), above the plan's 2 %. The specification asks only that it be reported. The trim still finds codes 15 to 20 for every sample, inside the 0 to 31 range.
 

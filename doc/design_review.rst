@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - Trim step larger than planned at low codes, because ILSB is a fixed current and MP6 carries only 63 % of its current at code 00000.
      - medium
      - ILSB is 2.3 % of the MP6 current at code 10000, and the range covers every corner and sample with codes to spare.
-     - trim bench, rows tc_trimmed and tc_mismatch. Run: signoff run, met (at most 39.9 ppm/C at the corners and 41.4 ppm/C over the mismatch samples). The search ends at codes 16 and 17 at the corners and 15 to 20 over the samples. The code sweep at typical outside CI has not been run.
+     - trim bench, rows tc_trimmed and tc_mismatch. Run: signoff run, met (at most 39.9 ppm/C at the corners and 41.4 ppm/C over the mismatch samples). The search ends at codes 16 and 17 at the corners and 15 to 20 over the samples. A code sweep at typical outside CI (low-power, -40 to 85 C) moves the TC by 13 to 29 ppm/C per code, and the zero-TC crossing lies between codes 16 and 17, with 16 codes below and 14 above.
    * - R4
      - The halver current grows about six times from 27 to 85 C, to 7 % of MP6 at ff_hot with code 11111, which bends VR at the hot end.
      - medium
