@@ -241,9 +241,12 @@ def main(argv=None):
                 raise TrimError(f"{path} does not exist")
         folder.mkdir(parents=True, exist_ok=True)
 
-        deck = folder / "trim.sp"
+        deck = (folder / "trim.sp").resolve()
         deck.write_text(bench_deck(header.resolve(), netlist.resolve(), options.top.resolve(), options.wires.resolve()))
-        bench = Bench(Ngspice(options.library), deck.resolve(), vdd)
+
+        # ngspice writes its model-check report into the working folder
+        os.chdir(folder)
+        bench = Bench(Ngspice(options.library), deck, vdd)
         tc, code, untrimmed = trim(bench, fast == "1", temperature)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
