@@ -1,6 +1,5 @@
-* ip with its next stages
+* pin drives and next stages
 .param b4=1 b3=0 b2=0 b1=0 b0=0
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 
 * static pins follow the supply through 1 kohm
 erange range_drive 0 VDD 0 {fast}

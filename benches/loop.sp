@@ -1,34 +1,14 @@
 bight-vref loop: bias-loop phase margin by Tian's double injection at the gate of MN1
+.include $ROOT/spice/bight_vref.spice
 .include $ROOT/spice/wire_loads.spice
+.include $ROOT/benches/harness.spice
 vvdd VDD 0 {vdd}
 .option gmin=1e-15
 
-* the top cell's wiring, with the loop broken between nbias and ngate
-xptat VDD 0 RANGE ngate vptat vref_ptat
-xcgbc VDD 0 RANGE vptat nbias ngate node2 pbias IBIAS vref_cgbc
-xrefgen VDD 0 RANGE pbias VR vref_refgen
-xtrimdac VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pbias VR vref_trimdac
-xhalver VR VH 0 vref_halver
-xlpf VH VREF 0 vref_lpf
-xstartup VDD 0 RANGE nbias node2 pbias VR VH VREF vref_startup
-xwires VDD 0 vptat node2 pbias nbias VR VH VREF bight_vref_wires
-
-* the ptat sink sits on the mn1 side so every loop path crosses the break
+* the loop broken between nbias and ngate; the ptat sink sits on the mn1 side so every loop path crosses it
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias ngate bight_vref_core
 vprobe ngate nbias dc 0 ac 0
 iprobe 0 nbias dc 0 ac 0
-
-* static pins and loads
-erange range_drive 0 VDD 0 {fast}
-rrange range_drive RANGE 1k
-etrim4 trim4_drive 0 VDD 0 1
-rtrim4 trim4_drive TRIM4 1k
-rtrim3 0 TRIM3 1k
-rtrim2 0 TRIM2 1k
-rtrim1 0 TRIM1 1k
-rtrim0 0 TRIM0 1k
-xvref_load 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vibias IBIAS ibias_load 0
-xibias_load ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 op

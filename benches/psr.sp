@@ -2,6 +2,7 @@ bight-vref psr: supply to VREF, 10 Hz to 80 MHz
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} ac 1
 .option gmin=1e-15
 
@@ -17,7 +18,7 @@ end
 
 ac dec 40 10 80e6
 let psr = -db(v(VREF))
-let psr_vr = -db(v(xdut.VR))
+let psr_vr = -db(v(xdut.xcore.VR))
 meas ac psr_1m find psr at=1e6
 meas ac psr_10m find psr at=10e6
 let psr_min = vecmin(psr)

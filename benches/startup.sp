@@ -2,6 +2,7 @@ bight-vref startup: 10 us supply ramp from 0 V, VR to 1 % and idle current
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 .option gmin=1e-15
 
@@ -12,7 +13,7 @@ let stop = 400e-6 - 250e-6 * fast_range
 
 * final values from the operating point
 op
-let vr_dc = v(xdut.VR)
+let vr_dc = v(xdut.xcore.VR)
 let bias_dc = i(vibias)
 if bias_dc < bias_floor
   echo "operating point at zero current, no figure"
@@ -20,13 +21,13 @@ if bias_dc < bias_floor
 end
 set vr_dc_text = "$&vr_dc"
 
-save v(xdut.VR) i(vvdd) i(vibias)
+save v(xdut.xcore.VR) i(vvdd) i(vibias)
 tran 50n $&stop 0 200n
 let bias_current = i(vibias)
 let bias_end = bias_current[length(bias_current) - 1]
 let bias_na = bias_end * 1e9
 echo "ibias_na = $&bias_na"
-let vr_end = v(xdut.VR)[length(v(xdut.VR)) - 1]
+let vr_end = v(xdut.xcore.VR)[length(v(xdut.xcore.VR)) - 1]
 if bias_end < bias_floor
   echo "core ends below its bias, no figure"
   quit 1
@@ -36,7 +37,7 @@ if abs(vr_end / $vr_dc_text - 1) > 0.01
   quit 1
 end
 
-let error = abs(v(xdut.VR) / $vr_dc_text - 1)
+let error = abs(v(xdut.xcore.VR) / $vr_dc_text - 1)
 meas tran t_settle when error=0.01 cross=last
 let t_start = (t_settle - 10e-6) * 1e6
 let idd = -i(vvdd)
