@@ -1,4 +1,4 @@
-CELLS := vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
+CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
 BENCHES := dc psr startup settle loop trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -1,4 +1,4 @@
-.subckt vref_startup VDD VSS RANGE nbias node2 pbias VR VH VREF
+.subckt vref_startup VDD VSS RANGE nbias node2 pbias VR VH VREF timer
 * range decode
 XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
@@ -31,16 +31,22 @@ XMT11 tn8 tref tn7 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series
 XMT12 tn9 tref tn8 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
 XMT13 tn10 tref tn9 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
 XMT14 tn11 tref tn10 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
-XMT15 tnode tref tn11 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
+XMT15 timer tref tn11 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
 
 * timing capacitor
-XC1 tnode VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; 2 pF, release about 40 ms after bias at ss_cold
-XMRS tnode kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; resets the timer while the core is unbiased, L = 4 keeps its ff_hot leak far below the timer current
+XC1 timer VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; 2 pF, release about 40 ms after bias at ss_cold
+
+* timer reset while the core is out of bias
+XMR1 restartb kick VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ; lvt, trips on the 0.8 V that the kick reaches at ss_cold
+XMR2 restartb kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; weak pull-up puts the trip point well below VDD/2
+XMR3 restart restartb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, full swing for the reset
+XMR4 restart restartb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; static logic
+XMRS timer restart VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; driven to VDD, beats the latch pull-up at recovery from a dip, L = 4 keeps its ff_hot leak far below the timer current
 
 * trip latch
-XML1 hold tnode VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; trip inverter
-XML2 hold tnode VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; trip inverter
-XML3 tnode hold VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; regenerative pull-up, weak so that the reset wins
+XML1 hold timer VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; trip inverter
+XML2 hold timer VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ; trip inverter
+XML3 timer hold VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ; regenerative pull-up, weak so that the reset wins
 
 * switch driver
 XMD1 swg hold VR VR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 ; parks the open switch gate on VR, a quiet level

@@ -177,7 +177,9 @@ class Bench:
         self.drive("vrange", self.vdd if fast else 0)
         self.spice.command(f"option temp = {temperature}")
 
-        # a fresh dc solution at every point stands for the power cycle that the product needs after each change
+        # a fresh dc solution stands for the tester's settled reading: on the tester every reading follows
+        # a forced event (code written, TRIM0 toggled twice, 120 ms wait), because a temperature change moves
+        # VH with no pin edge and the filter would carry it to VREF only after minutes
         before = self.spice.plot()
         self.spice.command("op")
         plot = self.spice.plot()
@@ -221,7 +223,11 @@ def number_setting(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim search and temperature sweep of bight_vref at one corner.")
+    parser = argparse.ArgumentParser(
+        description="Trim search and temperature sweep of bight_vref at one corner.",
+        epilog="On a tester, each step of the search reads VREF at -40 and 85 C in the low-power range. At each "
+               "temperature the tester writes the code, toggles TRIM0 twice, waits 120 ms and then reads VREF. No "
+               "power cycle is needed. The simulated search reads operating points instead.")
     parser.add_argument("--top", type=Path, default=TOP, help="top cell file (default: %(default)s)")
     parser.add_argument("--wires", type=Path, default=WIRES, help="estimated wire loads (default: %(default)s)")
     parser.add_argument("--library", help="path of libngspice (default: found on the system)")

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 0 100 0 {}
+L 4 -100 140 100 140 {}
+L 4 -100 0 -100 140 {}
+L 4 100 0 100 140 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
+L 4 -120 20 -100 20 {}
+T {VDD} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=VSS dir=inout}
+L 4 -120 40 -100 40 {}
+T {VSS} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=nbias dir=inout}
+L 4 -120 60 -100 60 {}
+T {nbias} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=PIN dir=inout}
+L 4 -120 80 -100 80 {}
+T {PIN} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=LEVEL dir=inout}
+L 4 -120 100 -100 100 {}
+T {LEVEL} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=TIMER dir=inout}
+L 4 -120 120 -100 120 {}
+T {TIMER} -95 114 0 0 0.2 0.2 {}
+T {@symname} -100 -20 0 0 0.25 0.25 {}
+T {@name} -100 145 0 0 0.25 0.25 {}
