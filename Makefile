@@ -1,11 +1,12 @@
 CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
-BENCHES := dc psr startup settle loop trim
+BENCHES := dc psr startup settle loop events ripple noise trim
+CROSSING_RUNS := dc psr startup settle events:1 events:5
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist tt test unit signoff check-schematics clean
+.PHONY: all schematics netlist tt test unit signoff check-schematics crossings clean
 
 all: netlist
 
@@ -39,6 +40,16 @@ tt: netlist
 	    signoff sim signoff/vref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@tclsh scripts/tt_table.tcl $(BENCHES)
+
+# the corners that the three of the specification do not cover, once outside CI
+crossings: netlist
+	@status=0; for corner in ff_low_hot ss_high_cold sf fs ff_high_caps; do \
+	    for run in $(CROSSING_RUNS); do \
+	        bench=$${run%%:*}; event=$${run#*:}; \
+	        case $$run in *:*) at="--at event=$$event" ;; *) at="" ;; esac; \
+	        signoff sim runs/crossings.toml $$bench --corner $$corner $$at || status=1; \
+	    done; \
+	done; exit $$status
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

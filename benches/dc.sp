@@ -1,10 +1,12 @@
-bight-vref dc: operating point, line regulation, ptat match and halver load
+bight-vref dc: operating point, line regulation, range step, ptat match and halver load
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 {vdd}
-.option gmin=1e-15
+* more iterations per sweep point, so that each point starts from the last one; at ss_cold a restart
+* with gmin stepping can land the pA nodes of the halver and the latch on a false solution
+.option gmin=1e-15 itl2=500
 
 .control
 let fast_range = @erange[gain]
@@ -34,38 +36,64 @@ if vecmin(sweep_bias) < 20e-9
   quit 1
 end
 let vref_sweep = v(VREF)
-let last = length(vref_sweep) - 1
-let line_pct = abs(vref_sweep[last] - vref_sweep[0]) / (0.36 * op1.vref_value) * 100
+let line_pct = (vecmax(vref_sweep) - vecmin(vref_sweep)) / (0.36 * op1.vref_value) * 100
 echo "line_pct_v = $&line_pct"
 
-* ptat voltage in both ranges
+* both ranges at code 10000
 alter @erange[gain] = 0
 op
+if i(vibias) < 20e-9
+  echo "core at zero current in the low-power range, no figure"
+  quit 1
+end
 let vptat_low = v(VDD) - v(xdut.xcore.vptat)
+let vref_low = v(VREF)
 echo "vptat_low_v = $&vptat_low"
 set vptat_low_text = "$&vptat_low"
+set vref_low_text = "$&vref_low"
 alter @erange[gain] = 1
 op
+if i(vibias) < 20e-9
+  echo "core at zero current in the fast range, no figure"
+  quit 1
+end
 let vptat_fast = v(VDD) - v(xdut.xcore.vptat)
 echo "vptat_fast_v = $&vptat_fast"
 let vptat_match = abs(vptat_fast / $vptat_low_text - 1) * 100
 echo "vptat_match_pct = $&vptat_match"
+let range_step = abs(v(VREF) / $vref_low_text - 1) * 100
+echo "range_step_pct = $&range_step"
 
-* halver load against mp6 at code 11111, in the run's range
-alter @erange[gain] = $range_text
+* both ranges at code 11111, halver load against mp6 in the run's range
 alter @etrim3[gain] = 1
 alter @etrim2[gain] = 1
 alter @etrim1[gain] = 1
 alter @etrim0[gain] = 1
-op
-let halver = abs(@m.xdut.xcore.xhalver.xmu1.msky130_fd_pr__pfet_01v8_lvt[id])
-let mp6 = abs(@m.xdut.xcore.xrefgen.xmp6.msky130_fd_pr__pfet_01v8_lvt[id])
-let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6a.msky130_fd_pr__pfet_01v8_lvt[id])
-let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6b.msky130_fd_pr__pfet_01v8_lvt[id])
-let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6c.msky130_fd_pr__pfet_01v8_lvt[id])
-let halver_pct = halver / mp6 * 100
-let vr_top = v(xdut.xcore.VR)
-echo "vr_code31_v = $&vr_top"
-echo "halver_pct = $&halver_pct"
+foreach range 0 1
+  alter @erange[gain] = $range
+  op
+  if i(vibias) < 20e-9
+    echo "core at zero current at code 11111, no figure"
+    quit 1
+  end
+  if $range = 0
+    let vref_code31_low = v(VREF)
+    set vref_code31_low_text = "$&vref_code31_low"
+  else
+    let range_step_code31 = abs(v(VREF) / $vref_code31_low_text - 1) * 100
+    echo "range_step_code31_pct = $&range_step_code31"
+  end
+  if $range = $range_text
+    let halver = abs(@m.xdut.xcore.xhalver.xmu1.msky130_fd_pr__pfet_01v8_lvt[id])
+    let mp6 = abs(@m.xdut.xcore.xrefgen.xmp6.msky130_fd_pr__pfet_01v8_lvt[id])
+    let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6a.msky130_fd_pr__pfet_01v8_lvt[id])
+    let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6b.msky130_fd_pr__pfet_01v8_lvt[id])
+    let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6c.msky130_fd_pr__pfet_01v8_lvt[id])
+    let halver_pct = halver / mp6 * 100
+    let vr_top = v(xdut.xcore.VR)
+    echo "vr_code31_v = $&vr_top"
+    echo "halver_pct = $&halver_pct"
+  end
+end
 .endc
 .end

@@ -2,14 +2,17 @@ bight-vref events: power-up, one pin change or supply dip, VREF against the dc v
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/spice/wire_loads.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
-.option gmin=1e-15
+* at ss_cold the operating point needs more than the default 100 iterations, and the fallback lands
+* on the zero-current state
+.option gmin=1e-15 itl1=1000
 
 * 1 range toggle, 2 trim msb with 10 ns edges, 3 trim lsb with a 1 ms edge,
 * 4 runt on the msb, 5 dip to 0 V for 20 us, 6 dip to 1.0 V for 1 us
+* the runt falls to a fifth of the supply, past the trigger's falling level of 0.28 to 0.31 VDD
 .param t_event=85m
 .param range_end={event == 1 ? 1 - fast : fast}
 .param msb_end={event == 2 ? 0 : 1}
-.param msb_low={event == 2 ? 0 : event == 4 ? 0.3 : 1}
+.param msb_low={event == 2 ? 0 : event == 4 ? 0.2 : 1}
 .param lsb_end={event == 3 ? 1 : 0}
 .param dip_level={event == 5 ? 0 : event == 6 ? 1.0 : vdd}
 .param dip_edge={event == 5 ? 1u : 100n}

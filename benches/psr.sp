@@ -19,13 +19,16 @@ end
 ac dec 40 10 80e6
 let psr = -db(v(VREF))
 let psr_vr = -db(v(xdut.xcore.VR))
+let psr_vh = -db(v(xdut.xcore.VH))
 meas ac psr_1m find psr at=1e6
 meas ac psr_10m find psr at=10e6
 let psr_min = vecmin(psr)
 let psr_vr_min = vecmin(psr_vr)
+meas ac vh_psr_hf min psr_vh from=100e3 to=80e6
 echo "psr_min_db = $&psr_min"
 echo "psr_1m_db = $&psr_1m"
 echo "psr_10m_db = $&psr_10m"
 echo "psr_vr_min_db = $&psr_vr_min"
+echo "vh_psr_hf_db = $&vh_psr_hf"
 .endc
 .end

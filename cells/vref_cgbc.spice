@@ -1,4 +1,4 @@
-.subckt vref_cgbc VDD VSS RANGE vptat nbias ngate node2 pbias IBIAS
+.subckt vref_cgbc VDD VSS RANGE vptat nbias ngate node2 pbias IBIAS VR
 * range decode
 XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
@@ -10,9 +10,8 @@ XMP2U2 node2 node1 vptat vptat sky130_fd_pr__pfet_01v8_hvt W=1 L=20 nf=1 ; MP2 u
 
 * gate regulation
 XMP0 nbias node2 VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=20 nf=1 ; copy of MP1, holds node2 at node1
-XMN0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; mirror master, diode on node3
-XCC node2 nbias sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 ; miller capacitor, kept small against CV
-XCV node2 VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; dominant pole at node2, holds MP0 gate to VDD above the loop bandwidth
+XMN0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; mirror master, diode on node3, one unit keeps its pole high and the loop hides its noise
+XCV node2 VDD sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 ; dominant pole at node2, all to VDD so that node2 follows ripple above the loop bandwidth and MP0 injects no current
 
 * fast range compensation
 XCVA cfast VDD sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 ; 1.4 pF, fast-range crossover near 38 kHz settles start-up in 10 us and leaves 63 degrees
@@ -42,12 +41,33 @@ XMS5 gate2 rangeb node2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; passes the
 XMS6 gate2 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; parks the copies off in the low-power range
 
 * nmos mirrors
-XMN1 node1 ngate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; mirror unit, long L for rds
-XMN2 node2 ngate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; mirror unit, matches MN1
-XMN4 pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; mirror unit, feeds the pbias diode
+XMN1S1 node1 ngate mn1s1 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; 6 x 6 array of the 2/4 unit, 36 times its area for flicker noise at VREF
+XMN1S2 mn1s1 ngate mn1s2 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN1
+XMN1S3 mn1s2 ngate mn1s3 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN1
+XMN1S4 mn1s3 ngate mn1s4 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN1
+XMN1S5 mn1s4 ngate mn1s5 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN1
+XMN1S6 mn1s5 ngate VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN1
+XMN2S1 node2 ngate mn2s1 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; matches MN1, same 6 x 6 array
+XMN2S2 mn2s1 ngate mn2s2 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN2
+XMN2S3 mn2s2 ngate mn2s3 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN2
+XMN2S4 mn2s3 ngate mn2s4 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN2
+XMN2S5 mn2s4 ngate mn2s5 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN2
+XMN2S6 mn2s5 ngate VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN2
+XMN4S1 mn4_drain ngate mn4s1 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; matches MN1, feeds the pbias diode
+XMN4S2 mn4s1 ngate mn4s2 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN4
+XMN4S3 mn4s2 ngate mn4s3 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN4
+XMN4S4 mn4s3 ngate mn4s4 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN4
+XMN4S5 mn4s4 ngate mn4s5 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN4
+XMN4S6 mn4s5 ngate VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MN4
+XMN4C pbias VR mn4_drain VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; cascode from VR holds MN4 near the MN1 drain voltage, so pbias moving 70 mV with RANGE leaves the MN4 to MN1 ratio alone
 
 * output mirror diode
 XMP4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=168 L=8 nf=24 ; 24 units, 7 nA each, weak inversion keeps vdsat low
+
+* low-power share of the pbias diode
+XMP4L pbias gdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.8 L=8 nf=1 ; low-power range only, MP4 runs at a lower vsd there and would give MP5 about 1 % more current, 1.8 % at ff_hot
+XMS9 gdiode RANGE pbias VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ; joins the gate to pbias in the low-power range, lvt passes pbias at ss_cold
+XMS10 gdiode rangeb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; parks it off in the fast range
 
 * bias output
 XMP7 IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=84 L=8 nf=12 ; 12 units, 100 nA with the drain near 0.7 V

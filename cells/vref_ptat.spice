@@ -21,5 +21,10 @@ XMS2 gfast rangeb vgate VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2 ; passes the 
 XMS3 gfast RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; parks the copies off in the low-power range
 
 * current sink
-XMNQ vgate nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; one nmos mirror unit, same current as MN1
+XMNQS1 vgate nbias mnqs1 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; matches MN1, same current and the same 6 x 6 array
+XMNQS2 mnqs1 nbias mnqs2 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MNQ
+XMNQS3 mnqs2 nbias mnqs3 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MNQ
+XMNQS4 mnqs3 nbias mnqs4 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MNQ
+XMNQS5 mnqs4 nbias mnqs5 VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MNQ
+XMNQS6 mnqs5 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ; one of six series segments of MNQ
 .ends

@@ -6,6 +6,9 @@ XMP5 VR pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=189 L=8 nf=27 ; 27 trim unit
 XMP6 mid VSS VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; upper half of a W/L = 1/27.6 stack, L of 8 or more keeps the kt1 bin
 XMP6L VSS VSS mid VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; lower half of the stack, common gate
 
+* ripple shunt
+XCVR VR VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55 MF=1 ; 6 pF against about 0.09 pF that MP5, the trim legs and the kick couple from VDD, 1.5 us with the fast-range gm of MP6 (about 4 uS)
+
 * fast range copies
 XMP6A midA gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, upper half
 XMP6AL VSS gfast midA VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, lower half

@@ -226,8 +226,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Trim search and temperature sweep of bight_vref at one corner.",
         epilog="On a tester, each step of the search reads VREF at -40 and 85 C in the low-power range. At each "
-               "temperature the tester writes the code, toggles TRIM0 twice, waits 120 ms and then reads VREF. No "
-               "power cycle is needed. The simulated search reads operating points instead.")
+               "temperature the tester writes the code, toggles TRIM0 twice so that the VREF precharge closes "
+               "again, waits 120 ms and then reads VREF. The simulated search reads operating points instead.")
     parser.add_argument("--top", type=Path, default=TOP, help="top cell file (default: %(default)s)")
     parser.add_argument("--wires", type=Path, default=WIRES, help="estimated wire loads (default: %(default)s)")
     parser.add_argument("--library", help="path of libngspice (default: found on the system)")
@@ -240,7 +240,7 @@ def main(argv=None):
         vdd = number_setting("SIGNOFF_VDD")
         temperature = number_setting("SIGNOFF_TEMP")
         fast = setting("SIGNOFF_FAST")
-        if fast not in ("0", "1"):
+        if fast not in ("0", "1", "0.0", "1.0"):
             raise TrimError(f"SIGNOFF_FAST = {fast!r}, expected 0 or 1")
         for path in (header, netlist, options.top, options.wires):
             if not path.is_file():
@@ -253,7 +253,7 @@ def main(argv=None):
         # ngspice writes its model-check report into the working folder
         os.chdir(folder)
         bench = Bench(Ngspice(options.library), deck, vdd)
-        tc, code, untrimmed = trim(bench, fast == "1", temperature)
+        tc, code, untrimmed = trim(bench, fast in ("1", "1.0"), temperature)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ xpin_trim1 VDD VSS nbias TRIM1 trim1_level timer vref_pin
 xpin_trim0 VDD VSS nbias TRIM0 trim0_level timer vref_pin
 
 xptat VDD VSS range_level ngate vptat vref_ptat
-xcgbc VDD VSS range_level vptat nbias ngate node2 pbias IBIAS vref_cgbc
+xcgbc VDD VSS range_level vptat nbias ngate node2 pbias IBIAS VR vref_cgbc
 xrefgen VDD VSS range_level pbias VR vref_refgen
 xtrimdac VDD VSS trim4_level trim3_level trim2_level trim1_level trim0_level pbias VR vref_trimdac
 xhalver VR VH VSS vref_halver

@@ -246,7 +246,7 @@ class CommandLine(unittest.TestCase):
 
     def test_missing_files_and_settings(self):
         for changes in ({"SIGNOFF_HEADER": str(CASES / "missing.spice")}, {"SIGNOFF_NETLIST": str(CASES / "missing.spice")},
-                        {"SIGNOFF_HEADER": None}, {"SIGNOFF_VDD": "1.8V"}, {"SIGNOFF_TEMP": "nan"}, {"SIGNOFF_FAST": "2"},
+                        {"SIGNOFF_HEADER": None}, {"SIGNOFF_VDD": "1.8V"}, {"SIGNOFF_TEMP": "nan"}, {"SIGNOFF_FAST": "2"}, {"SIGNOFF_FAST": "0.5"},
                         {"SIGNOFF_DIR": ""}):
             with self.subTest(changes=changes):
                 status, errors = self.run_main(**changes)

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 -100 200 100 200 {}
-L 4 -100 0 -100 200 {}
-L 4 100 0 100 200 {}
+L 4 -100 220 100 220 {}
+L 4 -100 0 -100 220 {}
+L 4 100 0 100 220 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
 L 4 -120 20 -100 20 {}
 T {VDD} -95 14 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {pbias} -95 154 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=IBIAS dir=inout}
 L 4 -120 180 -100 180 {}
 T {IBIAS} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=VR dir=inout}
+L 4 -120 200 -100 200 {}
+T {VR} -95 194 0 0 0.2 0.2 {}
 T {@symname} -100 -20 0 0 0.25 0.25 {}
-T {@name} -100 205 0 0 0.25 0.25 {}
+T {@name} -100 225 0 0 0.25 0.25 {}

@@ -1,0 +1,79 @@
+bight-vref ripple: VREF's mean under 50 mV of supply ripple at 100 kHz and at 1 MHz, after power-up and release
+.include $ROOT/spice/bight_vref.spice
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/benches/harness.spice
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+
+* timeline: 10 us ramp from 0 V, release at most 85 ms after power-up, the 100 kHz burst from 92 ms,
+* the 1 MHz burst from 99 ms, each 5 ms (a whole number of periods), 2 ms after the last
+.param t_low=92m t_high=99m burst=5m amplitude=50m
+
+* the supply is the ramp plus two bursts; each burst is a sine and its negative started 5 ms later,
+* which cancel exactly because 5 ms holds a whole number of periods
+vvdd vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+vlow_on vlow1 vsupply dc 0 sin(0 {amplitude} 100k {t_low})
+vlow_off vlow2 vlow1 dc 0 sin(0 {-amplitude} 100k {t_low + burst})
+vhigh_on vhigh1 vlow2 dc 0 sin(0 {amplitude} 1meg {t_high})
+vhigh_off VDD vhigh1 dc 0 sin(0 {-amplitude} 1meg {t_high + burst})
+
+.control
+option gmin=1e-15
+let fast_range = @erange[gain]
+let bias_floor = 40e-9 * (1 + 3 * fast_range)
+
+op
+if i(vibias) < bias_floor
+  echo "operating point at zero current, no figure"
+  quit 1
+end
+let supply_level = v(VDD)
+set supply_text = "$&supply_level"
+
+save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.xstartup.hold) i(vibias)
+tran 1u 106m 0 2u
+
+let last = length(v(VREF)) - 1
+let bias_na = i(vibias)[last] * 1e9
+echo "ibias_na = $&bias_na"
+if i(vibias)[last] < bias_floor
+  echo "core ends below its bias, no figure"
+  quit 1
+end
+
+* the switch must have opened before the first burst: hold low over the millisecond before it
+let hold = v(xdut.xcore.xstartup.hold)
+meas tran hold_before max hold from=91m to=92m
+if hold_before > 0.5 * $supply_text
+  echo "precharge switch still closed before the ripple, no figure"
+  quit 1
+end
+
+* time the switch spends closed during the bursts and the millisecond after each
+let closed = hold gt 0.5 * $supply_text
+meas tran closed_low integ closed from=92m to=98m
+meas tran closed_high integ closed from=99m to=105m
+let closed_us = (closed_low + closed_high) * 1e6
+echo "precharge_closed_us = $&closed_us"
+
+* VREF before each burst, and over the last millisecond of the burst and the one after it
+let vref = v(VREF)
+meas tran vref_before_low avg vref from=91m to=92m
+meas tran vref_low avg vref from=96m to=98m
+meas tran vref_before_high avg vref from=98m to=99m
+meas tran vref_high avg vref from=103m to=105m
+meas tran vref_drift_start avg vref from=86m to=87m
+let shift_low = (vref_low / vref_before_low - 1) * 100
+let shift_high = (vref_high / vref_before_high - 1) * 100
+let shift_total = (vref_high / vref_before_low - 1) * 100
+let drift = (vref_before_low / vref_drift_start - 1) * 100
+echo "vref_shift_100k_pct = $&shift_low"
+echo "vref_shift_1m_pct = $&shift_high"
+echo "vref_shift_total_pct = $&shift_total"
+echo "vref_drift_5ms_pct = $&drift"
+let worst = abs(shift_low)
+if abs(shift_high) > worst
+  let worst = abs(shift_high)
+end
+echo "vref_ripple_shift_pct = $&worst"
+.endc
+.end
