@@ -9,7 +9,8 @@ xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 * 1 range toggle, 2 trim msb with 10 ns edges, 3 trim lsb with a 1 ms edge,
 * 4 runt on the msb, 5 dip to 0 V for 20 us, 6 dip to 1.0 V for 1 us
 * the runt falls to a fifth of the supply, past the trigger's falling level of 0.28 to 0.31 VDD
-.param t_event=85m
+* the event waits for the release, which comes about 90 ms after power-up with ff devices and high capacitors
+.param t_event=100m
 .param range_end={event == 1 ? 1 - fast : fast}
 .param msb_end={event == 2 ? 0 : 1}
 .param msb_low={event == 2 ? 0 : event == 4 ? 0.2 : 1}
@@ -46,7 +47,7 @@ xibias_load ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.
 cload VREF 0 1p
 
 .control
-let t_event = 85e-3
+let t_event = 100e-3
 let t_read = t_event + 120e-3
 
 * dc value of the state after the event

@@ -10,7 +10,7 @@ V-to-I pair in pfet_01v8_hvt
    The plan put MP1 and MP2 in pfet_01v8_lvt. In this kit the subthreshold voltage difference of the PTAT pair grows only as about T^0.3 to T^0.8, not as T, so the bias current is less than proportional to mu T^2. With an lvt pair the zero-TC point of VR sat at 1.14 to 1.17 V, above the 1.03 to 1.07 V window. An hvt pair (W = 1 um, L = 20 um) moves it to 1.07 V at tt. VR at code 10000 is 1.069 V at tt, 1.127 V at ss_cold and 1.010 V at ff_hot (dc bench, low-power range).
 
 Second compensation capacitor
-   The Miller capacitor CC alone, from node 2 to the ground-referenced node 3, let supply ripple above the loop bandwidth reach node 2, and VR showed -4 dB of rejection at 100 kHz. CV, a MIM capacitor from node 2 to VDD, sets the dominant pole and holds the gate of MP0 to VDD above the loop bandwidth. A switched copy of CV keeps the crossover in the fast range, where the first fast-range cut, with CV alone, had only 45 degrees of margin.
+   The Miller capacitor CC alone, from node 2 to the ground-referenced node 3, let supply ripple above the loop bandwidth reach node 2, and VR showed -4 dB of rejection at 100 kHz. CV, a MIM capacitor from node 2 to VDD, sets the dominant pole and holds the gate of MP0 to VDD above the loop bandwidth. A switched copy of CV keeps the crossover in the fast range, where the first fast-range cut, with CV alone, had only 45 degrees of margin. CC was later merged into CV (see Supply ripple on VH below), so node 2 now has capacitance to VDD alone.
 
 Loop topology
    Node 2 drives the gate of MP0, MP0 feeds MN0, and MN0 is the diode master of every NMOS mirror (node 3, nbias). MP1 is diode-connected, and the loop holds node 2 at node 1 so MN1 and MN2 see equal drain voltages. MP2 is two MP1 units. pbias is made by the diode MP4 from MN4, and every PMOS mirror (MP5, the trim legs, the IBIAS leg) hangs on it.
@@ -19,7 +19,7 @@ Halver
    Each half of the halver is 20 series pfet_01v8_lvt segments of W = 1 um and L = 20 um with a common gate, one device of W/L = 1/400. A regular pfet_01v8 carries only 10 to 60 fA at ss_cold, too little to charge VREF. An lvt device of W/L = 1/20 takes 14 % of the MP6 current at ff_hot. At 1/400 the halver takes 0.71 % of MP6 at ff_hot with code 11111 (dc bench, ff_hot, low-power range) and 0.27 % at tt. At tt it carries about 0.86 nA, above the plan's 0.7 nA, because VR sits at 1.07 V rather than lower in the window.
 
 Release of the VREF precharge
-   The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor, 36 to 68 ms after the core biases. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The settle bench shows VREF within 0.1 % of its dc value 0.94 to 17.6 ms after a 10 us ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15 (signoff run). After a 10 ms ramp it takes 9.5 to 26.3 ms from the start of the ramp, still before release.
+   The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The switch opens 46 to 72 ms after an event (events bench, every corner and both ranges) and within 85 ms of power-up at the three corners, about 90 ms with ff devices and high capacitors. The events bench checks that the switch is open before its event at 100 ms. The settle bench shows VREF within 0.1 % of its dc value 0.94 to 18.9 ms after a 10 us ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15 (settle bench at each corner). After a 10 ms ramp it takes 9.4 to 27.4 ms from the start of the ramp, still before release.
 
 Trim step
    A sweep of every code at tt in the low-power range (single deck outside CI, five temperatures from -40 to 85 C) moves the box TC by 29 ppm/C per code at code 00000 and by 13 ppm/C at code 11111, inside the plan's 30 ppm/C. The TC is least between codes 16 and 17 (27.9 ppm/C at 17), where the curvature of VR sets the floor. The search picks code 16 (35 ppm/C) because the cold reading at 17 is 0.08 mV below the hot one.
@@ -27,8 +27,119 @@ Trim step
 Spread of VREF
    The untrimmed VREF spreads by 4.2 % (low-power) and 3.0 % (fast) sigma/mean over 30 mismatch samples at tt (trim bench, signoff run), above the plan's 2 %. The specification asks only that it be reported. The trim still finds codes 15 to 20 for every sample, inside the 0 to 31 range.
 
-Power cycle after a code change
-   The pseudo-resistor MP7 conducts about 3 pS at tt and far less at ss_cold, so VREF follows a change of TRIM or RANGE only after a power cycle, which repeats the precharge. A transient at ss_cold (outside CI) changed the code from 10000 to 11000 after the switch had opened: VH rose by 18.4 mV and VREF stayed within 4 uV of its old value for the 30 ms simulated. The trim procedure therefore needs a power cycle before every reading. In simulation it takes every reading as a fresh operating point, which stands for that power cycle. At ss_cold a power-up leaves VREF up to 0.074 % from its dc value (settle bench), less than the change of one code step.
+Events
+   MN6 holds VREF behind a filter of teraohms or more, so VREF follows a change of VH only while the precharge switch is closed. Every event therefore empties the release timer, which closes the switch again for the whole release delay. Each of RANGE and TRIM4 to TRIM0 goes through a pin cell (vref_pin): a static CMOS Schmitt trigger, a clean level for the decoders, two nbias-starved delay stages and a transmission-gate XOR of the level and its delayed copy. The XOR output is high for a few microseconds after every edge of the level, in either direction and at any edge rate, and drives an nfet that empties the timer capacitor. The trigger switches at 0.61 to 0.63 VDD rising and 0.28 to 0.31 VDD falling over the three corners (single-cell deck outside CI), so a runt that crosses the falling level makes one event on the way down and one on the way back. A supply dip is seen as loss of bias, not as a VDD level. The kick node of the start-up cell rises only when nbias or VR has collapsed and VDD - VR exceeds a PMOS threshold, and its 50 fF capacitor and weak pull-up filter the width. A restoring stage (an lvt inverter with a weak pull-up, then a static inverter) turns the kick into a full-swing reset of the timer. A dip to 1.0 V for 1 us sits at the edge of the width filter. At ss_cold it leaves the core biased and does not fire, and VREF ends within 0.01 % (events bench, event 6). At tt it fires, and in the fast range it empties the timer only in part, so the switch opens again 13 ms later, with VREF within 0.006 %. The same dip for 30 us, 200 us or 1 ms fired at tt, and for 1 ms at ss_cold (single runs outside CI, before the mirror and ripple changes). None of the pin or dip detectors draws static current: the supply current at the end of the start-up transient is the same as before they were added, within 0.2 nA at ff_hot (startup bench, low-power range, at tt, ss_cold and ff_hot, before and after the detectors were added).
+
+Supply ripple on VH
+   In the first design VH followed the supply at -17 to -18 dB from 10 kHz to 80 MHz (psr bench with VH added, tt and ff_hot). Two paths set it. Above about 1 MHz VR sits on a capacitive divider between about 0.09 pF of coupling to VDD (drain junctions of MP5 and the trim legs, their gate-drain overlap, and the gates of the kick pull-up) and its own capacitance to ground. Near 100 kHz in the fast range, node 2 sat 9 to 14 % off VDD because CC tied it to nbias, and MP0 turned that into a current. CC is now part of CV (W = L = 34 um, the same dominant pole), so node 2 follows VDD above the loop bandwidth, and a 6 pF MIM capacitor from VR to VSS shunts the junction coupling. With the fast-range gm of MP6 its time constant is about 1.5 us. The attempts are below, as vh_psr_hf_db from 100 kHz to 80 MHz (psr bench with VH, low-power / fast, schematic). The MN4 low-pass of the plan was tried and dropped because its resistor, a stack of nfets with their gates on VDD, coupled the supply into MN4's gate through its own channel.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - ss_cold
+        - ff_hot
+      * - first design
+        - 17.2 / 18.4
+        - not run
+        - not run / 18.0
+      * - 3 pF on VR
+        - 25.4 / 19.5
+        - 26.4 / 19.9
+        - 24.5 / 19.0
+      * - 6 pF on VR
+        - 29.8 / 21.1
+        - 30.9 / 21.8
+        - 28.6 / 20.4
+      * - 6 pF on VR, MN4 gate low-passed by 8 nfets of L = 20 um gated by VDD and 5 pF
+        - 35.9 / 22.5
+        - no operating point
+        - 33.7 / 20.9
+      * - CC merged into CV, 3 pF on VR
+        - 32.4 / 32.6
+        - 32.4 / 32.3
+        - 29.2 / 30.9
+      * - CC merged into CV, 6 pF on VR (kept)
+        - 37.4 / 34.2
+        - 37.6 / 34.0
+        - 33.4 / 32.2
+
+   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
+
+Range step
+   VR follows the current per unit of MP6, and that current moved by 0.5 to 1.2 % between the ranges in the first design. The step of VREF was 0.82 % at tt, 0.54 % at ss_cold and 1.04 % at ff_hot at code 10000, and 1.16 % at ff_hot with code 11111 (dc bench, both ranges in one run). The largest part was MN4 against MN1. With its drain on pbias near 1.4 V against 0.44 V on MN1, drain-induced barrier lowering gave MN4 8.3 % more current than MN1 in the low-power range and 5.1 % in the fast range. MN4 now has a cascode (W = 4 um, L = 1 um) with its gate on VR, which holds MN4's drain near node 1. The next part is MP4 against MP5. MP4 is a diode whose source-drain voltage rises 70 to 80 mV in the fast range, while MP5 sits at VDD - VR. A small share of the pbias diode (XMP4L, W = 0.8 um, L = 8 um) is switched in for the low-power range alone. The halver's share of MP6 falls in the fast range and partly offsets the MP4 part, so the halver has no range copies. Copies of the halver, with the first sizes of XMP4L, reached 0.05 to 0.18 %, but they cost 160 devices of W = 1 um and L = 20 um and would overcorrect once the mirrors grew for noise. Copies of MP4 alone gave a step of about 27 %, because pbias then stays put and MP5 loses its fourfold current. The attempts, as range_step_pct at code 10000 / 11111 (scratch op decks except the first two rows, which are the dc bench), were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - ss_cold
+        - ff_hot
+      * - first design
+        - 0.819 / 0.811
+        - 0.540 / 0.564
+        - 1.035 / 1.155
+      * - halver range copies and XMP4L of W = 6.3 um
+        - 0.104 / 0.137
+        - 0.155 / 0.184
+        - 0.050 / 0.153
+      * - MN4 cascode alone
+        - 0.176 / 0.186
+        - 0.152 / 0.200
+        - 0.130 / 0.299
+      * - cascode and XMP4L of W = 2.0 um
+        - 0.272 / 0.280
+        - 0.154 / 0.143
+        - 0.387 / 0.232
+      * - cascode and XMP4L of W = 1.0 um
+        - 0.122 / 0.123
+        - 0.033 / 0.011
+        - 0.224 / 0.064
+      * - cascode and XMP4L of W = 0.8 um (kept)
+        - 0.073 / 0.073
+        - 0.014 / 0.039
+        - 0.182 / 0.021
+
+   With the larger mirrors of the next note and the ripple changes, the dc bench gives 0.003 / 0.032 % at tt, 0.015 / 0.016 % at ss_cold and 0.004 / 0.124 % at ff_hot. The cascode cuts the extra current that DIBL gave MN4, so the bias current and VREF fall by about 2 % and the trim codes move up by one or two.
+
+Noise
+   The flicker noise of the NMOS mirrors MN1, MN2, MN4 and MNQ set VREF's noise from 0.1 to 10 Hz: 77.7 uV rms at tt and 229.6 uV rms at ff_hot in the first design (noise bench, low-power), with MN1 and MN2 giving 95 % of it. The filter passes it at ff_hot, where its pole is near 80 Hz, and at ss_cold the pole lies far below 0.1 Hz. Each of the four mirrors is now a 6 x 6 array of the old unit (six series devices of W = 12 um, L = 4 um in 6 fingers), so W/L and the operating point stay and the area grows 36 times. MN0 stays one unit, because it sits inside the loop, where its noise is 0.7 uV, and a larger MN0 lowered its pole and cost 8 degrees of margin. The start-up time of the fast range grows with the mirror area and is the limit. The attempts, with noise in uV rms at ff_hot, low-power / fast (noise bench), and the worst phase margin and start-up over the three corners (loop and startup benches), were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mirrors
+        - Noise at ff_hot (uV)
+        - Least margin (deg)
+        - Start-up, low-power / fast (us)
+      * - one 2/4 unit (first design)
+        - 229.6 / not run
+        - 59.3
+        - 30.5 / 9.5
+      * - 5 x 5 arrays, MN0 one unit
+        - 48.0 / 33.1
+        - 57.5
+        - 33.7 / 11.0
+      * - 5 x 5 arrays, MN0 also 5 x 5
+        - 48.1 / 33.2
+        - 49.4
+        - not run
+      * - 6 x 6 arrays, MN0 one unit (kept)
+        - 41.7 / 28.7
+        - 55.4
+        - 34.4 / 13.3
+      * - 7 x 7 arrays
+        - 37.5 / 25.7
+        - 53.0
+        - 35.7 / 18.2
+      * - 9 x 9 arrays
+        - 32.3 / 21.9
+        - 47.8
+        - 60.9 / 26.0
+
+   With 6 x 6 arrays MN1 and MN2 still give 69 % of the noise power at ff_hot, and MP1, MP7 and the PTAT pair about 22 uV of the rest.
 
 Design failures
 ---------------
@@ -59,6 +170,24 @@ Start-up kick
 
 Slow settling in the fast range
    After the kick, the fast range was limited by the loop's own settling, a time constant of about 6 us with 8 pF on node 2. The fast range now switches in one copy of CV of about 1.4 pF instead of three of 2 pF. The crossover moves from 17 kHz to 39 kHz and VR settles in half the time, for a phase margin of 59.6 to 69.1 degrees instead of about 80 (loop bench, signoff run). The plan's 55 degrees still holds.
+
+Timer held through a supply dip
+   The first event circuit emptied the timer with an nfet driven by the kick node itself. After a 20 us dip to 0 V at ss_cold the kick node reached only 0.8 V, the nfet lost to the latch's pull-up, and the switch stayed open, leaving VREF 15.5 % low (events bench, event 5, ss_cold, low-power). The kick now drives a restoring stage, an lvt nfet against a weak pfet pull-up and then a static inverter, so the reset swings to VDD.
+
+Events in the first design
+   With the precharge closed only at power-up, the events bench at tt in the low-power range left VREF 0.77 % off after a RANGE toggle, 9.1 % after a TRIM MSB change and 2.2 % after a TRIM LSB change, 120 ms after the event. The supply dips left it within 0.005 %, because at tt the core kept its bias through them. The pin cells and the restoring stage above fixed every case.
+
+Runt at the trigger's level
+   The first runt of the events bench fell to 0.3 VDD, which at tt is 2 mV above the falling level of the trigger, so the pin never switched and the run tested nothing. The runt now falls to 0.2 VDD.
+
+Benches before release
+   The first ripple bench started its bursts at 80 ms, but in the fast range at ff_hot the switch opens about 82 ms after power-up, so the bench printed no figure. The bursts now start at 92 ms. For the same reason the events bench printed no figure in the fast range with ff devices and high capacitors, where the switch opens about 90 ms after power-up, so its event moved from 85 ms to 100 ms.
+
+False points in the supply sweep
+   At ss_cold in the fast range the supply sweep of the dc bench landed at two points on a false solution, with VH at 0.29 V and the latch closed, after the default iteration limit sent the solver to gmin stepping. The line figure read 119 %/V. The sweep now allows 500 iterations a point and gives 0.77 %/V.
+
+Operating point of the events bench
+   With the larger mirrors the first operating point of the events bench at ss_cold needed more than 100 iterations, and ngspice fell back to a transient operating point at zero current in four of the twelve ss_cold runs. The bench now allows 1000 iterations.
 
 Start-up time
 -------------
@@ -91,8 +220,85 @@ The attempts, as t_start_us at tt / ss_cold / ff_hot on the schematic (startup b
    * - kick capacitor to VDD and pbias pull-down
      - 28.7 / 30.5 / 25.7
      - 9.6 / 12.2 / 7.3
-   * - final sizes (node 2 pull-down W = 1 um, L = 1 um, CV copy 26 x 26 um)
+   * - node 2 pull-down W = 1 um, L = 1 um, CV copy 26 x 26 um
      - 28.6 / 30.3 / 25.3
      - 6.5 / 9.5 / 4.2
+   * - 6 pF on VR, CC merged into CV
+     - 37.4 / 39.8 / 34.7
+     - 8.8 / 11.4 / 6.2
+   * - 6 x 6 mirror arrays and the MN4 cascode
+     - 36.9 / 43.3 / 33.5
+     - 13.8 / 12.5 / 13.1
 
-"None" means the core ended at zero current. The last row is the signoff run. At ss, 1.62 V and 85 C with code 11111 (a single run outside CI), the final cell gave 34.6 us and 10.0 us. A core held in its zero-current state for 50 us restarts within about 19 us once released.
+"None" means the core ended at zero current. The last row is this design (startup bench at each corner). At ss, 1.62 V and 85 C with code 11111 (a single run outside CI, before the events changes), the cell gave 34.6 us and 10.0 us. A core held in its zero-current state for 50 us restarts within about 19 us once released.
+
+Crossings of the corners
+------------------------
+
+The corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The crossings that they leave out were run once outside CI with `make crossings`, which uses the corners of `runs/crossings.toml`, at gmin of 1e-15 (the benches as they are) and again at 1e-12 (copies of the dc, psr, startup and events decks with only gmin changed). The settle bench runs both values itself. Where the two values disagree, the table gives the worse one. Figures are on the schematic, low-power / fast. The events cases are 1 (RANGE toggle) and 5 (dip to 0 V for 20 us), with the event at 85 ms, except the fast range with high capacitors, which was run again with the event at 100 ms (see Benches before release).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VREF (V)
+     - Line (%/V)
+     - Range step (%)
+     - Least PSR (dB)
+     - VH PSR above 100 kHz (dB)
+     - Start-up (us)
+     - Supply current (uA)
+     - VREF after precharge (%)
+     - VREF after events 1 and 5 (%)
+   * - ff, 1.62 V, 85 C
+     - 0.490 / 0.491
+     - 0.96 / 0.87
+     - 0.037
+     - 47.0 / 42.7
+     - 36.2 / 35.2
+     - 34.9 / 13.9
+     - 1.47 / 5.94
+     - 0.0013 / 0.0001
+     - 0.0001 or less
+   * - ss, 1.98 V, -40 C
+     - 0.558 / 0.557
+     - 0.88 / 0.79
+     - 0.061
+     - 81.7 / 83.3
+     - 37.9 / 37.1
+     - 38.5 / 13.7
+     - 0.98 / 3.96
+     - 0.0085 / 0.0113
+     - 0.0086 or less
+   * - sf, 1.8 V, 27 C
+     - 0.580 / 0.580
+     - 0.91 / 1.09
+     - 0.010
+     - 81.7 / 82.6
+     - 36.5 / 36.1
+     - 37.1 / 13.2
+     - 1.26 / 5.09
+     - 0.0022 / 0.0018
+     - 0.0021 or less
+   * - fs, 1.8 V, 27 C
+     - 0.473 / 0.473
+     - 1.00 / 0.80
+     - 0.062
+     - 47.8 / 50.0
+     - 36.1 / 35.6
+     - 37.8 / 14.2
+     - 1.25 / 5.04
+     - 0.0024 / 0.0022
+     - 0.0008 or less
+   * - ff, 1.98 V, 85 C, high capacitors and resistors
+     - 0.492 / 0.492
+     - 0.96 / 0.87
+     - 0.004
+     - 46.3 / 48.5
+     - 34.5 / 35.0
+     - 44.2 / 8.8
+     - 1.48 / 5.96
+     - 0.0022 / 0.0004
+     - 0.0001 or less
+
+Every row of the specification and every project row among these is met at the crossings. The largest gmin disagreement is in the least PSR at ss and sf, where gmin of 1e-12 gives 81.7 dB against 91 dB at 1e-15 and the table gives the former, and in the settling time of the settle bench at ff, 1.62 V and 85 C in the low-power range. There VREF came within 0.1 % at 0.97 ms, and at gmin of 1e-15 the step of the switch's release at 54.9 ms took it outside 0.1 % for a moment, so the settling time reads 54.9 ms while the reading at 110 ms is 0.0013 % off.

@@ -50,15 +50,55 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
    * - R8
      - The halver cannot charge VREF before the switch opens. At ss_cold it carries picoamperes, so 1 pF alone has a time constant of milliseconds, and an early release leaves VREF low for days.
      - high
-     - The halver carries 50 pA at ss_cold, and the switch opens 36 to 68 ms after the core biases, after VREF has settled. The settle bench compares VREF with its dc value under a 1 pF load.
+     - The halver carries 50 pA at ss_cold, and the switch opens within 85 ms of power-up, after VREF has settled. The settle bench compares VREF with its dc value under a 1 pF load.
      - settle bench, row vref_precharged (VREF within 0.1 % of its dc value 110 ms after power-up). Run: signoff run, met; at ss_cold VREF is within 0.1 % at 16.5 ms (low-power) and 17.6 ms (fast), and ends 0.074 % from its dc value.
    * - R9
      - VREF does not follow a trim code change at -40 C, because the precharge switch stays open. A real trim then misreads the cold value.
      - high
-     - The trim procedure takes every reading after a power cycle, which repeats the precharge. In simulation every reading is a fresh operating point.
-     - trim bench, and a transient of a code step at ss_cold run once outside CI: 20 ms after the switch opened, code 10000 was changed to 11000. 30 ms later VH had risen by 18.4 mV while VREF had moved by 4 uV, so the case holds and the power cycle is required. An on-chip re-precharge on a TRIM or RANGE change has not been built.
+     - Every edge of a TRIM or RANGE pin closes the precharge again for the whole release delay (see 9 and 11 below). In simulation every reading of the trim search is a fresh operating point.
+     - trim bench, and events bench cases 2 and 3 (TRIM MSB change with 10 ns edges, TRIM LSB change with a 1 ms edge), row vref_after_event. Before the pin cells, a code step from 10000 to 11000 at ss_cold (a transient outside CI) raised VH by 18.4 mV while VREF moved by 4 uV in 30 ms.
    * - R10
      - With a slow supply ramp the precharge ends before VR reaches its final value.
      - high
-     - The release timer runs 36 to 68 ms after the core biases, longer than a 10 ms ramp.
+     - The release timer opens the switch 46 to 72 ms after the core biases, longer than a 10 ms ramp.
      - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp, and row vref_precharged. Run: signoff run, VREF within 0.1 % 9.5 to 26.3 ms after the ramp starts at every corner, before the switch opens.
+
+Review of the events change
+---------------------------
+
+The plan's Events section and the cells as first built were reviewed again, by hand from the netlists and the kit's model behaviour, looking for failures at events, limits and mode changes and against the budgets. The five findings that held follow, numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 8
+     - VH misses 30 dB at 100 kHz in the fast range. Node 2 sat 9 to 14 % off VDD above the loop bandwidth, and MP0 turned that into current. A VR capacitor large enough to fix it alone would break startup_fast at ss_cold.
+     - high
+     - CC merged into CV, so node 2 follows VDD above the loop bandwidth and MP0 injects nothing. 6 pF from VR to VSS against the junction coupling, sized with the fast-range gm of MP6 (about 1.5 us).
+     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: RIPPLE_STATE
+   * - 9
+     - A temperature change moves VH with no edge, and MP7 takes tens of minutes at -40 C to carry it to VREF, so a tester's cold reading is stale.
+     - high
+     - At each temperature the tester writes the code, toggles TRIM0 twice, waits 120 ms and reads VREF, with no power cycle. The datasheet states the filter's time constant at -40 C.
+     - The tester sequence is in the trim script's description and in the README. events bench case 3 (TRIM LSB change with a 1 ms edge), row vref_after_event. The datasheet is not written yet, so its statement of the time constant is open with the model.
+   * - 10
+     - A dip detector set by a VDD level fires on ripple at the 1.62 V floor and keeps the filter shorted.
+     - high
+     - A dip is the loss of bias: the kick node of the start-up cell rises only when nbias or VR has collapsed, with a capacitor and a weak pull-up as width filter and a restoring stage with a low trip point.
+     - events bench cases 5 (0 V for 20 us) and 6 (1.0 V for 1 us), row vref_after_event. ripple bench at ss_cold (1.62 V), row ripple_no_precharge. Run: DIP_STATE
+   * - 11
+     - Capacitive edge detectors miss slow pin edges, so a slow MSB change leaves VH 18.4 mV from a VREF that holds the old code.
+     - medium
+     - Each pin goes through a static CMOS Schmitt trigger, and an XOR of its level with a delayed copy empties the timer on every edge.
+     - events bench cases 1 to 4 (RANGE toggle, MSB with 10 ns edges, LSB with a 1 ms edge, runt to 0.2 VDD on the MSB), row vref_after_event. Run: PIN_STATE
+   * - 12
+     - The halver has no range copies, so its share of MP6 falls from 0.71 % to 0.18 % at ff_hot with code 11111, nearly all of the 0.2 % range budget.
+     - medium
+     - The step was traced to MN4 against MN1 (drain-induced barrier lowering) and MP4 against MP5, which the halver share partly offsets. MN4 has a cascode from VR, and a small share of the pbias diode is switched in for the low-power range. The halver has no range copies.
+     - dc bench prints range_step_pct (row vref_range_step) and range_step_code31_pct at every corner. Run: RANGE_STATE

@@ -5,12 +5,14 @@ bight-vref is an all-MOSFET, resistorless voltage reference for SKY130 (sky130A)
 ```
  VDD ─┬────────────┬───────────────┬──────────────┬───────────┐
       │            │               │              │           │
-  vref_startup   vref_ptat ─vptat─► vref_cgbc ─pbias─► vref_refgen ◄── vref_trimdac ◄── TRIM4..TRIM0
-  (kick, VREF    (composite        (MN0/MP0 loop,  (MP5 load,            
-   precharge)     PTAT pair)        CC, CV)         MP6 diode) ──VR──► vref_halver ──VH──► vref_lpf ──► VREF
-                                    │    ▲ RANGE                        (VR/2)              (MP7, MN6)
+  vref_startup   vref_ptat ─vptat─► vref_cgbc ─pbias─► vref_refgen ◄── vref_trimdac ◄── vref_pin ◄── TRIM4..TRIM0
+  (kick, timer,  (composite        (MN0/MP0 loop,  (MP5 load,
+   VREF           PTAT pair)        CV)             MP6 diode) ──VR──► vref_halver ──VH──► vref_lpf ──► VREF
+   precharge) ◄── timer reset ◄─────────────────────────────────────── vref_pin ◄── RANGE   (VR/2)   (MP7, MN6)
                                     └──► IBIAS
 ```
+
+Each of RANGE and TRIM4 to TRIM0 enters through a pin cell (`vref_pin`): a Schmitt trigger gives the decoders a clean level, and every edge of that level empties the release timer of `vref_startup`, which closes the VREF precharge again. A loss of bias during a supply dip does the same.
 
 The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The top cell `spice/bight_vref.spice` is hand-written SPICE, and the estimated wire loads of the schematic sit in `spice/wire_loads.spice`. The trim procedure is `scripts/trim.py`.
 
@@ -43,12 +45,16 @@ Over the three corners every row is met on the schematic except the model's agre
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | 0 V | |
-| RANGE | input, static | 0 or VDD | 0 low-power, VDD fast (four times the bias) |
-| TRIM4 to TRIM0 | input, static | 0 or VDD | TRIM4 is the MSB; a higher code gives more MP6 current; 10000 is untrimmed |
+| RANGE | input | 0 or VDD | 0 low-power, VDD fast (four times the bias) |
+| TRIM4 to TRIM0 | input | 0 or VDD | TRIM4 is the MSB; a higher code gives more MP6 current; 10000 is untrimmed |
 | VREF | output | 0.45 to 0.60 V | up to 1 pF, no dc load |
 | IBIAS | output, sourcing | 100 nA low-power, 400 nA fast | compliance 0.2 V to VDD - 0.4 V |
 
-VREF follows a change of TRIM or RANGE only after a power cycle, because the filter's pseudo-resistor takes seconds to days to recharge it. After power-up, VREF is valid once the precharge switch opens, 36 to 68 ms after the core biases.
+After power-up, VREF is valid once the precharge switch opens, within 85 ms of power-up at the three corners of the specification (about 90 ms with ff devices and high capacitors). An edge of RANGE or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (46 to 72 ms over the corners), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
+
+## Trim on a tester
+
+The trim is a successive-approximation search in the low-power range that compares VREF at -40 and 85 C. At each temperature the tester writes the code, toggles TRIM0 twice so that the precharge closes again, waits 120 ms and reads VREF. The simulated search in `scripts/trim.py` reads operating points instead.
 
 ## Set-up
 
