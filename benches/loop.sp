@@ -3,7 +3,8 @@ bight-vref loop: bias-loop phase margin by Tian's double injection at the gate o
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
 vvdd VDD 0 {vdd}
-.option gmin=1e-15
+* at ss_cold the operating point needs more than the default 100 iterations
+.option gmin=1e-15 itl1=1000
 
 * the loop broken between nbias and ngate; the ptat sink sits on the mn1 side so every loop path crosses it
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias ngate bight_vref_core

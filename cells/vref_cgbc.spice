@@ -70,5 +70,5 @@ XMS9 gdiode RANGE pbias VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ; joins 
 XMS10 gdiode rangeb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; parks it off in the fast range
 
 * bias output
-XMP7 IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=84 L=8 nf=12 ; 12 units, 100 nA with the drain near 0.7 V
+XMP7 IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=98 L=8 nf=14 ; 14 units, 100 nA with the drain near 0.7 V once the MN4 cascode took the extra DIBL current out of pbias
 .ends

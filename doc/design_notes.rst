@@ -22,13 +22,13 @@ Release of the VREF precharge
    The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The switch opens 46 to 72 ms after an event (events bench, every corner and both ranges) and within 85 ms of power-up at the three corners, about 90 ms with ff devices and high capacitors. The events bench checks that the switch is open before its event at 100 ms. The settle bench shows VREF within 0.1 % of its dc value 0.94 to 18.9 ms after a 10 us ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15 (settle bench at each corner). After a 10 ms ramp it takes 9.4 to 27.4 ms from the start of the ramp, still before release.
 
 Trim step
-   A sweep of every code at tt in the low-power range (single deck outside CI, five temperatures from -40 to 85 C) moves the box TC by 29 ppm/C per code at code 00000 and by 13 ppm/C at code 11111, inside the plan's 30 ppm/C. The TC is least between codes 16 and 17 (27.9 ppm/C at 17), where the curvature of VR sets the floor. The search picks code 16 (35 ppm/C) because the cold reading at 17 is 0.08 mV below the hot one.
+   A sweep of every code at tt in the low-power range (single deck outside CI, five temperatures from -40 to 85 C) moves the box TC by 29 ppm/C per code at code 00000 and by 13 ppm/C at code 11111, inside the plan's 30 ppm/C. The TC is least between codes 16 and 17 (27.9 ppm/C at 17), where the curvature of VR sets the floor. The search picks code 16 (35 ppm/C) because the cold reading at 17 is 0.08 mV below the hot one. That sweep was run on the first design. With the MN4 cascode and the larger mirrors the search ends at code 18 at tt (29.5 ppm/C, signoff run), and the sweep has not been repeated.
 
 Spread of VREF
-   The untrimmed VREF spreads by 4.2 % (low-power) and 3.0 % (fast) sigma/mean over 30 mismatch samples at tt (trim bench, signoff run), above the plan's 2 %. The specification asks only that it be reported. The trim still finds codes 15 to 20 for every sample, inside the 0 to 31 range.
+   In the first design the untrimmed VREF spread by 4.2 % (low-power) and 3.0 % (fast) sigma/mean over 30 mismatch samples at tt (trim bench, signoff run), above the plan's 2 %, with codes 15 to 20. The 6 x 6 mirror arrays, sized for noise, also cut the mismatch: the spread is now 1.3 % (low-power) and 0.8 % (fast), and the trim finds codes 17 to 19 for every sample (trim bench, signoff run in CI). The specification asks only that the spread be reported.
 
 Events
-   MN6 holds VREF behind a filter of teraohms or more, so VREF follows a change of VH only while the precharge switch is closed. Every event therefore empties the release timer, which closes the switch again for the whole release delay. Each of RANGE and TRIM4 to TRIM0 goes through a pin cell (vref_pin): a static CMOS Schmitt trigger, a clean level for the decoders, two nbias-starved delay stages and a transmission-gate XOR of the level and its delayed copy. The XOR output is high for a few microseconds after every edge of the level, in either direction and at any edge rate, and drives an nfet that empties the timer capacitor. The trigger switches at 0.61 to 0.63 VDD rising and 0.28 to 0.31 VDD falling over the three corners (single-cell deck outside CI), so a runt that crosses the falling level makes one event on the way down and one on the way back. A supply dip is seen as loss of bias, not as a VDD level. The kick node of the start-up cell rises only when nbias or VR has collapsed and VDD - VR exceeds a PMOS threshold, and its 50 fF capacitor and weak pull-up filter the width. A restoring stage (an lvt inverter with a weak pull-up, then a static inverter) turns the kick into a full-swing reset of the timer. A dip to 1.0 V for 1 us sits at the edge of the width filter. At ss_cold it leaves the core biased and does not fire, and VREF ends within 0.01 % (events bench, event 6). At tt it fires, and in the fast range it empties the timer only in part, so the switch opens again 13 ms later, with VREF within 0.006 %. The same dip for 30 us, 200 us or 1 ms fired at tt, and for 1 ms at ss_cold (single runs outside CI, before the mirror and ripple changes). None of the pin or dip detectors draws static current: the supply current at the end of the start-up transient is the same as before they were added, within 0.2 nA at ff_hot (startup bench, low-power range, at tt, ss_cold and ff_hot, before and after the detectors were added).
+   MN6 holds VREF behind a filter of teraohms or more, so VREF follows a change of VH only while the precharge switch is closed. Every event therefore empties the release timer, which closes the switch again for the whole release delay. Each of RANGE and TRIM4 to TRIM0 goes through a pin cell (vref_pin): a static CMOS Schmitt trigger, a clean level for the decoders, two nbias-starved delay stages and a transmission-gate XOR of the level and its delayed copy. The XOR output is high for a few microseconds after every edge of the level, in either direction and at any edge rate, and drives an nfet that empties the timer capacitor. The trigger switches at 0.61 to 0.63 VDD rising and 0.28 to 0.31 VDD falling over the three corners (single-cell deck outside CI), so a runt that crosses the falling level makes one event on the way down and one on the way back. A supply dip is seen as loss of bias, not as a VDD level. The kick node of the start-up cell rises only when nbias or VR has collapsed and VDD - VR exceeds a PMOS threshold, and its 50 fF capacitor and weak pull-up filter the width. A restoring stage (an lvt inverter with a weak pull-up, then a static inverter) turns the kick into a full-swing reset of the timer. A dip to 1.0 V for 1 us sits at the edge of the width filter. At ss_cold it leaves the core biased and does not fire, and VREF ends within 0.01 % (events bench, event 6). At tt it fires, and in the fast range it empties the timer only in part, so the switch opens again 16 ms later, with VREF within 0.006 %. The same dip for 30 us, 200 us or 1 ms fired at tt, and for 1 ms at ss_cold (single runs outside CI, before the mirror and ripple changes). After every event VREF is within 0.027 % of its new dc value 120 ms later, at every corner and in both ranges (events bench, signoff run), and the switch opens again 46 to 72 ms after a full reset. None of the pin or dip detectors draws static current: the supply current at the end of the start-up transient is the same as before they were added, within 0.2 nA at ff_hot (startup bench, low-power range, at tt, ss_cold and ff_hot, before and after the detectors were added).
 
 Supply ripple on VH
    In the first design VH followed the supply at -17 to -18 dB from 10 kHz to 80 MHz (psr bench with VH added, tt and ff_hot). Two paths set it. Above about 1 MHz VR sits on a capacitive divider between about 0.09 pF of coupling to VDD (drain junctions of MP5 and the trim legs, their gate-drain overlap, and the gates of the kick pull-up) and its own capacitance to ground. Near 100 kHz in the fast range, node 2 sat 9 to 14 % off VDD because CC tied it to nbias, and MP0 turned that into a current. CC is now part of CV (W = L = 34 um, the same dominant pole), so node 2 follows VDD above the loop bandwidth, and a 6 pF MIM capacitor from VR to VSS shunts the junction coupling. With the fast-range gm of MP6 its time constant is about 1.5 us. The attempts are below, as vh_psr_hf_db from 100 kHz to 80 MHz (psr bench with VH, low-power / fast, schematic). The MN4 low-pass of the plan was tried and dropped because its resistor, a stack of nfets with their gates on VDD, coupled the supply into MN4's gate through its own channel.
@@ -65,7 +65,7 @@ Supply ripple on VH
         - 37.6 / 34.0
         - 33.4 / 32.2
 
-   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
+   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.037 % or less (ff_hot, low-power, ripple bench, signoff run). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
 
 Range step
    VR follows the current per unit of MP6, and that current moved by 0.5 to 1.2 % between the ranges in the first design. The step of VREF was 0.82 % at tt, 0.54 % at ss_cold and 1.04 % at ff_hot at code 10000, and 1.16 % at ff_hot with code 11111 (dc bench, both ranges in one run). The largest part was MN4 against MN1. With its drain on pbias near 1.4 V against 0.44 V on MN1, drain-induced barrier lowering gave MN4 8.3 % more current than MN1 in the low-power range and 5.1 % in the fast range. MN4 now has a cascode (W = 4 um, L = 1 um) with its gate on VR, which holds MN4's drain near node 1. The next part is MP4 against MP5. MP4 is a diode whose source-drain voltage rises 70 to 80 mV in the fast range, while MP5 sits at VDD - VR. A small share of the pbias diode (XMP4L, W = 0.8 um, L = 8 um) is switched in for the low-power range alone. The halver's share of MP6 falls in the fast range and partly offsets the MP4 part, so the halver has no range copies. Copies of the halver, with the first sizes of XMP4L, reached 0.05 to 0.18 %, but they cost 160 devices of W = 1 um and L = 20 um and would overcorrect once the mirrors grew for noise. Copies of MP4 alone gave a step of about 27 %, because pbias then stays put and MP5 loses its fourfold current. The attempts, as range_step_pct at code 10000 / 11111 (scratch op decks except the first two rows, which are the dc bench), were:
@@ -102,7 +102,7 @@ Range step
         - 0.014 / 0.039
         - 0.182 / 0.021
 
-   With the larger mirrors of the next note and the ripple changes, the dc bench gives 0.003 / 0.032 % at tt, 0.015 / 0.016 % at ss_cold and 0.004 / 0.124 % at ff_hot. The cascode cuts the extra current that DIBL gave MN4, so the bias current and VREF fall by about 2 % and the trim codes move up by one or two.
+   With the larger mirrors of the next note and the ripple changes, the dc bench gives 0.003 / 0.032 % at tt, 0.015 / 0.016 % at ss_cold and 0.004 / 0.124 % at ff_hot. The cascode cuts the extra current that DIBL gave MN4, so VREF falls by about 2 % and the trim codes move up by one or two (18 at tt, 19 at ss_cold and 17 at ff_hot, and 17 to 19 over the mismatch samples). The IBIAS leg got two more units to stay near 100 nA.
 
 Noise
    The flicker noise of the NMOS mirrors MN1, MN2, MN4 and MNQ set VREF's noise from 0.1 to 10 Hz: 77.7 uV rms at tt and 229.6 uV rms at ff_hot in the first design (noise bench, low-power), with MN1 and MN2 giving 95 % of it. The filter passes it at ff_hot, where its pole is near 80 Hz, and at ss_cold the pole lies far below 0.1 Hz. Each of the four mirrors is now a 6 x 6 array of the old unit (six series devices of W = 12 um, L = 4 um in 6 fingers), so W/L and the operating point stay and the area grows 36 times. MN0 stays one unit, because it sits inside the loop, where its noise is 0.7 uV, and a larger MN0 lowered its pole and cost 8 degrees of margin. The start-up time of the fast range grows with the mirror area and is the limit. The attempts, with noise in uV rms at ff_hot, low-power / fast (noise bench), and the worst phase margin and start-up over the three corners (loop and startup benches), were:
@@ -139,7 +139,7 @@ Noise
         - 47.8
         - 60.9 / 26.0
 
-   With 6 x 6 arrays MN1 and MN2 still give 69 % of the noise power at ff_hot, and MP1, MP7 and the PTAT pair about 22 uV of the rest.
+   The signoff run gives 41.6 uV at ff_hot and 13.8 uV at tt in the low-power range. With 6 x 6 arrays MN1 and MN2 still give 69 % of the noise power at ff_hot, and MP1, MP7 and the PTAT pair about 22 uV of the rest.
 
 Design failures
 ---------------
@@ -186,8 +186,8 @@ Benches before release
 False points in the supply sweep
    At ss_cold in the fast range the supply sweep of the dc bench landed at two points on a false solution, with VH at 0.29 V and the latch closed, after the default iteration limit sent the solver to gmin stepping. The line figure read 119 %/V. The sweep now allows 500 iterations a point and gives 0.77 %/V.
 
-Operating point of the events bench
-   With the larger mirrors the first operating point of the events bench at ss_cold needed more than 100 iterations, and ngspice fell back to a transient operating point at zero current in four of the twelve ss_cold runs. The bench now allows 1000 iterations.
+Operating points at ss_cold
+   With the larger mirrors the first operating point of the events bench at ss_cold needed more than 100 iterations, and ngspice fell back to a transient operating point at zero current in four of the twelve ss_cold runs. In the loop bench the same fallback in the fast range at ss_cold found an unsettled point with 328 nA of IBIAS instead of 274 nA and a phase margin of 60.4 degrees instead of 59.2. Both benches now allow 1000 iterations.
 
 Start-up time
 -------------

@@ -18,26 +18,31 @@ The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_sc
 
 ## Results at tt
 
-Schematic, from `signoff run signoff/vref.toml` (benches at tt, 1.8 V, 27 C, code 10000). The full table over corners is left by each run in `build/signoff/vref/spec/table.md`.
+Schematic, from `signoff run signoff/vref.toml` in CI (benches at tt, 1.8 V, 27 C, code 10000). The full table over corners is left by each run in `build/signoff/vref/spec/table.md`.
 
 | Figure | Bench | Low-power | Fast | Limit |
 |---|---|---|---|---|
-| VREF, untrimmed | dc | 0.5345 V | 0.5301 V | 0.45 to 0.60 V |
-| VR | dc | 1.0690 V | 1.0603 V | |
-| VPTAT | dc | 100.61 mV | 100.80 mV | |
-| Line regulation | dc | 1.36 %/V | 0.96 %/V | 6 %/V or less |
-| Least PSR, 10 Hz to 80 MHz | psr | 76.4 dB | 79.3 dB | 30 dB or more |
-| PSR at 10 MHz | psr | 81.6 dB | 83.4 dB | 45 dB (stretch) |
-| Supply current | startup | 1.30 uA | 5.09 uA | 2 uA and 8 uA or less |
-| Start-up of VR to 1 % | startup | 28.6 us | 6.5 us | 100 us and 20 us or less |
-| VREF to 0.1 % after power-up | settle | 1.75 ms | 1.82 ms | reported |
-| Bias-loop phase margin | loop | 81.4 deg | 62.9 deg | 45 deg or more |
-| TC after trim, -40 to 85 C | trim | 35.1 ppm/C | 39.9 ppm/C | 120 ppm/C or less |
-| Trim code found | trim | 16 | 16 | |
+| VREF, untrimmed | dc | 0.5241 V | 0.5241 V | 0.45 to 0.60 V |
+| VR | dc | 1.0483 V | 1.0483 V | |
+| VPTAT | dc | 101.09 mV | 101.10 mV | |
+| VREF step between the ranges | dc | 0.003 % | 0.003 % | 0.2 % or less |
+| Line regulation (largest minus smallest VREF) | dc | 0.92 %/V | 0.83 %/V | 6 %/V or less |
+| Least PSR, 10 Hz to 80 MHz | psr | 79.7 dB | 81.2 dB | 30 dB or more |
+| PSR at 10 MHz | psr | 90.6 dB | 90.6 dB | 45 dB (stretch) |
+| Least PSR of VH, 100 kHz to 80 MHz | psr | 36.9 dB | 36.4 dB | 30 dB (stretch) |
+| Supply current | startup | 1.27 uA | 5.12 uA | 2 uA and 8 uA or less |
+| Start-up of VR to 1 % | startup | 37.0 us | 13.8 us | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up | settle | 1.85 ms | 1.90 ms | reported |
+| Bias-loop phase margin | loop | 70.0 deg | 57.1 deg | 45 deg or more |
+| VREF 120 ms after an event, worst of six | events | 0.006 % | 0.006 % | 0.1 % or less |
+| Shift of VREF's mean under 50 mV of ripple | ripple | 0.0003 % | 0.0001 % | 0.05 % or less |
+| VREF noise, 0.1 to 10 Hz | noise | 13.8 uV | 9.3 uV | 50 uV (stretch) |
+| TC after trim, -40 to 85 C | trim | 29.5 ppm/C | 29.9 ppm/C | 120 ppm/C or less |
+| Trim code found | trim | 18 | 18 | |
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row is met on the schematic except the model's agreement, which waits for the Verilog-A model. The least PSR over the corners is 42.5 dB (ff_hot, low-power), and the least phase margin is 59.6 degrees (ff_hot, fast). The open items are listed in `signoff/pending`.
+Over the three corners every row is met on the schematic except the model's agreement, which waits for the Verilog-A model. The worst figures over the corners are a least PSR of 46.4 dB (ff_hot, low-power), a phase margin of 55.1 degrees (ff_hot, fast), a start-up of 43.3 us (ss_cold, low-power), VREF 0.027 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.037 % (ff_hot, low-power), a range step of 0.015 % (ss_cold) and 0.12 % with code 11111 (ff_hot), and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The crossings of the corners are in the design notes, and the open items are listed in `signoff/pending`.
 
 ## Ports
 
