@@ -81,7 +81,7 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - VH misses 30 dB at 100 kHz in the fast range. Node 2 sat 9 to 14 % off VDD above the loop bandwidth, and MP0 turned that into current. A VR capacitor large enough to fix it alone would break startup_fast at ss_cold.
      - high
      - CC merged into CV, so node 2 follows VDD above the loop bandwidth and MP0 injects nothing. 6 pF from VR to VSS against the junction coupling, sized with the fast-range gm of MP6 (about 1.5 us).
-     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. The mean of VREF moves by 0.037 % or less (ff_hot, low-power, against 0.063 % in the first design), the switch stays open, VH keeps 32.9 dB or more from 100 kHz to 80 MHz, and startup_fast is 12.5 us at ss_cold.
+     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. The mean of VREF moves by 0.036 % or less (ff_hot, low-power, against 0.063 % in the first design), the switch stays open, VH keeps 32.9 dB or more from 100 kHz to 80 MHz, and startup_fast is 12.6 us at ss_cold.
    * - 9
      - A temperature change moves VH with no edge, and MP7 takes tens of minutes at -40 C to carry it to VREF, so a tester's cold reading is stale.
      - high

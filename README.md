@@ -42,7 +42,7 @@ Schematic, from `signoff run signoff/vref.toml` in CI (benches at tt, 1.8 V, 27 
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row is met on the schematic except the model's agreement, which waits for the Verilog-A model. The worst figures over the corners are a least PSR of 46.4 dB (ff_hot, low-power), a phase margin of 55.1 degrees (ff_hot, fast), a start-up of 43.3 us (ss_cold, low-power), VREF 0.027 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.037 % (ff_hot, low-power), a range step of 0.015 % (ss_cold) and 0.12 % with code 11111 (ff_hot), and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The crossings of the corners are in the design notes, and the open items are listed in `signoff/pending`.
+Over the three corners every row is met on the schematic except the model's agreement, which waits for the Verilog-A model. The worst figures over the corners are a least PSR of 46.4 dB (ff_hot, low-power), a phase margin of 55.1 degrees (ff_hot, fast), a start-up of 43.4 us (ss_cold, low-power), VREF 0.027 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.036 % (ff_hot, low-power), a range step of 0.015 % (ss_cold) and 0.12 % with code 11111 (ff_hot), and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The crossings of the corners are in the design notes, and the open items are listed in `signoff/pending`.
 
 ## Ports
 
