@@ -5,7 +5,7 @@ XMN2 pinb PIN sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; upper stack dev
 XMN3 VDD pinb sn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; feedback, lifts the rising threshold near 0.6 VDD
 XMP1 sp PIN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; upper stack device, twice the nmos width for mobility
 XMP2 pinb PIN sp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; lower stack device
-XMP3 VSS pinb sp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; feedback, lowers the falling threshold near 0.4 VDD
+XMP3 VSS pinb sp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ; feedback, lowers the falling threshold near 0.3 VDD
 
 * clean level for the decoders
 XMN4 LEVEL pinb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, drives the range or trim decoder

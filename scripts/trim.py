@@ -239,9 +239,10 @@ def main(argv=None):
         folder = Path(setting("SIGNOFF_DIR"))
         vdd = number_setting("SIGNOFF_VDD")
         temperature = number_setting("SIGNOFF_TEMP")
-        fast = setting("SIGNOFF_FAST")
-        if fast not in ("0", "1", "0.0", "1.0"):
-            raise TrimError(f"SIGNOFF_FAST = {fast!r}, expected 0 or 1")
+        fast_text = setting("SIGNOFF_FAST")
+        fast = {"0": False, "0.0": False, "1": True, "1.0": True}.get(fast_text)
+        if fast is None:
+            raise TrimError(f"SIGNOFF_FAST = {fast_text!r}, expected 0 or 1")
         for path in (header, netlist, options.top, options.wires):
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
@@ -253,7 +254,7 @@ def main(argv=None):
         # ngspice writes its model-check report into the working folder
         os.chdir(folder)
         bench = Bench(Ngspice(options.library), deck, vdd)
-        tc, code, untrimmed = trim(bench, fast in ("1", "1.0"), temperature)
+        tc, code, untrimmed = trim(bench, fast, temperature)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
