@@ -3,12 +3,14 @@ BENCHES := dc psr startup settle loop events ripple noise trim
 CROSSING_RUNS := dc psr startup settle events:1 events:5
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/bight_vref_core.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist tt test unit signoff check-schematics crossings clean
+.PHONY: all schematics netlist layout coupling tt test unit signoff check-schematics crossings clean
 
-all: netlist
+all: netlist layout
 
 # schematics are typed out from the device lists and committed
 schematics: $(CELLS:%=xschem/%.sch)
@@ -16,7 +18,24 @@ schematics: $(CELLS:%=xschem/%.sch)
 xschem/%.sch xschem/%.sym: cells/%.spice scripts/draw_schematic.tcl
 	tclsh scripts/draw_schematic.tcl $< xschem
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/bight_vref_core.spice
+
+# the drawn core's schematic: its blocks and the hand-written level that joins them
+build/netlist/bight_vref_core.spice: $(NETLISTS) spice/bight_vref_core.spice
+	cat $(NETLISTS) spice/bight_vref_core.spice > $@
+
+layout: $(LAYOUT)
+
+# extracted capacitance from the supply to the quiet nets
+coupling: netlist layout
+	signoff extract signoff/vref_layout.toml
+	tclsh scripts/coupling.tcl build/extracted/bight_vref_core.spice
+
+# magic reads an old cell of the same name before drawing, so the folder starts empty
+$(LAYOUT): layout/*.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bight_vref_core.tcl < /dev/null > magic.log 2>&1
+	@grep -q "^extent" build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
 
 # xschem exits 1 without a netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -35,14 +54,14 @@ check-schematics:
 	done
 
 # main job: every bench at the typical corner, then its table
-tt: netlist
+tt: netlist layout coupling
 	@for bench in $(BENCHES); do \
 	    signoff sim signoff/vref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@tclsh scripts/tt_table.tcl $(BENCHES)
 
 # the corners that the three of the specification do not cover, once outside CI
-crossings: netlist
+crossings: netlist layout
 	@status=0; for corner in ff_low_hot ss_high_cold sf fs ff_high_caps; do \
 	    for run in $(CROSSING_RUNS); do \
 	        bench=$${run%%:*}; event=$${run#*:}; \
@@ -54,13 +73,13 @@ crossings: netlist
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-test: check-schematics unit signoff
+test: check-schematics unit coupling signoff
 
 clean:
 	rm -rf build

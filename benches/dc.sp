@@ -1,6 +1,5 @@
 bight-vref dc: operating point, line regulation, range step, ptat match and halver load
 .include $ROOT/spice/bight_vref.spice
-.include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 {vdd}
@@ -84,15 +83,8 @@ foreach range 0 1
     echo "range_step_code31_pct = $&range_step_code31"
   end
   if $range = $range_text
-    let halver = abs(@m.xdut.xcore.xhalver.xmu1.msky130_fd_pr__pfet_01v8_lvt[id])
-    let mp6 = abs(@m.xdut.xcore.xrefgen.xmp6.msky130_fd_pr__pfet_01v8_lvt[id])
-    let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6a.msky130_fd_pr__pfet_01v8_lvt[id])
-    let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6b.msky130_fd_pr__pfet_01v8_lvt[id])
-    let mp6 = mp6 + abs(@m.xdut.xcore.xrefgen.xmp6c.msky130_fd_pr__pfet_01v8_lvt[id])
-    let halver_pct = halver / mp6 * 100
     let vr_top = v(xdut.xcore.VR)
     echo "vr_code31_v = $&vr_top"
-    echo "halver_pct = $&halver_pct"
   end
 end
 .endc

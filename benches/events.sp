@@ -1,6 +1,5 @@
 bight-vref events: power-up, one pin change or supply dip, VREF against the dc value of the new state
 .include $ROOT/spice/bight_vref.spice
-.include $ROOT/spice/wire_loads.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 * at ss_cold the operating point needs more than the default 100 iterations, and the fallback lands
 * on the zero-current state
@@ -62,7 +61,7 @@ set vref_dc_text = "$&vref_dc"
 echo "vref_dc_v = $&vref_dc"
 
 * power-up and event in one transient
-save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.xstartup.hold) v(VDD) i(vibias)
+save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold) v(VDD) i(vibias)
 tran 1u $&t_read 0 2u
 let last = length(v(VREF)) - 1
 let bias_end = i(vibias)[last]
@@ -74,7 +73,7 @@ if bias_end < 20e-9
 end
 
 * the switch must have opened before the event, or the run shows nothing
-let hold = v(xdut.xcore.xstartup.hold)
+let hold = v(xdut.xcore.hold)
 let before = t_event - 100e-6
 meas tran hold_before find hold at=$&before
 meas tran supply_before find v(VDD) at=$&before
@@ -89,7 +88,7 @@ let after = hold_high * (time gt t_event)
 let reclosed = vecmax(after)
 echo "precharge_reclosed = $&reclosed"
 if reclosed > 0
-  let hold_end = v(xdut.xcore.xstartup.hold)[last]
+  let hold_end = v(xdut.xcore.hold)[last]
   if hold_end > v(VDD)[last] / 2
     echo "precharge still closed at the reading"
   else

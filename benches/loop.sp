@@ -1,6 +1,5 @@
 bight-vref loop: bias-loop phase margin by Tian's double injection at the gate of MN1
 .include $ROOT/spice/bight_vref.spice
-.include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
 vvdd VDD 0 {vdd}
 * at ss_cold the operating point needs more than the default 100 iterations

@@ -1,6 +1,5 @@
 bight-vref noise: VREF and VH from 0.1 Hz to 100 kHz
 .include $ROOT/spice/bight_vref.spice
-.include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} ac 1

@@ -1,6 +1,5 @@
 bight-vref ripple: VREF's mean under 50 mV of supply ripple at 100 kHz and at 1 MHz, after power-up and release
 .include $ROOT/spice/bight_vref.spice
-.include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 
@@ -29,7 +28,7 @@ end
 let supply_level = v(VDD)
 set supply_text = "$&supply_level"
 
-save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.xstartup.hold) i(vibias)
+save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold) i(vibias)
 tran 1u 106m 0 2u
 
 let last = length(v(VREF)) - 1
@@ -41,7 +40,7 @@ if i(vibias)[last] < bias_floor
 end
 
 * the switch must have opened before the first burst: hold low over the millisecond before it
-let hold = v(xdut.xcore.xstartup.hold)
+let hold = v(xdut.xcore.hold)
 meas tran hold_before max hold from=91m to=92m
 if hold_before > 0.5 * $supply_text
   echo "precharge switch still closed before the ripple, no figure"

@@ -11,7 +11,10 @@ XMP2U2 node2 node1 vptat vptat sky130_fd_pr__pfet_01v8_hvt W=1 L=20 nf=1 ; MP2 u
 * gate regulation
 XMP0 nbias node2 VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=20 nf=1 ; copy of MP1, holds node2 at node1
 XMN0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ; mirror master, diode on node3, one unit keeps its pole high and the loop hides its noise
-XCV node2 VDD sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 ; dominant pole at node2, all to VDD so that node2 follows ripple above the loop bandwidth and MP0 injects no current
+XCV1 node2 VDD sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 ; dominant pole at node2, all to VDD so that node2 follows ripple above the loop bandwidth and MP0 injects no current
+XCV2 node2 VDD sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 ; one of four squares, the kit draws MIM plates up to 30 um
+XCV3 node2 VDD sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 ; one of four squares
+XCV4 node2 VDD sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 ; one of four squares
 
 * fast range compensation
 XCVA cfast VDD sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 ; 1.4 pF, fast-range crossover near 38 kHz settles start-up in 10 us and leaves 63 degrees

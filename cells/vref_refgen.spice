@@ -7,7 +7,10 @@ XMP6 mid VSS VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; upper half of a
 XMP6L VSS VSS mid VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; lower half of the stack, common gate
 
 * ripple shunt
-XCVR VR VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55 MF=1 ; 6 pF against about 0.09 pF that MP5, the trim legs and the kick couple from VDD, 1.5 us with the fast-range gm of MP6 (about 4 uS)
+XCVR1 VR VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 ; 6 pF in four squares against about 0.09 pF that MP5, the trim legs and the kick couple from VDD, 1.5 us with the fast-range gm of MP6 (about 4 uS)
+XCVR2 VR VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 ; one of four squares, the kit draws MIM plates up to 30 um
+XCVR3 VR VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 ; one of four squares
+XCVR4 VR VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 ; one of four squares
 
 * fast range copies
 XMP6A midA gfast VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=13.8 nf=1 ; copy of MP6, upper half

@@ -1,4 +1,4 @@
-.subckt vref_startup VDD VSS RANGE nbias node2 pbias VR VH VREF timer
+.subckt vref_startup VDD VSS RANGE nbias node2 pbias VR VH VREF timer hold
 * range decode
 XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
@@ -34,7 +34,10 @@ XMT14 tn11 tref tn10 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 seri
 XMT15 timer tref tn11 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of 8 series segments
 
 * timing capacitor
-XC1 timer VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 ; 2 pF, release about 40 ms after bias at ss_cold
+XC1A timer VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 ; 2 pF in four squares, release about 40 ms after bias at ss_cold
+XC1B timer VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 ; one of four squares, the kit draws MIM plates up to 30 um
+XC1C timer VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 ; one of four squares
+XC1D timer VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 ; one of four squares
 
 * timer reset while the core is out of bias
 XMR1 restartb kick VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ; lvt, trips on the 0.8 V that the kick reaches at ss_cold

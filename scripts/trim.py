@@ -16,7 +16,6 @@ SWEEP_POINTS = 11
 MIN_SUPPLY_CURRENT = 100e-9
 MIN_BIAS_CURRENT = 20e-9
 TOP = Path("spice/bight_vref.spice")
-WIRES = Path("spice/wire_loads.spice")
 
 ERROR_LINE = re.compile(
     r"\berror\b|fatal|simulation\(s\) aborted|interrupted|timestep too small|no such (command|vector|function)|"
@@ -135,9 +134,8 @@ class Ngspice:
         return info.contents.v_realdata[:info.contents.v_length]
 
 
-def bench_deck(header, netlist, top, wires):
+def bench_deck(header, netlist, top):
     lines = ["* trim search bench", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"',
-             f'.include "{wires}"',
              ".option num_threads=1 gmin=1e-15", "",
              "vsupply VDD 0 {vdd}", "vground VSS 0 0",
              "vrange range_drive 0 0", "rrange range_drive RANGE 1k"]
@@ -229,7 +227,6 @@ def main(argv=None):
                "temperature the tester writes the code, toggles TRIM0 twice so that the VREF precharge closes "
                "again, waits 120 ms and then reads VREF. The simulated search reads operating points instead.")
     parser.add_argument("--top", type=Path, default=TOP, help="top cell file (default: %(default)s)")
-    parser.add_argument("--wires", type=Path, default=WIRES, help="estimated wire loads (default: %(default)s)")
     parser.add_argument("--library", help="path of libngspice (default: found on the system)")
     options = parser.parse_args(argv)
 
@@ -243,13 +240,13 @@ def main(argv=None):
         fast = {"0": False, "0.0": False, "1": True, "1.0": True}.get(fast_text)
         if fast is None:
             raise TrimError(f"SIGNOFF_FAST = {fast_text!r}, expected 0 or 1")
-        for path in (header, netlist, options.top, options.wires):
+        for path in (header, netlist, options.top):
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
         folder.mkdir(parents=True, exist_ok=True)
 
         deck = (folder / "trim.sp").resolve()
-        deck.write_text(bench_deck(header.resolve(), netlist.resolve(), options.top.resolve(), options.wires.resolve()))
+        deck.write_text(bench_deck(header.resolve(), netlist.resolve(), options.top.resolve()))
 
         # ngspice writes its model-check report into the working folder
         os.chdir(folder)

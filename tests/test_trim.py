@@ -241,7 +241,7 @@ class CommandLine(unittest.TestCase):
         folder = Path(os.environ.get("TMPDIR", "/tmp")) / f"test_trim_{os.getpid()}"
         errors = io.StringIO()
         with mock.patch.dict(os.environ, self.environment(folder, **changes), clear=True), redirect_stderr(errors):
-            status = trim.main(["--top", str(CASES / "ngspice_clean.log"), "--wires", str(CASES / "ngspice_clean.log")])
+            status = trim.main(["--top", str(CASES / "ngspice_clean.log")])
         return status, errors.getvalue()
 
     def test_missing_files_and_settings(self):

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 -100 220 100 220 {}
-L 4 -100 0 -100 220 {}
-L 4 100 0 100 220 {}
+L 4 -100 240 100 240 {}
+L 4 -100 0 -100 240 {}
+L 4 100 0 100 240 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
 L 4 -120 20 -100 20 {}
 T {VDD} -95 14 0 0 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {VREF} -95 174 0 0 0.2 0.2 {}
 B 5 -122.5 197.5 -117.5 202.5 {name=timer dir=inout}
 L 4 -120 200 -100 200 {}
 T {timer} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=hold dir=inout}
+L 4 -120 220 -100 220 {}
+T {hold} -95 214 0 0 0.2 0.2 {}
 T {@symname} -100 -20 0 0 0.25 0.25 {}
-T {@name} -100 225 0 0 0.25 0.25 {}
+T {@name} -100 245 0 0 0.25 0.25 {}
