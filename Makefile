@@ -8,9 +8,9 @@ LAYOUT := build/layout/bight_vref_core.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist layout coupling tt test unit signoff check-schematics crossings clean
+.PHONY: all schematics netlist layout extracted coupling tt test unit signoff check-schematics crossings clean
 
-all: netlist layout
+all: netlist layout extracted
 
 # schematics are typed out from the device lists and committed
 schematics: $(CELLS:%=xschem/%.sch)
@@ -26,9 +26,15 @@ build/netlist/bight_vref_core.spice: $(NETLISTS) spice/bight_vref_core.spice
 
 layout: $(LAYOUT)
 
-# extracted capacitance from the supply to the quiet nets
-coupling: netlist layout
+# Magic's extraction of the core, with the fingers of each transistor merged for the benches
+extracted: build/extracted/bight_vref_core_merged.spice
+
+build/extracted/bight_vref_core_merged.spice: $(LAYOUT) build/netlist/bight_vref_core.spice scripts/merge_fingers.tcl
 	signoff extract signoff/vref_layout.toml
+	tclsh scripts/merge_fingers.tcl build/extracted/bight_vref_core.spice $@
+
+# extracted capacitance from the supply to the quiet nets
+coupling: extracted
 	tclsh scripts/coupling.tcl build/extracted/bight_vref_core.spice
 
 # magic reads an old cell of the same name before drawing, so the folder starts empty
@@ -61,7 +67,7 @@ tt: netlist layout coupling
 	@tclsh scripts/tt_table.tcl $(BENCHES)
 
 # the corners that the three of the specification do not cover, once outside CI
-crossings: netlist layout
+crossings: netlist layout extracted
 	@status=0; for corner in ff_low_hot ss_high_cold sf fs ff_high_caps; do \
 	    for run in $(CROSSING_RUNS); do \
 	        bench=$${run%%:*}; event=$${run#*:}; \
@@ -73,7 +79,7 @@ crossings: netlist layout
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist layout
+signoff: netlist layout extracted
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \

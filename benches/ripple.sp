@@ -15,6 +15,8 @@ vlow_off vlow2 vlow1 dc 0 sin(0 {-amplitude} 100k {t_low + burst})
 vhigh_on vhigh1 vlow2 dc 0 sin(0 {amplitude} 1meg {t_high})
 vhigh_off VDD vhigh1 dc 0 sin(0 {-amplitude} 1meg {t_high + burst})
 
+* klu solves the extracted core about three times faster than the default sparse solver
+.option klu
 .control
 option gmin=1e-15
 let fast_range = @erange[gain]

@@ -5,6 +5,8 @@ xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 cload VREF 0 1p
 
+* klu solves the extracted core about three times faster than the default sparse solver
+.option klu
 .control
 option gmin=1e-15
 op

@@ -3,7 +3,8 @@ bight-vref startup: 10 us supply ramp from 0 V, VR to 1 % and idle current
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
-.option gmin=1e-15
+* klu solves the extracted core about three times faster than the default sparse solver
+.option klu gmin=1e-15
 
 .control
 let fast_range = @erange[gain]

@@ -15,5 +15,5 @@ for {set first 1} {$first <= 20} {incr first 4} {
     foreach {stack step} {U 0 L 0 U 1 L 1 L 2 U 2 L 3 U 3} {
         lappend devices {*}[halver_unit $stack [expr {$first + $step}]]
     }
-    row [concat $devices [dummy pfet_01v8_lvt 1 20 1 VSS]] {shields {VSS VH VSS}}
+    row [concat $devices [dummy pfet_01v8_lvt 1 20 1 VSS]] {shields {VSS VH VSS VR VSS}}
 }

@@ -1,6 +1,22 @@
+# current sink, six series segments between dummies, next to the MN1, MN2 and MN4 array
+row [list \
+    {*}[dummy nfet_01v8 12 4 6 VSS] \
+    XMNQS1 nfet_01v8 12 4 6 {vgate nbias mnqs1 VSS} \
+    XMNQS2 nfet_01v8 12 4 6 {mnqs1 nbias mnqs2 VSS} \
+    XMNQS3 nfet_01v8 12 4 6 {mnqs2 nbias mnqs3 VSS} \
+    {*}[dummy nfet_01v8 12 4 6 VSS] \
+]
+row [list \
+    {*}[dummy nfet_01v8 12 4 6 VSS] \
+    XMNQS4 nfet_01v8 12 4 6 {mnqs3 nbias mnqs4 VSS} \
+    XMNQS5 nfet_01v8 12 4 6 {mnqs4 nbias mnqs5 VSS} \
+    XMNQS6 nfet_01v8 12 4 6 {mnqs5 nbias VSS VSS} \
+    {*}[dummy nfet_01v8 12 4 6 VSS] \
+]
+
 # composite pair, one unit of W = 7 a well: MQ1 is two units and MQ2 five
-# each range set is a row mirrored about its centre, 2 1 2 2 2 1 2 with MQ1 as 1, between dummies;
-# the low-power pair and copy A take the inner rows, copies B and C the outer ones
+# each range set is a row mirrored about its centre, 2 1 2 2 2 1 2 with MQ1 as 1, between dummies,
+# so MQ1 and MQ2 of every set share a centroid
 proc composite_row {suffix gate} {
     set q1 [list vptat $gate VDD VDD]
     set q2 [list vgate $gate vptat vptat]
@@ -17,22 +33,6 @@ row [composite_row B gfast]
 row [composite_row L vgate]
 row [composite_row A gfast]
 row [composite_row C gfast]
-
-# current sink, six series segments between dummies
-row [list \
-    {*}[dummy nfet_01v8 12 4 6 VSS] \
-    XMNQS1 nfet_01v8 12 4 6 {vgate nbias mnqs1 VSS} \
-    XMNQS2 nfet_01v8 12 4 6 {mnqs1 nbias mnqs2 VSS} \
-    XMNQS3 nfet_01v8 12 4 6 {mnqs2 nbias mnqs3 VSS} \
-    {*}[dummy nfet_01v8 12 4 6 VSS] \
-]
-row [list \
-    {*}[dummy nfet_01v8 12 4 6 VSS] \
-    XMNQS4 nfet_01v8 12 4 6 {mnqs3 nbias mnqs4 VSS} \
-    XMNQS5 nfet_01v8 12 4 6 {mnqs4 nbias mnqs5 VSS} \
-    XMNQS6 nfet_01v8 12 4 6 {mnqs5 nbias VSS VSS} \
-    {*}[dummy nfet_01v8 12 4 6 VSS] \
-]
 
 # range decode and copy gate switch
 row [list \

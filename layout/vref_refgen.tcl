@@ -7,7 +7,7 @@ row [list \
     XMP6 pfet_01v8_lvt 1 13.8 1 {mid VSS VR VR} \
     XMP6B pfet_01v8_lvt 1 13.8 1 {midB gfast VR VR} \
     {*}[dummy pfet_01v8_lvt 1 13.8 1 VR] \
-]
+] {shields {VSS VR VSS}}
 row [list \
     {*}[dummy pfet_01v8_lvt 1 13.8 1 VR] \
     XMP6CL pfet_01v8_lvt 1 13.8 1 {VSS gfast midC VR} \
@@ -17,7 +17,7 @@ row [list \
     {*}[dummy pfet_01v8_lvt 1 13.8 1 VR] \
     XMS1 nfet_01v8 0.42 1 1 {gfast RANGE VSS VSS} \
     XMS2 pfet_01v8_lvt 0.42 1 1 {gfast RANGE VR VR} \
-]
+] {shields {VSS VR VSS}}
 
 # ripple shunt, four 27.5 um squares
 capacitor XCVR1 27.5 27.5 VR VSS

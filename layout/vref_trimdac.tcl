@@ -31,5 +31,5 @@ foreach places $array {
             default { lappend devices XML${place}U$index pfet_01v8_lvt 7 8 1 [list VR gate$place VDD VDD] }
         }
     }
-    row [concat $devices [dummy pfet_01v8_lvt 7 8 1 VDD]]
+    row [concat $devices [dummy pfet_01v8_lvt 7 8 1 VDD]] {shields {VSS VR VSS}}
 }

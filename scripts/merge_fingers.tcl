@@ -1,0 +1,87 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/merge_fingers.tcl EXTRACTED MERGED
+# Magic extracts every finger of a transistor as a device of its own, which makes the transient
+# benches several times slower; fingers in parallel (same model, length, gate, bulk and channel
+# nets) become one device of the summed width with nf set to their count, as LVS counts them.
+# Every other line, the capacitors among them, is copied unchanged.
+
+proc fail {message} {
+    puts stderr "merge_fingers: $message"
+    exit 1
+}
+
+proc value {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> number unit]} {
+        fail "'$text' is no number"
+    }
+    if {$unit eq ""} { return $number }
+    return [expr {$number * [dict get $scale [string tolower $unit]]}]
+}
+
+if {[llength $argv] != 2} { fail "give the extracted netlist and the file to write" }
+lassign $argv source target
+if {![file isfile $source]} { fail "$source does not exist" }
+set file [open $source]
+set lines [split [read $file] \n]
+close $file
+
+set kept {}
+set order {}
+set devices 0
+foreach line $lines {
+    set fields [regexp -all -inline {\S+} $line]
+    if {![regexp -nocase {^x} $line] || ![string match -nocase sky130_fd_pr__?fet* [lindex $fields 5]]} {
+        lappend kept $line
+        continue
+    }
+    lassign $fields name drain gate source bulk model
+    set parameters {}
+    foreach pair [lrange $fields 6 end] {
+        if {![regexp {^([a-zA-Z]+)=(\S+)$} $pair -> key text]} { fail "$name: parameter '$pair' is not key=value" }
+        dict set parameters [string tolower $key] [value $text]
+    }
+    foreach key {w l} {
+        if {![dict exists $parameters $key]} { fail "$name has no $key" }
+    }
+    incr devices
+    set group [list $model [dict get $parameters l] $gate $bulk [lsort [list $drain $source]]]
+    if {![info exists merged($group)]} {
+        lappend order $group
+        set merged($group) [dict create drain $drain source $source w 0 nf 0 ad 0 as 0 pd 0 ps 0]
+    }
+    set fingers [expr {[dict exists $parameters nf] ? [dict get $parameters nf] : 1}]
+    dict set merged($group) nf [expr {[dict get $merged($group) nf] + $fingers}]
+    foreach key {w ad as pd ps} {
+        if {[dict exists $parameters $key]} {
+            dict set merged($group) $key [expr {[dict get $merged($group) $key] + [dict get $parameters $key]}]
+        }
+    }
+}
+if {$devices == 0} { fail "$source holds no transistor" }
+
+set out {}
+set index 0
+foreach line $kept {
+    if {[regexp -nocase {^\.ends} $line]} {
+        foreach group $order {
+            lassign $group model length gate bulk
+            set device $merged($group)
+            set text [format "XM%d %s %s %s %s %s w=%.6g l=%.6g nf=%d" $index [dict get $device drain] $gate \
+                [dict get $device source] $bulk $model [dict get $device w] $length [dict get $device nf]]
+            foreach key {ad as pd ps} {
+                append text [format " %s=%.6g" $key [dict get $device $key]]
+            }
+            lappend out $text
+            incr index
+        }
+        set order {}
+    }
+    lappend out $line
+}
+if {$order ne {}} { fail "$source has no .ends after its transistors" }
+
+set file [open $target w]
+puts -nonewline $file [join $out \n]
+close $file
+puts "merge_fingers: $devices transistors into $index"
