@@ -8,7 +8,7 @@ LAYOUT := build/layout/bight_vref_core.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist layout extracted coupling tt test unit signoff check-schematics crossings clean
+.PHONY: all schematics netlist layout extracted coupling schematic tt test unit signoff check-schematics crossings clean
 
 all: netlist layout extracted
 
@@ -65,6 +65,14 @@ tt: netlist layout coupling
 	    signoff sim signoff/vref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@tclsh scripts/tt_table.tcl $(BENCHES)
+
+# every bench on the schematic at the three corners, for the comparison with the extraction, outside CI
+schematic: netlist
+	@status=0; for bench in $(BENCHES); do \
+	    for corner in tt ss_cold ff_hot; do \
+	        signoff sim signoff/vref.toml $$bench --corner $$corner --schematic || status=1; \
+	    done; \
+	done; exit $$status
 
 # the corners that the three of the specification do not cover, once outside CI
 crossings: netlist layout extracted

@@ -3,8 +3,7 @@ bight-vref events: power-up, one pin change or supply dip, VREF against the dc v
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 * at ss_cold the operating point needs more than the default 100 iterations, and the fallback lands
 * on the zero-current state
-* klu solves the extracted core about three times faster than the default sparse solver
-.option klu gmin=1e-15 itl1=1000
+.option gmin=1e-15 itl1=1000
 
 * 1 range toggle, 2 trim msb with 10 ns edges, 3 trim lsb with a 1 ms edge,
 * 4 runt on the msb, 5 dip to 0 V for 20 us, 6 dip to 1.0 V for 1 us
@@ -63,6 +62,9 @@ echo "vref_dc_v = $&vref_dc"
 
 * power-up and event in one transient
 save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold) v(VDD) i(vibias)
+* klu runs the transient about three times faster on the extracted core; the operating point
+* above keeps the default solver, because klu does not find it at ss_cold
+option klu
 tran 1u $&t_read 0 2u
 let last = length(v(VREF)) - 1
 let bias_end = i(vibias)[last]

@@ -15,8 +15,6 @@ vlow_off vlow2 vlow1 dc 0 sin(0 {-amplitude} 100k {t_low + burst})
 vhigh_on vhigh1 vlow2 dc 0 sin(0 {amplitude} 1meg {t_high})
 vhigh_off VDD vhigh1 dc 0 sin(0 {-amplitude} 1meg {t_high + burst})
 
-* klu solves the extracted core about three times faster than the default sparse solver
-.option klu
 .control
 option gmin=1e-15
 let fast_range = @erange[gain]
@@ -31,6 +29,9 @@ let supply_level = v(VDD)
 set supply_text = "$&supply_level"
 
 save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold) i(vibias)
+* klu runs the transient about three times faster on the extracted core; the operating point
+* above keeps the default solver, because klu does not find it at ss_cold
+option klu
 tran 1u 106m 0 2u
 
 let last = length(v(VREF)) - 1

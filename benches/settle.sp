@@ -5,8 +5,6 @@ xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 cload VREF 0 1p
 
-* klu solves the extracted core about three times faster than the default sparse solver
-.option klu
 .control
 option gmin=1e-15
 op
@@ -19,6 +17,10 @@ end
 set vref_dc_text = "$&vref_dc"
 set supply_text = "$&supply_level"
 save v(VREF) i(vibias)
+
+* klu runs the transient about three times faster on the extracted core; the operating point
+* above keeps the default solver, because klu does not find it at ss_cold
+option klu
 
 * 10 us ramp at gmin 1e-15, the same at 1e-12, then a 10 ms ramp timed from its start
 set case = 0

@@ -3,8 +3,7 @@ bight-vref startup: 10 us supply ramp from 0 V, VR to 1 % and idle current
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
-* klu solves the extracted core about three times faster than the default sparse solver
-.option klu gmin=1e-15
+.option gmin=1e-15
 
 .control
 let fast_range = @erange[gain]
@@ -22,6 +21,9 @@ end
 set vr_dc_text = "$&vr_dc"
 
 save v(xdut.xcore.VR) i(vvdd) i(vibias)
+* klu runs the transient about three times faster on the extracted core; the operating point
+* above keeps the default solver, because klu does not find it at ss_cold
+option klu
 tran 50n $&stop 0 200n
 let bias_current = i(vibias)
 let bias_end = bias_current[length(bias_current) - 1]

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep every design failure met while the schematic was built, with its cause and fix, and the places where the circuit moved away from the plan. Figures come from schematic simulations in ngspice 45 on sky130A. Where a figure comes from a bench of the project, the bench and corner are named; the rest come from single-block decks that are not part of the project.
+These notes keep every design failure met while the schematic and the layout were built, with its cause and fix, and the places where the circuit moved away from the plan. Figures come from simulations in ngspice 45 on sky130A. Each names the netlist it comes from: the schematic, or the extracted layout of the core. Where a figure comes from a bench of the project, the bench and corner are named; the rest come from single-block decks that are not part of the project.
 
 Departures from the plan
 ------------------------
@@ -141,8 +141,87 @@ Noise
 
    The signoff run gives 41.6 uV at ff_hot and 13.8 uV at tt in the low-power range. With 6 x 6 arrays MN1 and MN2 still give 69 % of the noise power at ff_hot, and MP1, MP7 and the PTAT pair about 22 uV of the rest.
 
+Layout
+------
+
+One drawn cell
+   The core is drawn as one Magic cell, bight_vref_core, so that its extraction holds the wires between the blocks that carry VREF, VH, VR, node 2, nbias and pbias. Drawn leaves under a drawn assembly would be extracted one leaf at a time, because the sign-off simulates the extraction of each listed cell and a listed parent hides the layouts of its children, and that leaves out the wiring that sets the direct supply path at high frequency. Each block still has its own Tcl file in layout/, which lists its devices row by row in the block's own net names, and layout/bight_vref_core.tcl places the rows of every block in one floorplan and draws all wires. The strap from nbias to the mirror gates stays in the hand-written top cell, so the loop bench can still break the loop at the core's two ports.
+
+Floorplan
+   Every device comes from the kit's generator in Magic with its own tap ring, and every PMOS sits in its own well. The devices stand in rows, and consecutive rows share a line while they fit 236 um. Each terminal leaves its device on a metal2 riser to a metal1 track in the channel above its row, one track a net. A net that reaches more than one row, a capacitor or a pin continues on a metal3 spine to the right of the rows. The MIM capacitors stand in a column at the right end of the rows, partly over devices, with both plates brought to the spines on metal4. Those with a plate on VDD stand lowest, and those with a plate on VSS stand higher, beside the quiet nets. The spines of the quiet nets lie between ground spines (VSS, VREF, VSS, VH, VSS, VR, VSS, node 2, VSS) and the supply spine lies beyond them. In the rows where VREF, VH and VR run, their tracks have ground tracks on both sides. The filter and the precharge switch share the top line, so VREF runs only from there to its pin at the top edge. A substrate ring on VSS surrounds the core. The layout is rendered in layout.png.
+
+Area
+   The drawn core covers 0.130 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The area row of the layout configuration is a stretch row and is printed as missed.
+
+Capacitors of the kit's generator
+   The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
+
+Probes on the extracted netlist
+   Extraction renames the inner nets of the blocks and numbers the devices anew. The latch output hold became a port of vref_startup, so the events and ripple benches read it as a net of the core. The dc bench no longer reads the halver's current from its devices. The last figure, 0.71 % of the MP6 current at ff_hot with code 11111 in the low-power range, is from the schematic with estimated wire loads (signoff run in CI before the layout).
+
+Merged fingers and the solver
+   Magic extracts each finger as a device of its own, 691 transistors against 319 once parallel fingers are joined, and the extraction adds about 2,400 coupling capacitors. With those, a 3 ms power-up at tt took 27 s of simulation against about 2 s on the schematic, and the transient benches could not have run in CI. scripts/merge_fingers.tcl joins fingers in parallel (same model, width, length, gate, bulk and channel nets) into one instance of one finger with m and mult set to their count, and copies every capacitor unchanged. signoff/vref.toml simulates that file, which the sign-off checks against the schematic like its own extraction. The width stays that of one finger because the kit's corner shift of the threshold is scaled by the width given, and mult scales the mismatch of the instance's one draw to that of the whole group. The transient benches (settle, events, ripple, startup) switch to the KLU solver after their operating point, which stays with the default solver because KLU does not find it at ss_cold. The same power-up then takes about 2 s on the merged extraction, against 5.2 s with the default solver (single runs in the build folder, outside CI).
+
+Coupling from the supply
+   `make coupling` sums the extracted capacitance from VDD to the quiet nets. The budget's direct-path column asks for Cb/256 or less from VDD to VREF, 7.8 fF with the 2 pF of MN6.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - From VDD, extracted (fF)
+        - Budget
+      * - VREF
+        - 0.53
+        - 7.8 fF or less
+      * - VH
+        - 0.26
+        - none of its own; it reaches VREF through the filter's 36 dB
+      * - VR
+        - 133
+        - none of its own; VR has 6 pF to VSS
+      * - node 2
+        - 116
+        - none; node 2 is meant to follow VDD through CV (2.3 pF)
+
+   Most of the coupling to VR is the drain wiring of MP5 and the trim legs over their own VDD wells. The extraction also adds the capacitance of the wells to the substrate, which the schematic does not hold: 1.32 pF from VR to VSS (the wells of the upper halver stack and of MP6), 0.68 pF from VH to VSS (the lower stack) and 0.15 pF from VH to VR.
+
+Matching
+   Each matched group's arrangement is written beside its placement in its block file.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Arrangement
+      * - MQ1 and MQ2, the PTAT pair, and their three copies
+        - units of W = 7 um, each in its own well; every range set is a row 2 1 2 2 2 1 2 (MQ1 as 1) between dummies, so MQ1 and MQ2 of each set share a centroid
+      * - MP1, MP2 and MP0 with their copies
+        - 4 x 4 of W = 1 um, L = 20 um units between dummies; the centre 2 x 2 holds the low-power set, the copies stand point-symmetric around it except one corner pair shared by the odd third copies of MP1 and MP0
+      * - MN1, MN2 and MN4
+        - three rows of 1 2 4 4 2 1 between dummies, two series segments of each a row
+      * - MNQ
+        - six segments in two rows between dummies, next to the MN1, MN2 and MN4 rows
+      * - MP5 and the trim legs
+        - one array of 6 x 10 units of W = 7 um, point-symmetric by bit, with a dummy at each row end; MP5 (27 units) and bit 0 (1 unit) are odd, so their lone units share the two centre places
+      * - MP6 and its copies
+        - upper halves in one row and lower halves in the next, C A MP6 B between dummies
+      * - the halver stacks
+        - five rows of U L U L L U L U between dummies
+      * - MP4 and MP7
+        - one line of blocks of six and seven fingers, dummy, MP4, MP7, MP4, dummy, twice, symmetric about its centre
+
 Design failures
 ---------------
+
+Fingers merged by width
+   The first merge summed the widths of parallel fingers into one device with nf set to their count. At ss_cold and ff_hot that moved VREF by 1.1 % and the range step from 0.017 % to 0.58 % (dc bench, ff_hot, low-power, CI run), while tt was unchanged. The kit scales its corner shift of the threshold by the width given, so a device of 42 um got a smaller shift than its six fingers of 7 um, and the range copies, merged more widely than the low-power devices, no longer matched them. The merge now keeps the width of one finger and counts the fingers with m and mult, and the merged file gives the same VREF and range step as Magic's own extraction (0.49251 V and 0.017 %, dc bench, ff_hot).
+
+KLU at the operating point
+   With the KLU solver for the whole run, the operating point of the events bench at ss_cold failed in 4 of the 12 runs, and the fallback to a transient operating point landed at zero current (CI run). The benches now find their operating point with the default solver and switch to KLU for the transient.
+
+Metal2 pads on adjacent tracks
+   With tracks 0.5 um apart, the metal2 pads of two neighbouring spines' via stacks touched, which shorted the gates of two trim legs and joined VREF to VSS. LVS refused the layout, and the pads are now 0.28 um tall.
 
 Latch through MP0 on pbias
    The first core loaded MN0, a high-gain common-source stage, with MP0 on pbias. That closed a positive loop through pbias, and the core latched at the rail. The loop topology above replaced it.

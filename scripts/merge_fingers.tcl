@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/merge_fingers.tcl EXTRACTED MERGED
 # Magic extracts every finger of a transistor as a device of its own, which makes the transient
-# benches several times slower; fingers in parallel (same model, length, gate, bulk and channel
-# nets) become one device of the summed width with nf set to their count, as LVS counts them.
+# benches several times slower. Fingers in parallel (same model, width, length, gate, bulk and
+# channel nets) become one instance of one finger with m and mult set to their count: the kit's
+# corner shift of the threshold depends on the width given, so the width must stay that of one
+# finger, and mult scales the mismatch of the one draw to that of the whole group.
 # Every other line, the capacitors among them, is copied unchanged.
 
 proc fail {message} {
@@ -45,14 +47,15 @@ foreach line $lines {
         if {![dict exists $parameters $key]} { fail "$name has no $key" }
     }
     incr devices
-    set group [list $model [dict get $parameters l] $gate $bulk [lsort [list $drain $source]]]
+    if {[dict exists $parameters nf] && [dict get $parameters nf] != 1} { fail "$name has nf=[dict get $parameters nf]" }
+    if {[dict exists $parameters m] && [dict get $parameters m] != 1} { fail "$name has m=[dict get $parameters m]" }
+    set group [list $model [dict get $parameters w] [dict get $parameters l] $gate $bulk [lsort [list $drain $source]]]
     if {![info exists merged($group)]} {
         lappend order $group
-        set merged($group) [dict create drain $drain source $source w 0 nf 0 ad 0 as 0 pd 0 ps 0]
+        set merged($group) [dict create drain $drain source $source count 0 ad 0 as 0 pd 0 ps 0]
     }
-    set fingers [expr {[dict exists $parameters nf] ? [dict get $parameters nf] : 1}]
-    dict set merged($group) nf [expr {[dict get $merged($group) nf] + $fingers}]
-    foreach key {w ad as pd ps} {
+    dict incr merged($group) count
+    foreach key {ad as pd ps} {
         if {[dict exists $parameters $key]} {
             dict set merged($group) $key [expr {[dict get $merged($group) $key] + [dict get $parameters $key]}]
         }
@@ -65,13 +68,15 @@ set index 0
 foreach line $kept {
     if {[regexp -nocase {^\.ends} $line]} {
         foreach group $order {
-            lassign $group model length gate bulk
+            lassign $group model width length gate bulk
             set device $merged($group)
-            set text [format "XM%d %s %s %s %s %s w=%.6g l=%.6g nf=%d" $index [dict get $device drain] $gate \
-                [dict get $device source] $bulk $model [dict get $device w] $length [dict get $device nf]]
+            set count [dict get $device count]
+            set text [format "XM%d %s %s %s %s %s w=%.6g l=%.6g" $index [dict get $device drain] $gate \
+                [dict get $device source] $bulk $model $width $length]
             foreach key {ad as pd ps} {
-                append text [format " %s=%.6g" $key [dict get $device $key]]
+                append text [format " %s=%.6g" $key [expr {[dict get $device $key] / $count}]]
             }
+            append text " mult=$count m=$count"
             lappend out $text
             incr index
         }

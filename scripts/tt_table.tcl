@@ -10,7 +10,7 @@ proc read_file {path} {
 
 set status 0
 set header_done 0
-puts "## Rows at tt (schematic)\n"
+puts "## Rows at tt (extracted core)\n"
 foreach bench $argv {
     set table build/signoff/vref.sim.$bench/spec/table.md
     if {![file exists $table]} {

@@ -19,7 +19,7 @@ def devices(path):
         fields = line.split()
         if line.startswith("XM"):
             parameters = dict(field.split("=") for field in fields[6:])
-            found[(fields[2], fields[5], float(parameters["l"]))] = (fields[1], fields[3], parameters)
+            found[(fields[2], float(parameters["w"]), float(parameters["l"]))] = (fields[1], fields[3], parameters)
     return found
 
 
@@ -34,17 +34,19 @@ class MergeFingersTest(unittest.TestCase):
     def test_parallel_fingers_become_one_device(self):
         status, out, err = merge(CASES / "merge_known.spice", self.target)
         self.assertEqual(status, 0, err)
-        self.assertIn("4 transistors into 2", out)
+        self.assertIn("4 transistors into 3", out)
         found = devices(self.target)
-        drain, source, parameters = found[("in", "sky130_fd_pr__nfet_01v8", 4.0)]
+        drain, source, pair = found[("in", 2.0, 4.0)]
         self.assertEqual((drain, source), ("out", "VSS"))
-        self.assertAlmostEqual(float(parameters["w"]), 7.0)
-        self.assertEqual(parameters["nf"], "3")
-        self.assertAlmostEqual(float(parameters["ad"]), 1500.58)
-        self.assertAlmostEqual(float(parameters["as"]), 0.87)
-        _, _, single = found[("in", "sky130_fd_pr__nfet_01v8", 8.0)]
-        self.assertAlmostEqual(float(single["w"]), 2.0)
-        self.assertEqual(single["nf"], "1")
+        self.assertEqual((pair["m"], pair["mult"]), ("2", "2"))
+        self.assertAlmostEqual(float(pair["ad"]), 0.29)
+        self.assertAlmostEqual(float(pair["as"]), 0.29)
+        self.assertAlmostEqual(float(pair["ps"]), 2.29)
+        _, _, wider = found[("in", 3.0, 4.0)]
+        self.assertEqual((wider["m"], wider["mult"]), ("1", "1"))
+        self.assertAlmostEqual(float(wider["ad"]), 1500.0)
+        _, _, longer = found[("in", 2.0, 8.0)]
+        self.assertEqual(longer["m"], "1")
 
     def test_other_lines_are_kept_in_place(self):
         status, _, err = merge(CASES / "merge_known.spice", self.target)
@@ -53,10 +55,10 @@ class MergeFingersTest(unittest.TestCase):
         self.assertIn("X4 out VSS sky130_fd_pr__cap_mim_m3_1 l=5 w=5", lines)
         self.assertIn("C0 out VDD 1.5f", lines)
         self.assertEqual(lines[-1], ".ends core")
-        self.assertTrue(lines[-2].startswith("XM1 "))
+        self.assertTrue(lines[-2].startswith("XM2 "))
 
     def test_bad_inputs_fail(self):
-        for case in ("merge_garbled.spice", "merge_no_width.spice", "merge_no_ends.spice",
+        for case in ("merge_garbled.spice", "merge_no_width.spice", "merge_no_ends.spice", "merge_fingers_nf.spice",
                      "coupling_no_capacitor.spice", "missing.spice"):
             with self.subTest(case=case):
                 status, out, err = merge(CASES / case, self.target)

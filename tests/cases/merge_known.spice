@@ -1,5 +1,5 @@
-* made-up extraction: three fingers of one device, one with drain and source swapped,
-* a finger of another length, and a capacitor
+* made-up extraction: two fingers of one device, one with drain and source swapped,
+* a finger of another width, a finger of another length, and a capacitor
 .subckt core VDD VSS out in
 X0 out in VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.58 ps=4.58 w=2 l=4
 X1 VSS in out VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0 ps=0 w=2 l=4

@@ -14,7 +14,7 @@ bight-vref is an all-MOSFET, resistorless voltage reference for SKY130 (sky130A)
 
 Each of RANGE and TRIM4 to TRIM0 enters through a pin cell (`vref_pin`): a Schmitt trigger gives the decoders a clean level, and every edge of that level empties the release timer of `vref_startup`, which closes the VREF precharge again. A loss of bias during a supply dip does the same.
 
-The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The top cell `spice/bight_vref.spice` is hand-written SPICE, and the estimated wire loads of the schematic sit in `spice/wire_loads.spice`. The trim procedure is `scripts/trim.py`.
+The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The core that joins them (`spice/bight_vref_core.spice`) and the top cell (`spice/bight_vref.spice`), which straps nbias to the mirror gates, are hand-written SPICE. The core is drawn by the Magic Tcl scripts in `layout/`, one a block and `bight_vref_core.tcl` for the floorplan, and every bench runs on its extraction. The trim procedure is `scripts/trim.py`.
 
 ## Results at tt
 
@@ -66,8 +66,8 @@ The trim is a successive-approximation search in the low-power range that compar
 On a machine with the tools below, from the project root:
 
 ```
-make tt      # netlists the schematics, runs every bench at tt and prints their table
-make test    # checks the schematics, runs the unit tests and signoff run on every configuration
+make tt      # builds the netlists, the layout and its extraction, runs every bench at tt and prints their table
+make test    # checks the schematics, runs the unit tests, prints the supply coupling and runs signoff on every configuration
 ```
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then calls `make test`.
@@ -75,5 +75,6 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then calls `m
 ## Tools
 
 - `signoff`, the project's sign-off command. `signoff run signoff/vref.toml` runs the benches at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has open items, all of them listed in `signoff/pending`.
-- ngspice 45, xschem 3.4, Tcl 8.6, Python 3 (standard library, and libngspice for the trim procedure), GNU make.
+- ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 (which `signoff` runs for DRC), Tcl 8.6, Python 3 (standard library, and libngspice for the trim procedure), GNU make.
+- KLayout's Python module (`$PYTHON_EXE`) for `scripts/plot_layout.py`, which drew `doc/layout.png` from the built GDS.
 - The sky130A PDK under `$PDK_ROOT`.
