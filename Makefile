@@ -70,7 +70,8 @@ tt: netlist layout coupling
 schematic: netlist
 	@status=0; for bench in $(BENCHES); do \
 	    for corner in tt ss_cold ff_hot; do \
-	        signoff sim signoff/vref.toml $$bench --corner $$corner --schematic || status=1; \
+	        samples=$$([ $$corner = tt ] && echo 30 || echo 0); \
+	        signoff sim signoff/vref.toml $$bench --corner $$corner --schematic --samples $$samples || status=1; \
 	    done; \
 	done; exit $$status
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep every design failure met while the schematic and the layout were built, with its cause and fix, and the places where the circuit moved away from the plan. Figures come from simulations in ngspice 45 on sky130A. Each names the netlist it comes from: the schematic, or the extracted layout of the core. Where a figure comes from a bench of the project, the bench and corner are named; the rest come from single-block decks that are not part of the project.
+These notes keep every design failure met while the schematic and the layout were built, with its cause and fix, and the places where the circuit moved away from the plan. Figures come from simulations in ngspice 45 on sky130A. Each names the netlist it comes from: the schematic, or the extracted layout of the core. Figures marked as a signoff run in the sections before Layout come from the schematic with estimated wire loads, in the last CI run before the layout; the Layout section gives the extracted ones. Where a figure comes from a bench of the project, the bench and corner are named; the rest come from single-block decks that are not part of the project.
 
 Departures from the plan
 ------------------------
@@ -31,7 +31,7 @@ Events
    MN6 holds VREF behind a filter of teraohms or more, so VREF follows a change of VH only while the precharge switch is closed. Every event therefore empties the release timer, which closes the switch again for the whole release delay. Each of RANGE and TRIM4 to TRIM0 goes through a pin cell (vref_pin): a static CMOS Schmitt trigger, a clean level for the decoders, two nbias-starved delay stages and a transmission-gate XOR of the level and its delayed copy. The XOR output is high for a few microseconds after every edge of the level, in either direction and at any edge rate, and drives an nfet that empties the timer capacitor. The trigger switches at 0.61 to 0.63 VDD rising and 0.28 to 0.31 VDD falling over the three corners (single-cell deck outside CI), so a runt that crosses the falling level makes one event on the way down and one on the way back. A supply dip is seen as loss of bias, not as a VDD level. The kick node of the start-up cell rises only when nbias or VR has collapsed and VDD - VR exceeds a PMOS threshold, and its 50 fF capacitor and weak pull-up filter the width. A restoring stage (an lvt inverter with a weak pull-up, then a static inverter) turns the kick into a full-swing reset of the timer. A dip to 1.0 V for 1 us sits at the edge of the width filter. At ss_cold it leaves the core biased and does not fire, and VREF ends within 0.01 % (events bench, event 6). At tt it fires, and in the fast range it empties the timer only in part, so the switch opens again 16 ms later, with VREF within 0.006 %. The same dip for 30 us, 200 us or 1 ms fired at tt, and for 1 ms at ss_cold (single runs outside CI, before the mirror and ripple changes). After every event VREF is within 0.027 % of its new dc value 120 ms later, at every corner and in both ranges (events bench, signoff run), and the switch opens again 46 to 72 ms after a full reset. None of the pin or dip detectors draws static current: the supply current at the end of the start-up transient is the same as before they were added, within 0.2 nA at ff_hot (startup bench, low-power range, at tt, ss_cold and ff_hot, before and after the detectors were added).
 
 Supply ripple on VH
-   In the first design VH followed the supply at -17 to -18 dB from 10 kHz to 80 MHz (psr bench with VH added, tt and ff_hot). Two paths set it. Above about 1 MHz VR sits on a capacitive divider between about 0.09 pF of coupling to VDD (drain junctions of MP5 and the trim legs, their gate-drain overlap, and the gates of the kick pull-up) and its own capacitance to ground. Near 100 kHz in the fast range, node 2 sat 9 to 14 % off VDD because CC tied it to nbias, and MP0 turned that into a current. CC is now part of CV (W = L = 34 um, the same dominant pole), so node 2 follows VDD above the loop bandwidth, and a 6 pF MIM capacitor from VR to VSS shunts the junction coupling. With the fast-range gm of MP6 its time constant is about 1.5 us. The attempts are below, as vh_psr_hf_db from 100 kHz to 80 MHz (psr bench with VH, low-power / fast, schematic). The MN4 low-pass of the plan was tried and dropped because its resistor, a stack of nfets with their gates on VDD, coupled the supply into MN4's gate through its own channel.
+   In the first design VH followed the supply at -17 to -18 dB from 10 kHz to 80 MHz (psr bench with VH added, tt and ff_hot). Two paths set it. Above about 1 MHz VR sits on a capacitive divider between about 0.09 pF of coupling to VDD (drain junctions of MP5 and the trim legs, their gate-drain overlap, and the gates of the kick pull-up) and its own capacitance to ground. Near 100 kHz in the fast range, node 2 sat 9 to 14 % off VDD because CC tied it to nbias, and MP0 turned that into a current. CC is now part of CV (W = L = 34 um, the same dominant pole, since drawn as four squares of 17 um), so node 2 follows VDD above the loop bandwidth, and a 6 pF MIM capacitor from VR to VSS shunts the junction coupling. With the fast-range gm of MP6 its time constant is about 1.5 us. The attempts are below, as vh_psr_hf_db from 100 kHz to 80 MHz (psr bench with VH, low-power / fast, schematic). The MN4 low-pass of the plan was tried and dropped because its resistor, a stack of nfets with their gates on VDD, coupled the supply into MN4's gate through its own channel.
 
    .. list-table::
       :header-rows: 1
@@ -148,10 +148,10 @@ One drawn cell
    The core is drawn as one Magic cell, bight_vref_core, so that its extraction holds the wires between the blocks that carry VREF, VH, VR, node 2, nbias and pbias. Drawn leaves under a drawn assembly would be extracted one leaf at a time, because the sign-off simulates the extraction of each listed cell and a listed parent hides the layouts of its children, and that leaves out the wiring that sets the direct supply path at high frequency. Each block still has its own Tcl file in layout/, which lists its devices row by row in the block's own net names, and layout/bight_vref_core.tcl places the rows of every block in one floorplan and draws all wires. The strap from nbias to the mirror gates stays in the hand-written top cell, so the loop bench can still break the loop at the core's two ports.
 
 Floorplan
-   Every device comes from the kit's generator in Magic with its own tap ring, and every PMOS sits in its own well. The devices stand in rows, and consecutive rows share a line while they fit 236 um. Each terminal leaves its device on a metal2 riser to a metal1 track in the channel above its row, one track a net. A net that reaches more than one row, a capacitor or a pin continues on a metal3 spine to the right of the rows. The MIM capacitors stand in a column at the right end of the rows, partly over devices, with both plates brought to the spines on metal4. Those with a plate on VDD stand lowest, and those with a plate on VSS stand higher, beside the quiet nets. The spines of the quiet nets lie between ground spines (VSS, VREF, VSS, VH, VSS, VR, VSS, node 2, VSS) and the supply spine lies beyond them. In the rows where VREF, VH and VR run, their tracks have ground tracks on both sides. The filter and the precharge switch share the top line, so VREF runs only from there to its pin at the top edge. A substrate ring on VSS surrounds the core. The layout is rendered in layout.png.
+   Every device comes from the kit's generator in Magic with its own tap ring, and every PMOS sits in its own well. The devices stand in rows, and consecutive rows share a line while they fit 236 um. Each terminal leaves its device on a metal2 riser to a metal1 track in the channel above its row, one track a net. A net that reaches more than one row, a capacitor or a pin continues on a metal3 spine to the right of the rows. The MIM capacitors stand in a column at the right end of the rows, partly over devices, with both plates brought to the spines on metal4. Those with a plate on VDD stand lowest, and those with a plate on VSS stand higher, beside the quiet nets. The spines of the quiet nets lie between ground spines (VSS, VREF, VSS, VH, VSS, VR, VSS, node 2, VSS) and the supply spine lies beyond them. In the rows where VREF, VH and VR run, their tracks have ground tracks on both sides. The filter and the precharge switch share the top line, so VREF runs only from there to its pin at the top edge. A substrate ring on VSS surrounds the core. The layout is rendered in doc/layout.png.
 
 Area
-   The drawn core covers 0.130 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The area row of the layout configuration is a stretch row and is printed as missed.
+   The drawn core covers 0.131 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The area row of the layout configuration is a stretch row and is printed as missed.
 
 Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
@@ -184,7 +184,7 @@ Coupling from the supply
         - 116
         - none; node 2 is meant to follow VDD through CV (2.3 pF)
 
-   Most of the coupling to VR is the drain wiring of MP5 and the trim legs over their own VDD wells. The extraction also adds the capacitance of the wells to the substrate, which the schematic does not hold: 1.32 pF from VR to VSS (the wells of the upper halver stack and of MP6), 0.68 pF from VH to VSS (the lower stack) and 0.15 pF from VH to VR.
+   The coupling to VR has not been traced to its shapes. Ground tracks on both sides of VR's tracks left it nearly unchanged (129 fF before them, 133 fF after), so it does not come from the tracks beside VR, and the drains of MP5 and the trim legs lie in VDD wells along the whole array. The extraction also adds the capacitance of wiring and wells to the substrate, which the schematic does not hold: 1.32 pF from VR to VSS (0.78 pF before the ground tracks), 0.68 pF from VH to VSS, where the lower halver stack has its wells, and 0.15 pF from VH to VR.
 
 Matching
    Each matched group's arrangement is written beside its placement in its block file.
@@ -211,6 +211,126 @@ Matching
       * - MP4 and MP7
         - one line of blocks of six and seven fingers, dummy, MP4, MP7, MP4, dummy, twice, symmetric about its centre
 
+Schematic against extracted
+   The table gives every row at its worst corner, on the schematic without wire loads (`make schematic`, outside CI) and on the extracted core (`signoff run signoff/vref.toml` in CI), as worst value and place. Where the margin to the limit moved by more than a tenth, the last column gives the cause.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 18 12 20 20 30
+
+      * - Row
+        - Limit
+        - Schematic
+        - Extracted
+        - Cause of a shift
+      * - vref_nominal, vref_every_corner
+        - 0.45 to 0.60 V
+        - 0.4921 to 0.5557 V
+        - 0.4924 to 0.5553 V
+        -
+      * - tc_trimmed
+        - 120 ppm/C
+        - 33.9 (ff_hot, fast)
+        - 33.5 (ff_hot, fast)
+        -
+      * - tc_mismatch
+        - 120 ppm/C
+        - 40.1 (tt, fast, sample 20)
+        - 36.6 (tt, fast, sample 29)
+        -
+      * - vref_sigma (reported)
+        -
+        - 1.13 % (low-power)
+        - 1.16 % (low-power)
+        -
+      * - tc_stretch
+        - 50 ppm/C
+        - 29.9 (tt, fast)
+        - 29.8 (tt, fast)
+        -
+      * - psr
+        - 30 dB
+        - 46.4 (ff_hot, low-power)
+        - 46.4 (ff_hot, low-power)
+        -
+      * - psr_10mhz_stretch
+        - 45 dB
+        - 88.3 (ff_hot, low-power)
+        - 64.7 (ff_hot, low-power)
+        - VH carries more of the supply (see vh_psr_hf), and 0.53 fF couples VDD straight to VREF against the 2 pF of MN6
+      * - line_regulation
+        - 6 %/V
+        - 0.96 (ff_hot, low-power)
+        - 0.94 (ff_hot, low-power)
+        -
+      * - idd_low_power, idd_fast
+        - 2 and 8 uA
+        - 1.27 and 5.12 uA (tt)
+        - 1.27 and 5.12 uA (tt)
+        -
+      * - startup_low_power
+        - 100 us
+        - 43.8 (ss_cold)
+        - 51.9 (ss_cold)
+        - the start-up currents charge the extracted wiring and well capacitance: 1.3 pF more on VR (against 6 pF), 0.9 pF on pbias and about 0.5 pF each on nbias and ngate
+      * - startup_fast
+        - 20 us
+        - 13.8 (tt)
+        - 18.5 (tt)
+        - the same capacitance, which the fast-range loop settles through
+      * - vref_settling (reported)
+        -
+        - 18.8 ms (ss_cold, low-power)
+        - 23.7 ms (ss_cold, fast)
+        - the halver, which carries about 50 pA at ss_cold, also charges the 0.7 pF that the extraction adds on VH
+      * - phase_margin
+        - 45 deg
+        - 55.2 (ff_hot, fast)
+        - 51.6 (ff_hot, fast)
+        - the extraction adds about 0.5 pF to nbias and to ngate, whose wiring crosses the mirror arrays, and that pole lies inside the bias loop
+      * - vref_precharged
+        - 0.1 %
+        - 0.010 (ss_cold, low-power)
+        - 0.022 (ss_cold, low-power)
+        - the slower approach of VREF through the switch at ss_cold, as for vref_settling
+      * - vref_after_event
+        - 0.1 %
+        - 0.026 (ss_cold, TRIM MSB change, low-power)
+        - 0.042 (ss_cold, TRIM MSB change, low-power)
+        - the same slower approach before the switch opens again
+      * - vref_ripple
+        - 0.05 %
+        - 0.034 (ff_hot, low-power)
+        - 0.023 (ff_hot, fast)
+        - the margin grew; the ripple on VH that MP7 rectifies changed with the capacitance that the extraction adds on VH (0.68 pF to VSS, 0.15 pF to VR), which was not traced further
+      * - ripple_no_precharge
+        - 0 us
+        - 0
+        - 0
+        -
+      * - vh_psr_hf (stretch)
+        - 30 dB
+        - 33.1 (ff_hot, low-power)
+        - 26.4 (ff_hot, fast), missed
+        - the extraction puts 0.15 pF from VR to VH beside 0.68 pF from VH to VSS, so VH follows VR more at high frequency
+      * - vref_noise (stretch)
+        - 50 uV
+        - 41.6 (ff_hot, low-power)
+        - 41.6 (ff_hot, low-power)
+        -
+      * - vref_range_step
+        - 0.2 %
+        - 0.015 (ss_cold, fast)
+        - 0.017 (ff_hot)
+        -
+      * - model_psr
+        - 3 dB
+        - not built
+        - not built
+        - the Verilog-A model is an open item
+
+   The 1 us dip to 1.0 V of the events bench (event 6) fires at no corner on the extracted core, and VREF stays within 0.018 % of its dc value. The crossings of the corners below were run on the schematic with estimated wire loads and have not been repeated on the extraction. The first `make schematic` run also drew 30 mismatch samples at ss_cold and ff_hot with the trim bench, beyond the specification's typical samples, because `signoff sim` draws them at every corner that it is given. It found no biased operating point at -40 C for 3 of the 60 samples at ss_cold, and the trim procedure stopped there with an error. At ff_hot the samples trimmed to 49.6 ppm/C or less. The target now draws samples at tt only, as CI does.
+
 Design failures
 ---------------
 
@@ -233,7 +353,7 @@ Model bins
    Several sizes have no model in the kit's continuous cards, and ngspice stops with "could not find a valid modelname". pfet_01v8_lvt has no bin above L = 20.2 um or below L = 0.35 um, and nfet_03v3_nvt none above L = 0.908 um. Long devices are series segments with a common gate, and MN6 is built by width and fingers. The hvt bin of W 5 to 7 um and L 8 to 20 um gives a negative mobility, so MP2 is two separate instances and the mirror unit is W = 7 um. Devices of W = 0.42 um with L of 16 um or more fail the card's parameter check at ss, so the long start-up devices use W = 0.5 um, and a pfet_01v8 of 2 um fingers at L = 4 um fails its saturation-velocity check, so the timer mirror input is W = 8 um, L = 1 um in four fingers. In one deck ngspice named vref_lpf's MN6 for an L = 0.15 um switch in vref_startup, so an error of this kind is checked against every device's L.
 
 Filter at ss_cold
-   At ss_cold MP7 conducts about 1e-16 S, less than the simulator's gmin across its junctions, so the pole of the filter and the offset of VREF from VH there (30 to 70 uV in single-block decks) are set by gmin and leakage, not by MP7. The settle bench therefore runs at gmin of 1e-15 and 1e-12, and the results agree. The schematic has no well diodes, so the leakage of the VH and VR wells to the substrate is not yet in these figures.
+   At ss_cold MP7 conducts about 1e-16 S, less than the simulator's gmin across its junctions, so the pole of the filter and the offset of VREF from VH there (30 to 70 uV in single-block decks) are set by gmin and leakage, not by MP7. The settle bench therefore runs at gmin of 1e-15 and 1e-12, and the results agree. Neither the schematic nor the extraction, which gives capacitance only, holds well diodes, so the leakage of the VH and VR wells to the substrate is not in these figures.
 
 Scratch decks and the kit's compatibility mode
    Decks run outside signoff need `set ngbehavior=hsa` in a .spiceinit beside them. Without it nfet_03v3_nvt finds no model.
@@ -308,8 +428,11 @@ The attempts, as t_start_us at tt / ss_cold / ff_hot on the schematic (startup b
    * - 6 x 6 mirror arrays and the MN4 cascode
      - 37.0 / 43.4 / 33.6
      - 13.8 / 12.6 / 13.2
+   * - the same, extracted from the layout
+     - 42.4 / 51.9 / 36.5
+     - 18.5 / 15.8 / 17.5
 
-"None" means the core ended at zero current. The last row is this design (signoff run). At ss, 1.62 V and 85 C with code 11111 (a single run outside CI, before the events changes), the cell gave 34.6 us and 10.0 us. A core held in its zero-current state for 50 us restarts within about 19 us once released.
+"None" means the core ended at zero current. The last two rows are this design, on the schematic with estimated wire loads and on the extracted core (signoff run in CI). At ss, 1.62 V and 85 C with code 11111 (a single run outside CI, before the events changes), the cell gave 34.6 us and 10.0 us. A core held in its zero-current state for 50 us restarts within about 19 us once released.
 
 Crossings of the corners
 ------------------------

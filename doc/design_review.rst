@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Reviewers who had no part in it read the requirements and the plan and worked concrete cases through by hand: headroom, range, stability and start-up at the worst corner, and the budgets. A second reading of the plan later added three cases on the VREF precharge (R8 to R10). Each case that held is kept below with its severity, the fix, and the run that covers it. The state column says what has been run on the schematic so far. Runs named "signoff run" are `signoff run signoff/vref.toml` over tt, ss_cold and ff_hot in both ranges.
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it read the requirements and the plan and worked concrete cases through by hand: headroom, range, stability and start-up at the worst corner, and the budgets. A second reading of the plan later added three cases on the VREF precharge (R8 to R10). Each case that held is kept below with its severity, the fix, and the run that covers it. The state column gives the last run of each case. Runs named "signoff run" are `signoff run signoff/vref.toml` in CI over tt, ss_cold and ff_hot in both ranges, which since the layout simulates the extracted core. A figure from the schematic says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - VR window too wide. A zero-TC VR of 1.15 V at typical becomes 1.26 V at ss_cold, so VREF reaches 0.63 V. The short and narrow bins of pfet_01v8_lvt make it worse.
      - high
      - VR at zero TC between 1.03 and 1.07 V at typical. MP6 and the halver use W of 1 um or more and L of 8 um or more.
-     - dc bench prints vr_v beside vref_v; rows vref_nominal and vref_every_corner. Run: signoff run, met. VR is 1.048 V at tt and VREF spans 0.492 to 0.556 V over the corners.
+     - dc bench prints vr_v beside vref_v; rows vref_nominal and vref_every_corner. Run: signoff run, met. VR is 1.048 V at tt and VREF spans 0.492 to 0.555 V over the corners (extracted).
    * - R2
      - Supply rejection from 1 to 80 MHz summed to 30.3 dB, because the core path and the direct coupling to VREF are capacitive and in phase there.
      - high
      - Cb/Ca of 64 or more, and VDD-to-VREF coupling of Cb/256 or less.
-     - psr bench, row psr. Run: signoff run on the schematic with estimated wire loads, met (least 46.4 dB, ff_hot, low-power). The extracted run waits for the layout.
+     - psr bench, row psr, and `make coupling`. Run: signoff run, met (least 46.4 dB, ff_hot, low-power, extracted, as on the schematic with estimated wire loads). The extracted capacitance from VDD to VREF is 0.53 fF against the budget of 7.8 fF.
    * - R3
      - Trim step larger than planned at low codes, because ILSB is a fixed current and MP6 carries only 63 % of its current at code 00000.
      - medium
      - ILSB is 2.3 % of the MP6 current at code 10000, and the range covers every corner and sample with codes to spare.
-     - trim bench, rows tc_trimmed and tc_mismatch. Run: signoff run, met (at most 33.9 ppm/C at the corners and 38.1 ppm/C over the mismatch samples). The search ends at codes 17 to 19 at the corners and over the samples. A code sweep of the first design at typical outside CI (low-power, -40 to 85 C) moves the TC by 13 to 29 ppm/C per code, and the zero-TC crossing lies between codes 16 and 17, with 16 codes below and 14 above.
+     - trim bench, rows tc_trimmed and tc_mismatch. Run: signoff run, met (at most 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, extracted). The search ends at codes 17 to 19 at the corners and over the samples. A code sweep of the first design at typical outside CI (low-power, -40 to 85 C) moves the TC by 13 to 29 ppm/C per code, and the zero-TC crossing lies between codes 16 and 17, with 16 codes below and 14 above.
    * - R4
      - The halver current grows about six times from 27 to 85 C, to 7 % of MP6 at ff_hot with code 11111, which bends VR at the hot end.
      - medium
      - The halver carries 1 % or less of MP6 at ff_hot with code 11111. Benches set gmin to 1e-15.
-     - dc bench prints halver_pct at code 11111. Run: signoff run, 0.71 % at ff_hot in the low-power range.
+     - Run: signoff run on the schematic with estimated wire loads, before the layout: 0.71 % at ff_hot in the low-power range (halver_pct of the dc bench). The extraction numbers the devices anew, so the dc bench no longer reads the halver current, and the share has not been measured on the extracted core.
    * - R5
      - RANGE changes the inversion level of the PTAT pair, moving VPTAT by 3.7 % and the TC by about 69 ppm/C between the ranges.
      - high
      - Three gate-switched copies of each PTAT device, so every current density is the same in both ranges.
-     - dc bench prints vptat_match_pct; the trim bench applies the low-power code in the fast range. Run: signoff run, 0.005 to 0.017 %, and tc_trimmed met in both ranges.
+     - dc bench prints vptat_match_pct; the trim bench applies the low-power code in the fast range. Run: signoff run, 0.002 to 0.016 % (extracted), and tc_trimmed met in both ranges.
    * - R6
      - VREF takes seconds at typical and days at ss_cold to settle after power-up, because MP7 at VSG = 0 conducts almost nothing.
      - high
      - A precharge switch from VH to VREF, closed while the core comes up, with its junctions in a well tied to VH.
-     - settle bench, t_vref_ms at gmin of 1e-15 and 1e-12, and row vref_precharged. Run: signoff run, 0.94 to 18.9 ms, and the two gmin values agree within 0.06 ms.
+     - settle bench, t_vref_ms at gmin of 1e-15 and 1e-12, and row vref_precharged. Run: signoff run, 1.14 to 23.7 ms (extracted), and the two gmin values agree within 0.24 ms.
    * - R7
      - Refgen headroom checked at the wrong corner. At ss, 1.62 V and 85 C with code 11111, VR reaches about 1.30 V, and MP5 can leave saturation.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - The halver cannot charge VREF before the switch opens. At ss_cold it carries picoamperes, so 1 pF alone has a time constant of milliseconds, and an early release leaves VREF low for days.
      - high
      - The halver carries 50 pA at ss_cold, and the switch opens within 85 ms of power-up, after VREF has settled. The settle bench compares VREF with its dc value under a 1 pF load.
-     - settle bench, row vref_precharged (VREF within 0.1 % of its dc value 110 ms after power-up). Run: signoff run, met; at ss_cold VREF is within 0.1 % at 18.9 ms (low-power) and 18.8 ms (fast), and ends 0.012 % from its dc value.
+     - settle bench, row vref_precharged (VREF within 0.1 % of its dc value 110 ms after power-up). Run: signoff run, met; at ss_cold VREF is within 0.1 % at 23.5 ms (low-power) and 23.7 ms (fast), and ends 0.022 % from its dc value (extracted).
    * - R9
      - VREF does not follow a trim code change at -40 C, because the precharge switch stays open. A real trim then misreads the cold value.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - With a slow supply ramp the precharge ends before VR reaches its final value.
      - high
      - The release timer opens the switch 46 to 72 ms after the core biases, longer than a 10 ms ramp.
-     - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp, and row vref_precharged. Run: signoff run, VREF within 0.1 % 9.4 to 27.4 ms after the ramp starts at every corner, before the switch opens.
+     - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp, and row vref_precharged. Run: signoff run, VREF within 0.1 % 9.4 to 32.4 ms after the ramp starts at every corner, before the switch opens (extracted).
 
 Review of the events change
 ---------------------------
@@ -81,7 +81,7 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - VH misses 30 dB at 100 kHz in the fast range. Node 2 sat 9 to 14 % off VDD above the loop bandwidth, and MP0 turned that into current. A VR capacitor large enough to fix it alone would break startup_fast at ss_cold.
      - high
      - CC merged into CV, so node 2 follows VDD above the loop bandwidth and MP0 injects nothing. 6 pF from VR to VSS against the junction coupling, sized with the fast-range gm of MP6 (about 1.5 us).
-     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. The mean of VREF moves by 0.036 % or less (ff_hot, low-power, against 0.063 % in the first design), the switch stays open, VH keeps 32.9 dB or more from 100 kHz to 80 MHz, and startup_fast is 12.6 us at ss_cold.
+     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. On the extracted core the mean of VREF moves by 0.023 % or less (ff_hot, fast, against 0.063 % in the first design), the switch stays open, and startup_fast is 15.8 us at ss_cold. VH kept 32.9 dB or more from 100 kHz to 80 MHz on the schematic, but only 26.4 dB on the extracted core (ff_hot, fast), so the stretch row vh_psr_hf is missed there. The extraction adds 0.15 pF from VH to VR against 0.68 pF from VH to VSS, most of it in the wells of the halver. VREF keeps 64.7 dB or more at 10 MHz.
    * - 9
      - A temperature change moves VH with no edge, and MP7 takes tens of minutes at -40 C to carry it to VREF, so a tester's cold reading is stale.
      - high
@@ -91,14 +91,14 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - A dip detector set by a VDD level fires on ripple at the 1.62 V floor and keeps the filter shorted.
      - high
      - A dip is the loss of bias: the kick node of the start-up cell rises only when nbias or VR has collapsed, with a capacitor and a weak pull-up as width filter and a restoring stage with a low trip point.
-     - events bench cases 5 (0 V for 20 us) and 6 (1.0 V for 1 us), row vref_after_event. ripple bench at ss_cold (1.62 V), row ripple_no_precharge. Run: signoff run, met. VREF is within 0.012 % after the dip to 0 V and within 0.010 % after the 1 us dip to 1.0 V, which fires at tt and ff_hot and leaves the core biased at ss_cold. The switch never closes during the ripple at ss_cold.
+     - events bench cases 5 (0 V for 20 us) and 6 (1.0 V for 1 us), row vref_after_event. ripple bench at ss_cold (1.62 V), row ripple_no_precharge. Run: signoff run, met. On the extracted core VREF is within 0.013 % after the dip to 0 V and within 0.018 % after the 1 us dip to 1.0 V, which leaves the core biased and fires at no corner (on the schematic it fired at tt and ff_hot). The switch never closes during the ripple at ss_cold.
    * - 11
      - Capacitive edge detectors miss slow pin edges, so a slow MSB change leaves VH 18.4 mV from a VREF that holds the old code.
      - medium
      - Each pin goes through a static CMOS Schmitt trigger, and an XOR of its level with a delayed copy empties the timer on every edge.
-     - events bench cases 1 to 4 (RANGE toggle, MSB with 10 ns edges, LSB with a 1 ms edge, runt to 0.2 VDD on the MSB), row vref_after_event. Run: signoff run, met, with VREF within 0.027 % of its new dc value 120 ms after each event (ss_cold, MSB change, low-power).
+     - events bench cases 1 to 4 (RANGE toggle, MSB with 10 ns edges, LSB with a 1 ms edge, runt to 0.2 VDD on the MSB), row vref_after_event. Run: signoff run, met, with VREF within 0.042 % of its new dc value 120 ms after each event (ss_cold, MSB change, low-power, extracted).
    * - 12
      - The halver has no range copies, so its share of MP6 falls from 0.71 % to 0.18 % at ff_hot with code 11111, nearly all of the 0.2 % range budget.
      - medium
      - The step was traced to MN4 against MN1 (drain-induced barrier lowering) and MP4 against MP5, which the halver share partly offsets. MN4 has a cascode from VR, and a small share of the pbias diode is switched in for the low-power range. The halver has no range copies.
-     - dc bench prints range_step_pct (row vref_range_step) and range_step_code31_pct at every corner. Run: signoff run, met, 0.015 % or less at code 10000 (ss_cold), and 0.12 % with code 11111 at ff_hot.
+     - dc bench prints range_step_pct (row vref_range_step) and range_step_code31_pct at every corner. Run: signoff run, met, 0.017 % or less at code 10000 (ff_hot), and 0.14 % with code 11111 at ff_hot (extracted).

@@ -12,7 +12,6 @@ set row_width 236.0
 set track_pitch 0.5
 set track_width 0.32
 set riser_width 0.14
-set via1_size 0.26
 set spine_pitch 0.8
 set spine_width 0.5
 set run_width 0.5
@@ -183,7 +182,7 @@ proc generate {name device x y parameters} {
 # diffusion stripes alternate between source (even) and drain (odd); every terminal leaves the device
 # upwards on a metal2 riser, which never crosses the rest of the device's metal1
 proc draw_device {name model width length fingers nets x y} {
-    global riser_width via1_size
+    global riser_width
     lassign $nets drain gate source bulk
     set parameters [mos_parameters $width $length $fingers]
     lassign [generate $name sky130_fd_pr__$model $x $y $parameters] cell shape ox oy
@@ -284,7 +283,7 @@ proc join_rows {records width} {
 }
 
 proc draw_row {record x0 y0} {
-    global track_pitch track_width riser_width via1_size drawn_rows
+    global track_pitch track_width riser_width drawn_rows
     set x $x0
     set top $y0
     set risers {}
@@ -319,8 +318,7 @@ proc draw_row {record x0 y0} {
     }
 
     # risers up to the first track of their net; close neighbours on one net share their metal2
-    set previous {}
-    foreach riser [lsort -real -index 1 [lsort -index 0 $risers]] {
+    foreach riser $risers {
         lassign $riser net rx ry
         set ty [lindex [lsearch -inline -index 0 $tracks $net] 1]
         rect metal2 [expr {$rx - $riser_width / 2}] [expr {$ry - 0.16}] [expr {$rx + $riser_width / 2}] [expr {$ty + 0.16}]
@@ -365,7 +363,7 @@ proc draw_capacitor {record x y} {
 # a net that reaches more than one row, a capacitor or a pin has a metal3 spine right of the rows;
 # tracks run on to it and drop through via1 and via2 stacks
 proc draw_spines {spines x0 y_top pins} {
-    global drawn_rows drawn_capacitors spine_pitch spine_width track_width run_width via1_size
+    global drawn_rows drawn_capacitors spine_pitch spine_width track_width run_width
     set x $x0
     set places {}
     foreach net $spines {
@@ -373,16 +371,15 @@ proc draw_spines {spines x0 y_top pins} {
         set x [expr {$x + $spine_pitch}]
     }
     array set low {}
-    array set high {}
     foreach row $drawn_rows {
         foreach track [dict get $row tracks] {
             lassign $track net ty tx1 tx2
             set mine [lmap {name place} $places {expr {$name eq $net ? $place : [continue]}}]
-            # the track stops short of via2, which Magic would turn into a via1 over metal1
+            # the track ends beside its via1, short of via2
             if {$mine ne {}} { set tx2 [expr {[tcl::mathfunc::max {*}$mine] - 0.20}] }
             rect metal1 $tx1 [expr {$ty - $track_width / 2}] $tx2 [expr {$ty + $track_width / 2}]
             foreach place $mine {
-                # via2 beside via1, since Magic keeps no stacked contact
+                # via2 beside via1
                 via1 [expr {$place - 0.36}] $ty
                 rect metal2 [expr {$place - 0.52}] [expr {$ty - 0.14}] [expr {$place + 0.185}] [expr {$ty + 0.14}]
                 square via2 $place $ty 0.28

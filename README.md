@@ -18,31 +18,45 @@ The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_sc
 
 ## Results at tt
 
-Schematic, from `signoff run signoff/vref.toml` in CI (benches at tt, 1.8 V, 27 C, code 10000). The full table over corners is left by each run in `build/signoff/vref/spec/table.md`.
+The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted column comes from `signoff run signoff/vref.toml` in CI, which simulates Magic's extraction of the drawn core. The schematic column comes from `make schematic` (`signoff sim --schematic` for every bench at tt, ss_cold and ff_hot, outside CI), which simulates the same core from its schematic, without wire loads. Each run leaves the full table over the corners in `build/signoff/vref/spec/table.md`.
 
-| Figure | Bench | Low-power | Fast | Limit |
+| Figure | Bench | Schematic | Extracted | Limit |
 |---|---|---|---|---|
-| VREF, untrimmed | dc | 0.5241 V | 0.5241 V | 0.45 to 0.60 V |
-| VR | dc | 1.0483 V | 1.0483 V | |
-| VPTAT | dc | 101.09 mV | 101.10 mV | |
+| VREF, untrimmed | dc | 0.5241 / 0.5241 V | 0.5241 / 0.5241 V | 0.45 to 0.60 V |
+| VR | dc | 1.0482 / 1.0483 V | 1.0482 / 1.0482 V | |
+| VPTAT | dc | 101.09 / 101.10 mV | 101.08 / 101.09 mV | |
 | VREF step between the ranges | dc | 0.003 % | 0.003 % | 0.2 % or less |
-| Line regulation (largest minus smallest VREF) | dc | 0.92 %/V | 0.83 %/V | 6 %/V or less |
-| Least PSR, 10 Hz to 80 MHz | psr | 79.7 dB | 81.2 dB | 30 dB or more |
-| PSR at 10 MHz | psr | 90.6 dB | 90.6 dB | 45 dB (stretch) |
-| Least PSR of VH, 100 kHz to 80 MHz | psr | 36.9 dB | 36.4 dB | 30 dB (stretch) |
-| Supply current | startup | 1.27 uA | 5.12 uA | 2 uA and 8 uA or less |
-| Start-up of VR to 1 % | startup | 37.0 us | 13.8 us | 100 us and 20 us or less |
-| VREF to 0.1 % after power-up | settle | 1.85 ms | 1.90 ms | reported |
-| Bias-loop phase margin | loop | 70.0 deg | 57.1 deg | 45 deg or more |
-| VREF 120 ms after an event, worst of six | events | 0.006 % | 0.006 % | 0.1 % or less |
-| Shift of VREF's mean under 50 mV of ripple | ripple | 0.0003 % | 0.0001 % | 0.05 % or less |
-| VREF noise, 0.1 to 10 Hz | noise | 13.8 uV | 9.3 uV | 50 uV (stretch) |
-| TC after trim, -40 to 85 C | trim | 29.5 ppm/C | 29.9 ppm/C | 120 ppm/C or less |
-| Trim code found | trim | 18 | 18 | |
+| Line regulation (largest minus smallest VREF) | dc | 0.92 / 0.83 %/V | 0.92 / 0.83 %/V | 6 %/V or less |
+| Least PSR, 10 Hz to 80 MHz | psr | 79.9 / 81.5 dB | 62.3 / 62.3 dB | 30 dB or more |
+| PSR at 10 MHz | psr | 104.6 / 104.7 dB | 65.5 / 65.5 dB | 45 dB (stretch) |
+| Least PSR of VH, 100 kHz to 80 MHz | psr | 37.3 / 37.0 dB | 32.4 / 27.3 dB | 30 dB (stretch) |
+| Supply current | startup | 1.27 / 5.12 uA | 1.27 / 5.12 uA | 2 uA and 8 uA or less |
+| Start-up of VR to 1 % | startup | 37.2 / 13.8 us | 42.4 / 18.5 us | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up | settle | 1.84 / 1.90 ms | 2.26 / 2.33 ms | reported |
+| Bias-loop phase margin | loop | 70.1 / 57.2 deg | 65.2 / 53.7 deg | 45 deg or more |
+| VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.013 / 0.014 % | 0.1 % or less |
+| Shift of VREF's mean under 50 mV of ripple | ripple | 0.0001 / 0.0001 % | 0.0018 / 0.0004 % | 0.05 % or less |
+| VREF noise, 0.1 to 10 Hz | noise | 13.8 / 9.3 uV | 13.2 / 8.9 uV | 50 uV (stretch) |
+| TC after trim, -40 to 85 C | trim | 29.5 / 29.9 ppm/C | 29.0 / 29.8 ppm/C | 120 ppm/C or less |
+| Trim code found | trim | 18 / 18 | 18 / 18 | |
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row is met on the schematic except the model's agreement, which waits for the Verilog-A model. The worst figures over the corners are a least PSR of 46.4 dB (ff_hot, low-power), a phase margin of 55.1 degrees (ff_hot, fast), a start-up of 43.4 us (ss_cold, low-power), VREF 0.027 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.036 % (ff_hot, low-power), a range step of 0.015 % (ss_cold) and 0.12 % with code 11111 (ff_hot), and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The crossings of the corners are in the design notes, and the open items are listed in `signoff/pending`.
+Over the three corners every row is met on the extracted core except the model's agreement, which waits for the Verilog-A model. The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.023 % (ff_hot, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), because the wells of the halver couple VR into VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. The open items are listed in `signoff/pending`.
+
+## Layout
+
+![layout](doc/layout.png)
+
+The core is one drawn cell, `bight_vref_core`, built by `make layout` from the Magic Tcl scripts in `layout/` into `build/layout/bight_vref_core.gds`. Its devices come from the kit's generators, its pins are labelled on metal3 at the top edge, and a substrate ring on VSS surrounds it. The pins nbias and ngate are the two ends of the bias loop, which the level above joins with a short strap, as `spice/bight_vref.spice` does. `signoff run signoff/vref_layout.toml` checks the drawn core with the kit's KLayout deck and Magic's full rules, matches it against the schematic with Netgen and runs its least PSR on the extraction. `signoff run signoff/vref.toml` runs every bench on Magic's extraction of the core, with its parallel fingers merged by `scripts/merge_fingers.tcl`. `make coupling` prints the extracted capacitance from VDD to the quiet nets. The floorplan, the arrangement of each matched group and the coupling figures are in the design notes.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 0.131 mm2 (130,670 um2) against an aim of 0.03 mm2 | `signoff run signoff/vref_layout.toml`, bight_vref_core.area_um2 |
+| VDD to VREF, extracted | 0.53 fF, budget 7.8 fF (Cb/256) | `make coupling` |
+| VDD to VH, VR and node 2, extracted | 0.26 fF, 133 fF and 116 fF | `make coupling` |
+
+`doc/layout.png` is generated by `scripts/plot_layout.py` from the built GDS.
 
 ## Ports
 
@@ -55,7 +69,7 @@ Over the three corners every row is met on the schematic except the model's agre
 | VREF | output | 0.45 to 0.60 V | up to 1 pF, no dc load |
 | IBIAS | output, sourcing | 100 nA low-power, 400 nA fast | compliance 0.2 V to VDD - 0.4 V |
 
-After power-up, VREF is valid once the precharge switch opens, within 85 ms of power-up at the three corners of the specification (about 90 ms with ff devices and high capacitors). An edge of RANGE or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (46 to 72 ms over the corners), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
+After power-up, VREF is valid once the precharge switch opens, within 92 ms of power-up at the three corners of the specification (ripple bench, extracted; on the schematic about 90 ms with ff devices and high capacitors). An edge of RANGE or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (51 to 88 ms over the corners, events bench, extracted), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
 
 ## Trim on a tester
 
