@@ -1,4 +1,4 @@
-bight-vref dc: operating point, line regulation, range step, ptat match and halver load
+bight-vref dc: operating point, line regulation, range step and ptat match
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref

@@ -44,6 +44,13 @@ proc via1 {x y} {
     square via1 $x $y 0.26
 }
 
+# a track or tie meets a metal3 spine through via1 beside via2
+proc via_stack {place y} {
+    via1 [expr {$place - 0.36}] $y
+    rect metal2 [expr {$place - 0.52}] [expr {$y - 0.14}] [expr {$place + 0.185}] [expr {$y + 0.14}]
+    square via2 $place $y 0.28
+}
+
 # block files
 # a block file lists rows of devices and its capacitors in its own net names;
 # the prefix and port map of the instance turn them into the names of the core
@@ -234,7 +241,7 @@ proc draw_device {name model width length fingers nets x y} {
 # each row has a channel above it with one metal1 track a net; risers end on their track
 set drawn_rows {}
 
-# wells on different nets keep the well spacing, thick-oxide devices their own margin
+# two PMOS wells keep the well spacing even on one net, thick-oxide devices their own margin
 proc gap {previous device} {
     global well_gap device_gap thick_gap
     if {$previous eq {}} { return 0 }
@@ -264,10 +271,11 @@ proc row_width {record} {
 # consecutive rows share a line while they fit the floorplan's width; a point-symmetric
 # array stays point-symmetric when its rows are joined in pairs
 proc join_rows {records width} {
+    global well_gap
     set joined {}
     set line {}
     foreach record $records {
-        if {$line ne {} && [row_width $line] + 1.4 + [row_width $record] <= $width} {
+        if {$line ne {} && [row_width $line] + $well_gap + [row_width $record] <= $width} {
             dict set line devices [concat [dict get $line devices] [dict get $record devices]]
             set first [dict get $line shields]
             set second [dict get $record shields]
@@ -304,14 +312,21 @@ proc draw_row {record x0 y0} {
         set net [lindex $riser 0]
         if {$net ni $order} { lappend order $net }
     }
+    set reached {}
+    foreach riser $risers {
+        dict lappend reached [lindex $riser 0] [lindex $riser 1]
+    }
     set tracks {}
+    set first {}
     set index 0
     foreach net $order {
         set ty [expr {$top + 0.8 + $index * $track_pitch}]
-        set xs [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]
-        if {$xs eq {} || [lsearch -exact [lrange $order 0 [expr {$index - 1}]] $net] >= 0} {
+        if {[dict exists $first $net] || ![dict exists $reached $net]} {
             # a shield, or a second track of a net
             set xs [list $x0 $right]
+        } else {
+            set xs [dict get $reached $net]
+            dict set first $net $ty
         }
         lappend tracks [list $net $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
         incr index
@@ -320,13 +335,13 @@ proc draw_row {record x0 y0} {
     # risers up to the first track of their net; close neighbours on one net share their metal2
     foreach riser $risers {
         lassign $riser net rx ry
-        set ty [lindex [lsearch -inline -index 0 $tracks $net] 1]
+        set ty [dict get $first $net]
         rect metal2 [expr {$rx - $riser_width / 2}] [expr {$ry - 0.16}] [expr {$rx + $riser_width / 2}] [expr {$ty + 0.16}]
         via1 $rx $ty
     }
-    foreach net $order {
-        set xs [lsort -real [lmap riser $risers {expr {[lindex $riser 0] eq $net ? [lindex $riser 1] : [continue]}}]]
-        set ty [lindex [lsearch -inline -index 0 $tracks $net] 1]
+    dict for {net xs} $reached {
+        set xs [lsort -real $xs]
+        set ty [dict get $first $net]
         foreach left [lrange $xs 0 end-1] next [lrange $xs 1 end] {
             if {$next - $left < 0.6} {
                 rect metal2 $left [expr {$ty - 0.16}] $next [expr {$ty + 0.16}]
@@ -379,10 +394,7 @@ proc draw_spines {spines x0 y_top pins} {
             if {$mine ne {}} { set tx2 [expr {[tcl::mathfunc::max {*}$mine] - 0.20}] }
             rect metal1 $tx1 [expr {$ty - $track_width / 2}] $tx2 [expr {$ty + $track_width / 2}]
             foreach place $mine {
-                # via2 beside via1
-                via1 [expr {$place - 0.36}] $ty
-                rect metal2 [expr {$place - 0.52}] [expr {$ty - 0.14}] [expr {$place + 0.185}] [expr {$ty + 0.14}]
-                square via2 $place $ty 0.28
+                via_stack $place $ty
                 lappend low($place) $ty
             }
         }
@@ -425,9 +437,7 @@ proc guard_ring {x1 y1 x2 y2 ground} {
     rect locali [expr {$ground - 1.05}] [expr {$y2 - 0.17}] [expr {$ground - 0.55}] [expr {$y + 0.25}]
     rect metal1 [expr {$ground - 1.05}] [expr {$y - 0.2}] [expr {$ground - 0.2}] [expr {$y + 0.2}]
     square viali [expr {$ground - 0.8}] $y 0.17
-    via1 [expr {$ground - 0.36}] $y
-    rect metal2 [expr {$ground - 0.52}] [expr {$y - 0.14}] [expr {$ground + 0.185}] [expr {$y + 0.14}]
-    square via2 $ground $y 0.28
+    via_stack $ground $y
     return $y
 }
 
@@ -498,12 +508,12 @@ foreach row $drawn_rows {
         incr reach($net)
     }
 }
-foreach run $drawn_capacitors {
-    set reach([lindex $run 0]) 9
-}
+set plated [lmap run $drawn_capacitors {lindex $run 0}]
 set spines {VSS VREF VSS VH VSS VR VSS node2 VSS nbias pbias}
-foreach net [lsort [array names reach]] {
-    if {($reach($net) > 1 || $net in $pins) && $net ni $spines} { lappend spines $net }
+foreach net [lsort -unique [concat [array names reach] $plated]] {
+    if {([info exists reach($net)] && $reach($net) > 1 || $net in $pins || $net in $plated) && $net ni $spines} {
+        lappend spines $net
+    }
 }
 foreach net $pins {
     if {$net ni $spines} { lappend spines $net }
