@@ -1,5 +1,5 @@
 CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
-BENCHES := dc psr startup settle loop events ripple noise trim
+BENCHES := dc psr startup settle loop events ripple noise trim model
 CROSSING_RUNS := dc psr startup settle events:1 events:5
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -8,9 +8,9 @@ LAYOUT := build/layout/bight_vref_core.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist layout extracted coupling schematic tt test unit signoff check-schematics crossings clean
+.PHONY: all schematics netlist layout extracted model coupling schematic tt test unit signoff check-schematics crossings clean
 
-all: netlist layout extracted
+all: netlist layout extracted model
 
 # schematics are typed out from the device lists and committed
 schematics: $(CELLS:%=xschem/%.sch)
@@ -37,6 +37,13 @@ build/extracted/bight_vref_core_merged.spice: $(LAYOUT) build/netlist/bight_vref
 coupling: extracted
 	tclsh scripts/coupling.tcl build/extracted/bight_vref_core.spice
 
+# the Verilog-A model, compiled for ngspice
+model: build/bight_vref.osdi
+
+build/bight_vref.osdi: model/bight_vref.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # magic reads an old cell of the same name before drawing, so the folder starts empty
 $(LAYOUT): layout/*.tcl
 	rm -rf build/layout && mkdir -p build/layout
@@ -60,14 +67,14 @@ check-schematics:
 	done
 
 # main job: every bench at the typical corner, then its table
-tt: netlist layout coupling
+tt: netlist layout coupling model
 	@for bench in $(BENCHES); do \
 	    signoff sim signoff/vref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@tclsh scripts/tt_table.tcl $(BENCHES)
 
 # every bench on the schematic at the three corners, for the comparison with the extraction, outside CI
-schematic: netlist
+schematic: netlist model
 	@status=0; for bench in $(BENCHES); do \
 	    for corner in tt ss_cold ff_hot; do \
 	        samples=$$([ $$corner = tt ] && echo 30 || echo 0); \
@@ -88,7 +95,7 @@ crossings: netlist layout extracted
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist layout extracted
+signoff: netlist layout extracted model
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
