@@ -1,0 +1,786 @@
+bight-vref datasheet
+====================
+
+bight-vref is an all-MOSFET, resistorless voltage reference on sky130A, delivered as one drawn cell, bight_vref_core, for an industrial sensor-interface chip. A composite-transistor PTAT generator sets the voltage across the V-to-I pair of a constant-gm bias circuit, so the bias current is proportional to mobility and to the square of absolute temperature. That current, mirrored by MP5, biases the diode-connected pfet_01v8_lvt MP6, whose source voltage VR has a zero temperature coefficient. A matched PMOS halver divides VR by two into VH, and a MOSFET low-pass filter turns VH into VREF. The bias loop (MN0 and MP0) cancels supply injection at low frequency, and the filter removes it at high frequency. A 5-bit current DAC adds current to MP6 and so trims the temperature coefficient. RANGE selects the low-power range or the fast range, which has four times the bias for a quicker start-up. The design follows the all-MOSFET voltage reference with wide-bandwidth PSR of the IEEE brief on 0.18 um CMOS (Section II).
+
+The filter's resistor is MP7 at VSG = 0, so VREF sits behind teraohms and cannot follow a change of VH by itself. The start-up cell therefore closes a precharge switch from VH to VREF at power-up and opens it when a release timer expires. Every edge of RANGE or of a TRIM pin, and every loss of bias during a supply dip, empties the timer and closes the switch again for the whole release delay, so VREF follows the new state.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Cell
+     - Contents
+     - Function
+   * - vref_ptat
+     - composite pair MQ1 and MQ2 of subthreshold pfet_01v8, each in its own well, with three gate-switched copies of each for the fast range
+     - VPTAT, 101 mV at tt (extracted)
+   * - vref_cgbc
+     - V-to-I pair MP1 and MP2 (pfet_01v8_hvt), feedback path MN0 and MP0, 6 x 6 arrays for the NMOS mirrors, CV from node 2 to VDD, pbias diode MP4 and the IBIAS leg
+     - bias current, nbias and pbias, IBIAS
+   * - vref_refgen
+     - active load MP5 on pbias, diode MP6 (pfet_01v8_lvt, W/L = 1/27.6) with three range copies, 6 pF MIM capacitor from VR to VSS
+     - VR
+   * - vref_trimdac
+     - legs of 1, 2, 4, 8 and 16 units of the MP5 device, switched at their gates
+     - trim current into MP6, one LSB is 2.3 % of the MP6 current at code 10000
+   * - vref_halver
+     - two stacks of 20 series pfet_01v8_lvt (W = 1 um, L = 20 um) with a common gate, each in its own well
+     - VH = VR/2
+   * - vref_lpf
+     - MP7 (pfet_01v8_lvt at VSG = 0, well on VH) and MN6 (nfet_03v3_nvt MOS capacitor, 2 pF)
+     - VREF
+   * - vref_startup
+     - kick on node 2 and pbias, release timer on a 2 pF MIM capacitor with a latch, precharge switch from VH to VREF, timer reset on loss of bias
+     - start-up, VREF precharge after power-up and after every event
+   * - vref_pin (six)
+     - static CMOS Schmitt trigger, level output, two nbias-starved delay stages, transmission-gate XOR of the level and its delayed copy
+     - clean level for the decoders, timer reset on every edge
+
+.. code-block:: text
+
+    VDD ─┬────────────┬───────────────┬──────────────┬───────────┐
+         │            │               │              │           │
+     vref_startup   vref_ptat ─vptat─► vref_cgbc ─pbias─► vref_refgen ◄── vref_trimdac ◄── vref_pin ◄── TRIM4..TRIM0
+     (kick, timer,  (composite        (MN0/MP0 loop,  (MP5 load,
+      VREF           PTAT pair)        CV)             MP6 diode) ──VR──► vref_halver ──VH──► vref_lpf ──► VREF
+      precharge) ◄── timer reset ◄─────────────────────────────────────── vref_pin ◄── RANGE   (VR/2)   (MP7, MN6)
+                                       └──► IBIAS
+
+Pins
+----
+
+The pins of bight_vref_core are labelled on metal3 at the top edge of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 24 44
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - VSS
+     - ground
+     - 0 V
+     - also the substrate ring around the cell
+   * - RANGE
+     - input
+     - 0 or VDD
+     - 0 selects the low-power range, VDD the fast range
+   * - TRIM4 to TRIM0
+     - input
+     - 0 or VDD
+     - TRIM4 is the MSB, a higher code gives more MP6 current, 10000 is untrimmed
+   * - VREF
+     - output
+     - 0.45 to 0.60 V
+     - capacitive load up to 1 pF, no dc load
+   * - IBIAS
+     - output, sourcing
+     - 100 nA low-power, 400 nA fast
+     - compliance 0.2 V to VDD - 0.4 V
+   * - nbias, ngate
+     - bias loop
+     -
+     - must be joined by a short strap at the level above, as the top cell bight_vref does
+
+Each input enters through its own vref_pin cell. Its Schmitt trigger switches at 0.61 to 0.63 VDD rising and 0.28 to 0.31 VDD falling over the three corners (single-cell deck on the schematic, outside CI). The inputs are gates only and draw no static current.
+
+Operating conditions
+--------------------
+
+The supply range is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every row below is simulated at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from ngspice on sky130A, from two runs of the same benches:
+
+- Schematic: `make schematic`, outside CI, on the circuit and benches of commit 3bb6994. It runs every bench with `signoff sim --schematic` at tt, ss_cold and ff_hot on the schematic of the core, without wire loads.
+- Extracted: `signoff run signoff/vref.toml` in CI at commit 3bb6994. It runs every bench on Magic's extraction of the drawn core (capacitance only, parallel fingers merged by scripts/merge_fingers.tcl).
+
+Typical is tt. Min and max are over the three corners in the range that the row names, or over both ranges where the row says both. The trim code is 10000 unless the row says otherwise. In every bench VREF drives the gate of an nfet_01v8 (W = 10 um, L = 2 um), with 1 pF more in the settle and events benches. IBIAS drives a diode-connected nfet_01v8 (W = 1 um, L = 4 um), and the pins are driven through 1 kOhm. A limit marked stretch is a target that gates nothing. Values are rounded from the printed figures.
+
+.. list-table::
+   :header-rows: 2
+   :widths: 24 8 8 8 8 8 8 8 20
+
+   * - Parameter
+     - Range
+     - Schematic
+     -
+     -
+     - Extracted
+     -
+     -
+     - Limit
+   * -
+     -
+     - min
+     - typ
+     - max
+     - min
+     - typ
+     - max
+     -
+   * - VREF, untrimmed (V)
+     - low-power
+     - 0.4921
+     - 0.5241
+     - 0.5557
+     - 0.4925
+     - 0.5241
+     - 0.5553
+     - 0.45 to 0.60
+   * - VREF, untrimmed (V)
+     - fast
+     - 0.4921
+     - 0.5241
+     - 0.5556
+     - 0.4924
+     - 0.5241
+     - 0.5553
+     - 0.45 to 0.60
+   * - VR (V)
+     - low-power
+     - 0.9842
+     - 1.0482
+     - 1.1114
+     - 0.9850
+     - 1.0482
+     - 1.1106
+     -
+   * - VR (V)
+     - fast
+     - 0.9843
+     - 1.0483
+     - 1.1113
+     - 0.9849
+     - 1.0482
+     - 1.1106
+     -
+   * - VREF in the fast range against the low-power range (%)
+     - both
+     - 0.0033
+     - 0.0033
+     - 0.015
+     - 0.0002
+     - 0.0032
+     - 0.017
+     - 0.2 or less
+   * - The same with code 11111 (%)
+     - both
+     - 0.016
+     - 0.032
+     - 0.124
+     - 0.015
+     - 0.032
+     - 0.138
+     - reported
+   * - Line regulation, 1.62 to 1.98 V (%/V)
+     - low-power
+     - 0.85
+     - 0.92
+     - 0.96
+     - 0.91
+     - 0.92
+     - 0.94
+     - 6 or less
+   * - Line regulation, 1.62 to 1.98 V (%/V)
+     - fast
+     - 0.77
+     - 0.83
+     - 0.87
+     - 0.81
+     - 0.83
+     - 0.84
+     - 6 or less
+   * - Supply current, tt only (uA)
+     - low-power
+     -
+     - 1.27
+     -
+     -
+     - 1.27
+     -
+     - 2 or less
+   * - Supply current, tt only (uA)
+     - fast
+     -
+     - 5.12
+     -
+     -
+     - 5.12
+     -
+     - 8 or less
+   * - IBIAS (nA)
+     - low-power
+     - 81.0
+     - 103.2
+     - 119.1
+     - 80.5
+     - 103.3
+     - 119.8
+     -
+   * - IBIAS (nA)
+     - fast
+     - 320.4
+     - 408.3
+     - 475.7
+     - 318.5
+     - 408.5
+     - 478.1
+     -
+   * - Least PSR, 10 Hz to 80 MHz (dB)
+     - low-power
+     - 46.4
+     - 79.9
+     - 105.8
+     - 46.4
+     - 62.3
+     - 62.5
+     - 30 or more
+   * - Least PSR, 10 Hz to 80 MHz (dB)
+     - fast
+     - 48.5
+     - 81.5
+     - 105.3
+     - 48.6
+     - 62.3
+     - 62.3
+     - 30 or more
+   * - PSR at 1 MHz (dB)
+     - low-power
+     - 87.7
+     - 104.6
+     - 108.4
+     - 64.2
+     - 65.1
+     - 65.2
+     - reported
+   * - PSR at 1 MHz (dB)
+     - fast
+     - 88.0
+     - 104.9
+     - 108.8
+     - 64.3
+     - 65.2
+     - 65.3
+     - reported
+   * - PSR at 10 MHz (dB)
+     - low-power
+     - 88.3
+     - 104.6
+     - 108.4
+     - 64.7
+     - 65.5
+     - 65.5
+     - 45 or more (stretch)
+   * - PSR at 10 MHz (dB)
+     - fast
+     - 88.5
+     - 104.7
+     - 108.5
+     - 64.8
+     - 65.5
+     - 65.5
+     - 45 or more (stretch)
+   * - Least PSR of VH, 100 kHz to 80 MHz (dB)
+     - low-power
+     - 33.1
+     - 37.3
+     - 37.6
+     - 30.8
+     - 32.4
+     - 32.9
+     - 30 or more (stretch)
+   * - Least PSR of VH, 100 kHz to 80 MHz (dB)
+     - fast
+     - 34.3
+     - 37.0
+     - 37.0
+     - 26.4
+     - 27.3
+     - 27.3
+     - 30 or more (stretch), missed on the extraction
+   * - Start-up of VR to 1 % after a 10 us ramp (us)
+     - low-power
+     - 33.6
+     - 37.2
+     - 43.8
+     - 36.5
+     - 42.4
+     - 51.9
+     - 100 or less
+   * - Start-up of VR to 1 % after a 10 us ramp (us)
+     - fast
+     - 12.6
+     - 13.8
+     - 13.8
+     - 15.8
+     - 18.5
+     - 18.5
+     - 20 or less
+   * - Bias-loop phase margin (deg)
+     - low-power
+     - 68.8
+     - 70.1
+     - 71.1
+     - 63.3
+     - 65.2
+     - 67.1
+     - 45 or more
+   * - Bias-loop phase margin (deg)
+     - fast
+     - 55.2
+     - 57.2
+     - 59.4
+     - 51.6
+     - 53.7
+     - 56.3
+     - 45 or more
+   * - VREF to 0.1 % after a 10 us ramp (ms)
+     - low-power
+     - 0.94
+     - 1.84
+     - 18.8
+     - 1.14
+     - 2.26
+     - 23.5
+     - reported
+   * - VREF to 0.1 % after a 10 us ramp (ms)
+     - fast
+     - 0.99
+     - 1.90
+     - 18.7
+     - 1.19
+     - 2.33
+     - 23.7
+     - reported
+   * - VREF to 0.1 % from the start of a 10 ms ramp (ms)
+     - low-power
+     - 9.5
+     - 9.7
+     - 26.8
+     - 9.4
+     - 9.8
+     - 31.6
+     -
+   * - VREF to 0.1 % from the start of a 10 ms ramp (ms)
+     - fast
+     - 9.4
+     - 9.8
+     - 27.3
+     - 9.4
+     - 10.0
+     - 32.4
+     -
+   * - VREF 110 ms after power-up against its dc value, worst of three cases (%)
+     - low-power
+     - 0.0022
+     - 0.0065
+     - 0.010
+     - 0.0087
+     - 0.013
+     - 0.022
+     - 0.1 or less
+   * - VREF 110 ms after power-up against its dc value, worst of three cases (%)
+     - fast
+     - 0.0004
+     - 0.0054
+     - 0.0088
+     - 0.0020
+     - 0.015
+     - 0.015
+     - 0.1 or less
+   * - Temperature coefficient after trim, box method, -40 to 85 C (ppm/C)
+     - low-power
+     - 27.35
+     - 29.51
+     - 30.53
+     - 26.05
+     - 29.04
+     - 30.15
+     - 120 or less, 50 or less at tt (stretch)
+   * - Temperature coefficient after trim, box method, -40 to 85 C (ppm/C)
+     - fast
+     - 29.93
+     - 29.93
+     - 33.88
+     - 29.82
+     - 29.82
+     - 33.48
+     - 120 or less, 50 or less at tt (stretch)
+   * - Trim code found
+     - both
+     - 17
+     - 18
+     - 19
+     - 17
+     - 18
+     - 19
+     -
+   * - Temperature coefficient of 30 mismatch samples at tt after their own trim (ppm/C)
+     - low-power
+     - 26.58
+     -
+     - 37.00
+     - 25.77
+     -
+     - 36.19
+     - 120 or less
+   * - Temperature coefficient of 30 mismatch samples at tt after their own trim (ppm/C)
+     - fast
+     - 27.35
+     -
+     - 40.08
+     - 26.85
+     -
+     - 36.62
+     - 120 or less
+   * - Untrimmed VREF of the samples (V)
+     - low-power
+     - 0.5113
+     -
+     - 0.5332
+     - 0.5135
+     -
+     - 0.5343
+     -
+   * - Untrimmed VREF of the samples (V)
+     - fast
+     - 0.5166
+     -
+     - 0.5295
+     - 0.5151
+     -
+     - 0.5349
+     -
+   * - Untrimmed VREF sigma/mean of the samples (%)
+     - low-power
+     -
+     - 1.13
+     -
+     -
+     - 1.16
+     -
+     - reported
+   * - Untrimmed VREF sigma/mean of the samples (%)
+     - fast
+     -
+     - 0.64
+     -
+     -
+     - 0.85
+     -
+     - reported
+   * - VREF 120 ms after an event against the dc value of the new state, worst of six events (%)
+     - low-power
+     - 0.0001
+     - 0.0059
+     - 0.026
+     - 0.0001
+     - 0.013
+     - 0.042
+     - 0.1 or less
+   * - VREF 120 ms after an event against the dc value of the new state, worst of six events (%)
+     - fast
+     - 0.0001
+     - 0.0059
+     - 0.012
+     - 0.0001
+     - 0.014
+     - 0.041
+     - 0.1 or less
+   * - Release delay after a pin event or a dip to 0 V (ms)
+     - both
+     - 46.6
+     - 66.4 to 72.2
+     - 72.2
+     - 51.0
+     - 76.7 to 85.4
+     - 88.0
+     -
+   * - Shift of VREF's mean under 50 mV of supply ripple (%)
+     - low-power
+     - 0.0000
+     - 0.0001
+     - 0.034
+     - 0.0015
+     - 0.0018
+     - 0.014
+     - 0.05 or less
+   * - Shift of VREF's mean under 50 mV of supply ripple (%)
+     - fast
+     - 0.0000
+     - 0.0001
+     - 0.029
+     - 0.0004
+     - 0.0004
+     - 0.023
+     - 0.05 or less
+   * - Time the precharge switch is closed during the ripple (us)
+     - both
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VREF noise, 0.1 to 10 Hz, rms (uV)
+     - low-power
+     - 0.017
+     - 13.8
+     - 41.6
+     - 0.14
+     - 13.2
+     - 41.6
+     - 50 or less (stretch)
+   * - VREF noise, 0.1 to 10 Hz, rms (uV)
+     - fast
+     - 0.012
+     - 9.3
+     - 28.8
+     - 0.099
+     - 8.9
+     - 28.8
+     - 50 or less (stretch)
+   * - VREF noise, 10 Hz to 100 kHz, rms (uV)
+     - low-power
+     - 0.039
+     - 0.40
+     - 51.7
+     - 0.43
+     - 0.66
+     - 49.8
+     - reported
+   * - VREF noise, 10 Hz to 100 kHz, rms (uV)
+     - fast
+     - 0.035
+     - 0.33
+     - 43.7
+     - 0.39
+     - 0.57
+     - 42.1
+     - reported
+   * - Verilog-A model against the transistors, PSR at 1 MHz (dB)
+     - both
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 3 or less
+
+Every row of the specification is met on the extracted core except the model's agreement, which is not run because the Verilog-A model is not built yet. The extracted run ends SIGNOFF OPEN, and that row is its only failed item.
+
+The rows need the following notes.
+
+- The supply current is specified at 1.8 V, 27 C and typical process. The startup bench also prints it at the other corners: 1.00 uA (ss_cold) and 1.49 uA (ff_hot) in the low-power range, 4.00 uA and 6.03 uA in the fast range (extracted), and the same within 0.01 uA on the schematic. It is taken at the end of the start-up transient and includes IBIAS into its load.
+- The stretch row for VH above 100 kHz is missed on the extraction in the fast range at every corner, with 26.4 dB at worst (ff_hot). The extraction adds 0.15 pF from VR to VH beside 0.68 pF from VH to VSS, so VH follows VR more at high frequency. VREF keeps 64.7 dB or more at 10 MHz.
+- The three cases after power-up are a 10 us ramp at gmin of 1e-15, the same at 1e-12, and a 10 ms ramp. The six events are listed under Behaviour after events.
+- At ss_cold the filter's pole lies far below 0.1 Hz, so VREF carries little of the core's noise there. At ff_hot the pole lies near 80 Hz.
+- The mismatch rows use 30 fixed-seed samples at tt. The schematic run also drew 30 samples at ss_cold and at ff_hot in each range, which the specification does not ask for. At ss_cold 3 of the 60 samples found no biased operating point at -40 C during the trim search, which stopped with an error, so `make schematic` ended with an error. At ff_hot the samples trimmed to codes 16 to 18 and 21.13 to 49.56 ppm/C. These samples were not run on the extraction.
+- The corners that the three above leave out (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, sf, fs, and ff with high capacitors) were run once on the schematic with estimated wire loads before the layout, and are kept in the design notes (Crossings of the corners). They have not been repeated on the extraction.
+- The extraction holds capacitance only. Wire resistance and the leakage of the wells to the substrate are in neither column.
+
+Trim
+----
+
+The trim code moves the MP6 current and sets the temperature coefficient of VR and so of VREF. The search is a successive approximation in the low-power range, with five steps, one a bit from TRIM4 down to TRIM0. It starts at code 10000 and compares VREF at -40 C and at 85 C at each step. A cold reading above the hot one means the MP6 current is too low, so the bit under test stays set. Otherwise it is cleared. The code found serves both ranges.
+
+A temperature change moves VH with no pin edge, and the filter then carries it to VREF only with its own time constant, which is long at -40 C. The tester therefore forces an event before every reading. The sequence, with no power cycle, is:
+
+1. Power up with RANGE at 0.
+2. Set the bit under test, starting with TRIM4 (code 10000).
+3. At -40 C, write the code, toggle TRIM0 twice, wait 120 ms and read VREF.
+4. At 85 C, write the code, toggle TRIM0 twice, wait 120 ms and read VREF.
+5. Keep the bit if the reading at -40 C is higher than the reading at 85 C, else clear it.
+6. Repeat steps 2 to 5 for TRIM3 to TRIM0, then store the final code.
+
+Each edge of TRIM0 empties the release timer, so the precharge closes again and VREF follows VH. Two toggles leave the written code in place. The wait of 120 ms covers the release delay, which is 88 ms at most (extracted), and VREF is then within 0.042 % of its new value (events bench, extracted).
+
+Filter time constant at -40 C: **PLACEHOLDER, value not yet measured.**
+
+scripts/trim.py runs the same search in the trim bench, with an operating point in place of each tester reading, and then sweeps 11 temperatures from -40 to 85 C with the code found to give the box temperature coefficient. The codes found, in both ranges and on both netlists, are 18 at tt, 19 at ss_cold and 17 at ff_hot. Over the 30 mismatch samples at tt the search finds codes 17 to 19 (both netlists). One LSB is one unit of the MP5 device against 43 units at code 10000.
+
+Behaviour after events
+----------------------
+
+At power-up the precharge switch is closed, and VREF follows VH through it until the release timer expires. In every run of the ripple bench the switch was open 91 ms after power-up (extracted). VREF is within 0.022 % of its dc value 110 ms after a 10 us or a 10 ms supply ramp at every corner (settle bench, extracted). After a 10 ms ramp VREF reaches 0.1 % between 9.4 and 32.4 ms from the start of the ramp, before the switch opens.
+
+Each event below closes the switch again and restarts the whole release delay, so VREF follows the new state. The events bench applies one event per run at 100 ms, after release, and reads VREF 120 ms after it. Pins are driven through 1 kOhm from a source of their own, so a supply dip leaves them where they are. Release and error are given over the three corners and both ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 18 12 22
+
+   * - Case
+     - Event
+     - Switch closes again
+     - Release after the event, extracted (ms)
+     - VREF after 120 ms, worst, extracted (%)
+     - Schematic
+   * - 1
+     - RANGE toggle, 10 ns edge
+     - yes
+     - 51.8 to 86.7
+     - 0.013
+     - 47.8 to 71.9 ms, 0.010 %
+   * - 2
+     - TRIM4 from 1 to 0, 10 ns edges
+     - yes
+     - 51.6 to 86.4
+     - 0.042
+     - 47.5 to 71.7 ms, 0.026 %
+   * - 3
+     - TRIM0 from 0 to 1 with a 1 ms edge
+     - yes
+     - 52.0 to 86.6
+     - 0.019
+     - 48.2 to 72.2 ms, 0.015 %
+   * - 4
+     - runt on TRIM4 to 0.2 VDD for 2 us
+     - yes
+     - 51.0 to 86.4
+     - 0.015
+     - 47.5 to 71.9 ms, 0.010 %
+   * - 5
+     - supply dip to 0 V for 20 us
+     - yes
+     - 51.7 to 88.0
+     - 0.013
+     - 46.6 to 71.3 ms, 0.0087 %
+   * - 6
+     - supply dip to 1.0 V for 1 us
+     - no, the core stays biased
+     -
+     - 0.018
+     - fired at tt and ff_hot (16.7 to 65.4 ms) and not at ss_cold, 0.012 %
+
+Pins are judged by level, at any edge rate from 10 ns to 1 ms, in either direction. A runt that does not cross the trigger's levels changes nothing, and a runt that crosses the falling level makes one event on the way down and one on the way back. A pin that keeps toggling holds the switch closed, and VREF then follows VH without the filter. A supply dip counts as an event only when it takes the core out of bias, and never by a VDD level. In case 6 on the schematic at tt in the fast range the dip emptied the timer only in part, and the switch opened again 16.7 ms later with VREF within 0.006 %.
+
+Supply ripple is no event. With 50 mV at 100 kHz for 5 ms and then at 1 MHz for 5 ms, after release, the switch never closes at any corner, including ss_cold at 1.62 V, and the mean of VREF moves by 0.023 % at most (ripple bench, ff_hot, fast range, extracted).
+
+Temperature is no event either. VH moves with no edge, and VREF follows it slowly through the filter, within VH's own box over temperature. A reading of VREF after a fast temperature change is stale until the filter has settled or an event has been forced, as in the trim sequence.
+
+Loads
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 52
+
+   * - Output
+     - Allowed load
+     - Notes
+   * - VREF
+     - capacitive, up to 1 pF, no dc load
+     - VREF sits behind MP7 at cut-off, so any dc current pulls it away from VH. A resistive or switched load needs a buffer at the level above. The settle and events benches load VREF with 1 pF and an nfet_01v8 gate.
+   * - IBIAS
+     - sourcing 100 nA (low-power) or 400 nA (fast), compliance 0.2 V to VDD - 0.4 V
+     - The current follows the bias current, from 80.5 to 119.8 nA and 318.5 to 478.1 nA over the corners (dc bench, extracted). Every bench loads IBIAS with a diode-connected nfet_01v8. No bench sweeps the output voltage, so the compliance range has not been simulated.
+
+The budget for capacitance from VDD to VREF is 7.8 fF (1/256 of the 2 pF of MN6), and the drawn core takes 0.53 fF of it (`make coupling`, extracted). The route of VREF at the level above must stay shielded from VDD.
+
+Logic
+-----
+
+The IP contains no synthesised or clocked logic. RANGE and TRIM4 to TRIM0 are static levels, each cleaned by the transistor-level Schmitt trigger of its vref_pin cell and decoded by transistor switches at the gates of the range copies and the trim legs. The pin edge detectors and the bias-loss detector are transistor-level too, and are simulated with the rest of the core in every bench. No Liberty view, logic bench or timing check applies, and the signoff run reports those checks as not applicable.
+
+Layout
+------
+
+.. figure:: layout.png
+   :width: 100%
+
+   bight_vref_core, drawn by `make layout` from the Magic Tcl scripts in layout/ and rendered by scripts/plot_layout.py from the built GDS.
+
+The core is one drawn cell, so its extraction holds the wiring between the blocks. Its devices come from the kit's generators, each with its own tap ring and every PMOS in its own well. The MIM capacitors stand in a column at the right end of the rows, partly over devices. A substrate ring on VSS surrounds the cell. The layout is checked by `signoff run signoff/vref_layout.toml` in CI at commit 3bb6994, which ends SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - Area (bounding box)
+     - 130,670 um2 (0.131 mm2) against an aim of 0.03 mm2, a stretch row that is missed
+   * - DRC
+     - clean with the kit's KLayout deck and Magic's full rules. Antenna and density rules are not run.
+   * - LVS
+     - Netgen match against the schematic
+   * - Extraction
+     - Magic, capacitance only
+   * - Least PSR on the extraction
+     - met (30 dB or more), the same psr bench as above
+   * - Capacitance from VDD, extracted
+     - 0.53 fF to VREF, 0.26 fF to VH, 133 fF to VR and 116 fF to node 2 (`make coupling`)
+
+Plots
+-----
+
+The plots are drawn by scripts/plot_datasheet.py from `signoff sim` output. The netlist and commit behind each plot are not recorded yet, and each caption will name them once the plot is drawn.
+
+.. figure:: plot_vref_temperature.png
+   :width: 100%
+
+   VREF against temperature, untrimmed and trimmed, at tt, ss_cold and ff_hot. Netlist and run: not yet recorded.
+
+.. figure:: plot_psr.png
+   :width: 100%
+
+   PSR of VREF against frequency, transistors and Verilog-A model, both ranges. Netlist and run: not yet recorded.
+
+.. figure:: plot_startup.png
+   :width: 100%
+
+   Start-up after a 10 us supply ramp, both ranges. Netlist and run: not yet recorded.
+
+.. figure:: plot_noise.png
+   :width: 100%
+
+   Noise density of VREF. Netlist and run: not yet recorded.
+
+.. figure:: plot_recovery.png
+   :width: 100%
+
+   Recovery of VREF after a RANGE toggle and after a supply dip. Netlist and run: not yet recorded.
+
+Verilog-A model
+---------------
+
+The model, model/bight_vref.va, is compiled with OpenVAF by `make model`. It is not built yet, and no figure in this datasheet comes from it. Its description, its ports and parameters, the block runs it takes them from and its agreement with the transistors go here.
