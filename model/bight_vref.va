@@ -122,7 +122,7 @@ module bight_vref(VDD, VSS, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VREF, IBIA
 
         // VR: MP5 and the trim legs feed MP6 and the halver, the supply injects through the loop
         load = (b * ir_k + on * ikick * pow(k, ikick_exp) / (1 + exp((V(VR, VSS) - vkick) / 0.02))) * tanh(V(VDD, VR) / 0.1);
-        diode = mp6 * (limexp((V(VR, VSS) - vr_zero) / vslope) - exp(-vr_zero / vslope));
+        diode = mp6 * (limexp((V(VR, VSS) - vr_zero) / vslope) - exp(-vr_zero / vslope)) / (1 - exp(-vr_zero / vslope));
         I(VDD, VR) <+ load + b * ginj_k * V(VDD, loop);
         I(VR, VSS) <+ diode + cr_x * ddt(V(VR, VSS));
         I(VR, VDD) <+ crd_x * ddt(V(VR, VDD));

@@ -182,7 +182,7 @@ proc port_netlist {source target} {
 
 proc deck_head {title fast code} {
     global vdd header ports
-    set lines [list "* $title" ".include \"$header\"" ".include \"$ports\"" ".option num_threads=1 gmin=1e-15" "" \
+    set lines [list "* $title" ".include \"$header\"" ".include \"$ports\"" ".option num_threads=1 gmin=1e-15 itl1=1000" "" \
         "vvdd VDD 0 dc $vdd ac 0" "vrange range_drive 0 dc [expr {$fast * $vdd}]" "rrange range_drive RANGE 1k"]
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend lines "vtrim$bit trim${bit}_drive 0 dc [expr {($code >> $bit & 1) * $vdd}]" \
@@ -342,6 +342,9 @@ proc range_card {fast dc} {
     set vr [dict get $dc vr_$fast]
     set vh [dict get $dc vh_$fast]
     set held [core_filter_runs $fast $vh]
+    if {[dict get $held ibias_held] < 20e-9} {
+        fail "the core sits at zero current with VH held in the range fast=$fast"
+    }
     halver_runs $fast $vr
     set high [omega $highest]
 
@@ -554,7 +557,7 @@ proc psr_deck {top} {
 .include "@ROOT/benches/harness.spice"
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} ac 1
-.option gmin=1e-15 num_threads=1
+.option gmin=1e-15 num_threads=1 itl1=1000
 .control
 op
 ac dec 40 10 80e6
@@ -594,7 +597,7 @@ proc startup_deck {top probe} {
 .include "@ROOT/benches/harness.spice"
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
-.option gmin=1e-15 num_threads=1
+.option gmin=1e-15 num_threads=1 itl1=1000
 .control
 op
 let vr_dc = v(@PROBE)
