@@ -8,7 +8,7 @@ LAYOUT := build/layout/bight_vref_core.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist layout extracted coupling schematic tt test unit signoff check-schematics crossings clean
+.PHONY: all schematics netlist layout extracted coupling schematic tt test unit signoff check-schematics crossings plots clean
 
 all: netlist layout extracted
 
@@ -84,6 +84,17 @@ crossings: netlist layout extracted
 	        signoff sim runs/crossings.toml $$bench --corner $$corner $$at || status=1; \
 	    done; \
 	done; exit $$status
+
+# the datasheet plots from the extracted layout, outside CI; each bench runs once, because a run empties its folder
+plots: netlist layout extracted
+	@status=0; \
+	signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --at fast=0 --samples 0 -j 3 || status=1; \
+	signoff sim signoff/vref.toml model --corner tt -j 3 || status=1; \
+	signoff sim signoff/vref.toml startup --corner tt,ss_cold -j 3 || status=1; \
+	signoff sim signoff/vref.toml noise --corner tt,ss_cold,ff_hot -j 3 || status=1; \
+	signoff sim signoff/vref.toml events --corner tt --at event=1,5 -j 3 || status=1; \
+	python3 scripts/plot_datasheet.py || status=1; \
+	exit $$status
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

@@ -104,5 +104,30 @@ end
 
 let error_pct = abs(v(VREF)[last] / $vref_dc_text - 1) * 100
 echo "vref_event_error_pct = $&error_pct"
+
+* waveforms for the datasheet: every 50 us over the run, every 1 us around the event and the last opening
+* of the switch; the transient's own 110k points would make files of 10 MB
+let t_release = vecmax(time * hold_high)
+if t_release > t_read - 1.1e-3
+  let t_release = t_read - 1.1e-3
+end
+set wr_singlescale
+set wr_vecnames
+let lin-tstart = 0
+let lin-tstop = t_read
+let lin-tstep = 50e-6
+linearize v(VDD) v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold)
+wrdata events_run.dat v(VDD) v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold)
+setplot tran1
+let lin-tstart = t_event - 100e-6
+let lin-tstop = t_event + 1e-3
+let lin-tstep = 1e-6
+linearize v(VDD) v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold)
+wrdata events_event.dat v(VDD) v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold)
+setplot tran1
+let lin-tstart = t_release - 100e-6
+let lin-tstop = t_release + 1e-3
+linearize v(VDD) v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold)
+wrdata events_release.dat v(VDD) v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold)
 .endc
 .end

@@ -34,5 +34,13 @@ noise v(xdut.xcore.VH) vvdd dec 20 0.1 10
 setplot noise6
 let vh_lf = onoise_total * 1e6
 echo "vh_noise_lf_uv = $&vh_lf"
+
+* vref spectra for the datasheet
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata vref_noise_lf.dat onoise_spectrum
+setplot noise3
+wrdata vref_noise_hf.dat onoise_spectrum
 .endc
 .end

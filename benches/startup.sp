@@ -20,7 +20,7 @@ if bias_dc < bias_floor
 end
 set vr_dc_text = "$&vr_dc"
 
-save v(xdut.xcore.VR) i(vvdd) i(vibias)
+save v(xdut.xcore.VR) v(VREF) v(VDD) i(vvdd) i(vibias)
 * klu runs the transient about three times faster on the extracted core; the operating point
 * above keeps the default solver, because klu does not find it at ss_cold
 option klu
@@ -48,5 +48,10 @@ meas tran idd_end avg idd from=$&idle_from to=$&stop
 let idd_ua = idd_end * 1e6
 echo "t_start_us = $&t_start"
 echo "idd_ua = $&idd_ua"
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(VDD) v(xdut.xcore.VR) v(VREF)
 .endc
 .end

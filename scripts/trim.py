@@ -16,6 +16,7 @@ SWEEP_POINTS = 11
 MIN_SUPPLY_CURRENT = 100e-9
 MIN_BIAS_CURRENT = 20e-9
 TOP = Path("spice/bight_vref.spice")
+SWEEP_FILE = "trim_sweep.dat"
 
 ERROR_LINE = re.compile(
     r"\berror\b|fatal|simulation\(s\) aborted|interrupted|timestep too small|no such (command|vector|function)|"
@@ -193,13 +194,33 @@ class Bench:
         return vref
 
 
+def sweep(bench, code, fast):
+    return [bench.vref(code, point, fast) for point in sweep_temperatures()]
+
+
 def trim(bench, fast, temperature):
-    """The three figures of one corner or sample: box TC after trim, trim code and untrimmed VREF."""
+    """The three figures of one corner or sample (box TC after trim, trim code, untrimmed VREF) and the sweep at the code."""
     untrimmed = bench.vref(UNTRIMMED_CODE, temperature, fast)
     code = successive_approximation(lambda code, point: bench.vref(code, point, False))
+    values = sweep(bench, code, fast)
+    return box_tc_ppm(sweep_temperatures(), values), code, untrimmed, values
+
+
+def write_sweep(path, corner, fast, code, trimmed, untrimmed=None):
+    """VREF against temperature at the code found and, if given, at the untrimmed code, one line a temperature."""
     temperatures = sweep_temperatures()
-    values = [bench.vref(code, point, fast) for point in temperatures]
-    return box_tc_ppm(temperatures, values), code, untrimmed
+    columns = [trimmed] + ([untrimmed] if untrimmed is not None else [])
+    if any(len(column) != len(temperatures) for column in columns):
+        raise TrimError(f"a sweep has {[len(column) for column in columns]} values for {len(temperatures)} temperatures")
+
+    names = ["temperature_c", f"vref_code_{code}_v"] + ([f"vref_code_{UNTRIMMED_CODE}_v"] if untrimmed is not None else [])
+    lines = [f"# trim sweep of bight_vref at {corner}, fast={int(fast)}", f"# code {code}", "# " + " ".join(names)]
+    for index, temperature in enumerate(temperatures):
+        lines.append(" ".join([f"{temperature:g}"] + [f"{column[index]:.9f}" for column in columns]))
+    try:
+        Path(path).write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        raise TrimError(f"cannot write {path}: {error}") from None
 
 
 def setting(name):
@@ -233,7 +254,8 @@ def main(argv=None):
     try:
         header = Path(setting("SIGNOFF_HEADER"))
         netlist = Path(setting("SIGNOFF_NETLIST"))
-        folder = Path(setting("SIGNOFF_DIR"))
+        folder = Path(setting("SIGNOFF_DIR")).resolve()
+        corner = setting("SIGNOFF_CORNER")
         vdd = number_setting("SIGNOFF_VDD")
         temperature = number_setting("SIGNOFF_TEMP")
         fast_text = setting("SIGNOFF_FAST")
@@ -251,7 +273,13 @@ def main(argv=None):
         # ngspice writes its model-check report into the working folder
         os.chdir(folder)
         bench = Bench(Ngspice(options.library), deck, vdd)
-        tc, code, untrimmed = trim(bench, fast, temperature)
+        tc, code, untrimmed, trimmed_sweep = trim(bench, fast, temperature)
+
+        # the untrimmed sweep costs 11 more operating points, so the mismatch samples leave it out
+        untrimmed_sweep = None
+        if not os.environ.get("SIGNOFF_SEED", "").strip():
+            untrimmed_sweep = sweep(bench, UNTRIMMED_CODE, fast)
+        write_sweep(folder / SWEEP_FILE, corner, fast, code, trimmed_sweep, untrimmed_sweep)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,10 @@
 import io
 import math
 import os
+import shutil
 import sys
 import unittest
-from contextlib import redirect_stderr
+from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 from unittest import mock
 
@@ -210,11 +211,12 @@ class OperatingPoints(unittest.TestCase):
 
     def test_whole_procedure(self):
         bench = self.bench(healthy)
-        tc, code, untrimmed = trim.trim(bench, fast=True, temperature=-40.0)
+        tc, code, untrimmed, values = trim.trim(bench, fast=True, temperature=-40.0)
         self.assertEqual(code, 13)
         self.assertAlmostEqual(untrimmed, linear_reference(13.4)(16, -40.0) + 0.01)
         temperatures = trim.sweep_temperatures()
-        expected = trim.box_tc_ppm(temperatures, [linear_reference(13.4)(13, t) + 0.01 for t in temperatures])
+        self.assertEqual(values, [linear_reference(13.4)(13, t) + 0.01 for t in temperatures])
+        expected = trim.box_tc_ppm(temperatures, values)
         self.assertAlmostEqual(tc, expected)
         self.assertAlmostEqual(tc, 7.8e-4 / (0.53003 * 125) * 1e6, places=3)
 
@@ -227,6 +229,41 @@ class OperatingPoints(unittest.TestCase):
 
         trim.trim(self.bench(vectors), fast=True, temperature=27.0)
         self.assertEqual(ranges, [True] + [False] * 10 + [True] * 11)
+
+
+class SweepFile(unittest.TestCase):
+    def setUp(self):
+        self.path = Path(os.environ.get("TMPDIR", "/tmp")) / f"test_trim_sweep_{os.getpid()}.dat"
+        self.addCleanup(self.path.unlink, missing_ok=True)
+
+    def rows(self):
+        lines = self.path.read_text().splitlines()
+        return [line for line in lines if line.startswith("#")], [line.split() for line in lines if not line.startswith("#")]
+
+    def test_corner_run(self):
+        trimmed = [0.5 + 1e-5 * index for index in range(11)]
+        untrimmed = [0.52 - 2e-4 * index for index in range(11)]
+        trim.write_sweep(self.path, "tt", False, 13, trimmed, untrimmed)
+        comments, rows = self.rows()
+        self.assertIn("# code 13", comments)
+        self.assertEqual(comments[-1], "# temperature_c vref_code_13_v vref_code_16_v")
+        self.assertEqual(len(rows), 11)
+        self.assertEqual(rows[0], ["-40", "0.500000000", "0.520000000"])
+        self.assertEqual(rows[-1], ["85", "0.500100000", "0.518000000"])
+
+    def test_sample_has_no_untrimmed_column(self):
+        trim.write_sweep(self.path, "tt", True, 9, [0.5] * 11)
+        comments, rows = self.rows()
+        self.assertIn("fast=1", comments[0])
+        self.assertEqual(comments[-1], "# temperature_c vref_code_9_v")
+        self.assertEqual({len(row) for row in rows}, {2})
+
+    def test_short_sweep(self):
+        for trimmed, untrimmed in (([0.5] * 10, None), ([0.5] * 11, [0.5] * 12)):
+            with self.subTest(trimmed=len(trimmed)):
+                with self.assertRaises(trim.TrimError):
+                    trim.write_sweep(self.path, "tt", False, 13, trimmed, untrimmed)
+        self.assertFalse(self.path.exists())
 
 
 class CommandLine(unittest.TestCase):
@@ -252,6 +289,23 @@ class CommandLine(unittest.TestCase):
                 status, errors = self.run_main(**changes)
                 self.assertNotEqual(status, 0)
                 self.assertTrue(errors.startswith("trim: "))
+
+    def test_untrimmed_sweep_in_corner_runs_only(self):
+        folder = Path(os.environ.get("TMPDIR", "/tmp")) / f"test_trim_main_{os.getpid()}"
+        self.addCleanup(shutil.rmtree, folder, ignore_errors=True)
+        self.addCleanup(os.chdir, os.getcwd())
+        for seed, columns, points in (("", 3, 33), ("1", 2, 22)):
+            with self.subTest(seed=seed):
+                spice = FakeSpice(healthy)
+                output = io.StringIO()
+                with mock.patch.dict(os.environ, self.environment(folder, SIGNOFF_SEED=seed), clear=True), \
+                        mock.patch.object(trim, "Ngspice", return_value=spice), redirect_stdout(output):
+                    self.assertEqual(trim.main(["--top", str(CASES / "ngspice_clean.log")]), 0)
+                rows = [line.split() for line in (folder / trim.SWEEP_FILE).read_text().splitlines()
+                        if not line.startswith("#")]
+                self.assertEqual({len(row) for row in rows}, {columns})
+                self.assertEqual(spice.commands.count("op"), points)
+                self.assertIn("code = 13", output.getvalue())
 
     def test_missing_top(self):
         folder = Path(os.environ.get("TMPDIR", "/tmp")) / f"test_trim_{os.getpid()}"
