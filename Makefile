@@ -93,7 +93,7 @@ crossings: netlist layout extracted
 	done; exit $$status
 
 # the datasheet plots from the extracted layout, outside CI; each bench runs once, because a run empties its folder
-plots: netlist layout extracted
+plots: netlist layout extracted model
 	@status=0; \
 	signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --at fast=0 --samples 0 -j 3 || status=1; \
 	signoff sim signoff/vref.toml model --corner tt -j 3 || status=1; \

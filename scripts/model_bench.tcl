@@ -557,7 +557,7 @@ proc psr_deck {top} {
 .include "@ROOT/benches/harness.spice"
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} ac 1
-.option gmin=1e-15 num_threads=1 itl1=1000
+.option gmin=1e-15 num_threads=1
 .control
 op
 ac dec 40 10 80e6
@@ -597,7 +597,7 @@ proc startup_deck {top probe} {
 .include "@ROOT/benches/harness.spice"
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
-.option gmin=1e-15 num_threads=1 itl1=1000
+.option gmin=1e-15 num_threads=1
 .control
 op
 let vr_dc = v(@PROBE)

@@ -14,6 +14,10 @@ bight-vref is an all-MOSFET, resistorless voltage reference for SKY130 (sky130A)
 
 Each of RANGE and TRIM4 to TRIM0 enters through a pin cell (`vref_pin`): a Schmitt trigger gives the decoders a clean level, and every edge of that level empties the release timer of `vref_startup`, which closes the VREF precharge again. A loss of bias during a supply dip does the same.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual for integrating the core: pins, electrical characteristics over the corners on the schematic and the extraction, the trim sequence for a tester, behaviour after events, loads, layout and the Verilog-A model.
+
+The IP has no synthesised logic. RANGE and TRIM4 to TRIM0 are static levels decoded by transistor switches, and the pin-edge and bias-loss detectors are transistor-level, so no logic bench, synthesis flow or logic fault applies.
+
 The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The core that joins them (`spice/bight_vref_core.spice`) and the top cell (`spice/bight_vref.spice`), which straps nbias to the mirror gates, are hand-written SPICE. The core is drawn by the Magic Tcl scripts in `layout/`, one a block and `bight_vref_core.tcl` for the floorplan, and every bench runs on its extraction. The trim procedure is `scripts/trim.py`.
 
 ## Results at tt
@@ -39,6 +43,7 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 | VREF noise, 0.1 to 10 Hz | noise | 13.8 / 9.3 uV | 13.2 / 8.9 uV | 50 uV (stretch) |
 | TC after trim, -40 to 85 C | trim | 29.5 / 29.9 ppm/C | 29.0 / 29.8 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 18 / 18 | 18 / 18 | |
+| Verilog-A model against the transistors, PSR at 1 MHz | model | | MODEL_TT | 3 dB or less |
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
@@ -90,5 +95,7 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then calls `m
 
 - `signoff`, the project's sign-off command. `signoff run signoff/vref.toml` runs the benches at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has open items, all of them listed in `signoff/pending`.
 - ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5, KLayout 0.30 (which `signoff` runs for DRC), Tcl 8.6, Python 3 (standard library, and libngspice for the trim procedure), GNU make.
+- OpenVAF, which compiles `model/bight_vref.va` for ngspice (`make model`).
 - KLayout's Python module (`$PYTHON_EXE`) for `scripts/plot_layout.py`, which drew `doc/layout.png` from the built GDS.
+- matplotlib (from PyPI) for `scripts/plot_datasheet.py`, which drew the datasheet's plots from `signoff sim` output (`make plots`, outside CI).
 - The sky130A PDK under `$PDK_ROOT`.
