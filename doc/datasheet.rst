@@ -597,16 +597,25 @@ Typical is tt. Min and max are over the three corners in the range that the row 
      - 42.1
      - reported
    * - Verilog-A model against the transistors, PSR at 1 MHz (dB)
-     - both
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - low-power
+     -
+     -
+     -
+     - 0.29
+     - 0.40
+     - 0.63
+     - 3 or less
+   * - Verilog-A model against the transistors, PSR at 1 MHz (dB)
+     - fast
+     -
+     -
+     -
+     - 0.18
+     - 0.32
+     - 0.51
      - 3 or less
 
-Every row of the specification is met on the extracted core except the model's agreement, which is not run because the Verilog-A model is not built yet. The extracted run ends SIGNOFF OPEN, and that row is its only failed item.
+Every row of the specification is met on the extracted core. The model's agreement comes from the model bench (see Verilog-A model) and is compared with the extracted core only, so its schematic columns are empty.
 
 The rows need the following notes.
 
@@ -634,7 +643,7 @@ A temperature change moves VH with no pin edge, and the filter then carries it t
 
 Each edge of TRIM0 empties the release timer, so the precharge closes again and VREF follows VH. Two toggles leave the written code in place. The wait of 120 ms covers the release delay, which is 88 ms at most (extracted), and VREF is then within 0.042 % of its new value (events bench, extracted).
 
-Filter time constant at -40 C: **PLACEHOLDER, value not yet measured.**
+The filter's time constant at -40 C, the capacitance of VREF over the conductance of MP7 at VSG = 0, is 397 s at tt, 1045 s with ss devices and 17.8 s with ff devices (filter alone with VH held, model bench, extracted, at each corner's process and supply). A reading of VREF taken on a tester at -40 C without the forced event would therefore lag a change of VH by many minutes.
 
 scripts/trim.py runs the same search in the trim bench, with an operating point in place of each tester reading, and then sweeps 11 temperatures from -40 to 85 C with the code found to give the box temperature coefficient. The codes found, in both ranges and on both netlists, are 18 at tt, 19 at ss_cold and 17 at ff_hot. Over the 30 mismatch samples at tt the search finds codes 17 to 19 (both netlists). One LSB is one unit of the MP5 device against 43 units at code 10000.
 
@@ -753,34 +762,119 @@ The core is one drawn cell, so its extraction holds the wiring between the block
 Plots
 -----
 
-The plots are drawn by scripts/plot_datasheet.py from `signoff sim` output. The netlist and commit behind each plot are not recorded yet, and each caption will name them once the plot is drawn.
+The plots are drawn by scripts/plot_datasheet.py from `signoff sim` output on the extracted core (`make plots`, outside CI). Each caption names the run behind it.
 
 .. figure:: plot_vref_temperature.png
    :width: 100%
 
-   VREF against temperature, untrimmed and trimmed, at tt, ss_cold and ff_hot. Netlist and run: not yet recorded.
+   VREF against temperature in the low-power range, untrimmed (code 10000) and with the code the search finds, at tt, ss_cold and ff_hot. Extracted, `signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --at fast=0 --samples 0`.
 
 .. figure:: plot_psr.png
    :width: 100%
 
-   PSR of VREF against frequency, transistors and Verilog-A model, both ranges. Netlist and run: not yet recorded.
+   PSR of VREF against frequency at tt in both ranges, the extracted core and the Verilog-A model in the same deck. `signoff sim signoff/vref.toml model --corner tt`.
 
 .. figure:: plot_startup.png
    :width: 100%
 
-   Start-up after a 10 us supply ramp, both ranges. Netlist and run: not yet recorded.
+   VR and VREF after a 10 us supply ramp from 0 V at tt and ss_cold, both ranges. VR overshoots to the rail while the kick acts. Extracted, `signoff sim signoff/vref.toml startup --corner tt,ss_cold`.
 
 .. figure:: plot_noise.png
    :width: 100%
 
-   Noise density of VREF. Netlist and run: not yet recorded.
+   Noise density of VREF at tt, ss_cold and ff_hot, both ranges. Extracted, `signoff sim signoff/vref.toml noise --corner tt,ss_cold,ff_hot`.
 
 .. figure:: plot_recovery.png
    :width: 100%
 
-   Recovery of VREF after a RANGE toggle and after a supply dip. Netlist and run: not yet recorded.
+   VREF after a RANGE toggle (event 1) and a 20 us supply dip to 0 V (event 5) at tt, both ranges, around the event and around the release. Extracted, `signoff sim signoff/vref.toml events --corner tt --at event=1,5`.
 
 Verilog-A model
 ---------------
 
-The model, model/bight_vref.va, is compiled with OpenVAF by `make model`. It is not built yet, and no figure in this datasheet comes from it. Its description, its ports and parameters, the block runs it takes them from and its agreement with the transistors go here.
+model/bight_vref.va is a behavioural model of the whole reference for system simulation, compiled for ngspice by OpenVAF (`make model` writes build/bight_vref.osdi). It has the ports of bight_vref plus VR, which it drives so that a testbench can watch the start-up. The model is continuous-time, with every dynamic state written with ddt, and it contains no event, timer or delay construct.
+
+The model is written in the design's own quantities:
+
+- VR is the zero-TC point of MP6, vr0 + vr_tc1 (T - 27 C) + vr_tc2 (T - 27 C)^2, moved by code_step + code_step_tc (T - 27 C) for each code away from 16. The trim code is read from the levels of TRIM4 to TRIM0 against VDD.
+- MP5 and the trim legs feed ir into VR, which MP6 (small-signal conductance gr) and the halver take. CVR and the junctions give cr to VSS and crd to VDD.
+- The supply injects ginj into VR through the bias loop, which follows VDD below floop and leaves the fraction residual, so ginj (residual + s/wloop)/(1 + s/wloop) is the core's cancellation.
+- The halver is gh and chu from VR to VH and a lower half set by halver_ratio, with chl to VSS and chd to VDD.
+- The filter is MP7 (g7, from an activation law between its values at -40 and 85 C) with its overlap ca from VH to VREF, MN6 (cb) and the direct path cd from VDD to VREF. The precharge switch adds gsw until the release timer trips.
+- RANGE is a continuous input x from 0 (low-power) to 1 (fast). Each bias-dependent value p follows p k^p_exp with k = 1 + 3x, and each switched capacitance moves linearly from its low-power value to its fast value.
+- Start-up is a bias state that follows the supply once it passes vdd_on, at the loop's pace, and a kick current ikick into VR below vkick. The release timer charges ct with it and trips at vtrip VDD. A loss of bias empties it, and so does an edge on any pin, which the model sees through the slew of each pin voltage.
+
+The card is made at each corner by the model bench (`tclsh scripts/model_bench.tcl`, bench model of signoff/vref.toml) from runs of single blocks of the extracted core, with VR, VH, the timer and hold brought out as ports of a copy of the netlist. It never takes a value from the whole-circuit PSR that it is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Block run
+   * - vr0, vr_tc1, vr_tc2, code_step, code_step_tc
+     - dc sweep of the whole core from -40 to 85 C at codes 16 and 24, quadratic and linear least squares
+   * - gr, cr, crd, ginj, residual, floop
+     - core alone with VH held: impedance of VR, and the current that VDD injects into VR (its quadrature part peaks at floop)
+   * - gh, chu, chl, chd, halver_ratio
+     - halver alone with VR held: impedance of VH, its response to VR and to VDD, and the dc ratio
+   * - ca, cb, cd, g7_cold, g7_hot, gsw
+     - filter alone with VH held: impedance of VREF at the corner, at -40 C and at 85 C, its response to VH and to VDD, and the impedance with the precharge switch closed
+   * - ir, ikick, vkick
+     - current into VR held 0.2 V below its operating point and down to 0 V
+   * - it, ct, vtrip, vdd_on, ibias, idd
+     - timer current and capacitance with the timer held and let go, a sweep of the timer against hold, a supply sweep down from the biased state, and the operating point
+
+The block runs are made in both ranges, and the fast-range values set the exponents and the fast capacitances. The card is written to bight_vref_card.spice in each run folder, with a subcircuit bight_vref that wraps the model, so a testbench of the reference can take it in place of the transistors.
+
+The model and the transistors then run one psr deck and one start-up deck, which differ only in the file that defines bight_vref. The agreement over the three corners and both ranges is as follows (`signoff sim signoff/vref.toml model` on the extracted core, the bench that `signoff run` runs in CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - Worst difference
+     - Limit
+     - Row
+   * - PSR at 1 MHz
+     - 0.63 dB (ff_hot, low-power)
+     - 3 dB or less
+     - model_psr
+   * - PSR at 10 Hz
+     - 1.35 dB (ss_cold, low-power)
+     - 3 dB (stretch)
+     - model_psr_10
+   * - PSR at 100 kHz
+     - 1.42 dB (ss_cold, fast)
+     - 3 dB (stretch)
+     - model_psr_100k
+   * - PSR at 10 MHz
+     - 0.14 dB (ff_hot, low-power)
+     - 3 dB (stretch)
+     - model_psr_10m
+   * - VREF at -40 C, code 10000
+     - 0.048 % (ff_hot, fast)
+     - 0.1 % (stretch)
+     - model_vref_cold
+   * - VREF at 27 C, code 10000
+     - 0.014 % (ff_hot, low-power)
+     - 0.1 % (stretch)
+     - model_vref_room
+   * - VREF at 85 C, code 10000
+     - 0.045 % (ss_cold, fast)
+     - 0.1 % (stretch)
+     - model_vref_hot
+   * - VR within 1 % after a 10 us supply ramp
+     - 61 % (tt, fast)
+     - 25 % (stretch), missed
+     - model_startup
+
+At tt the transistors give 65.13 dB (low-power) and 65.22 dB (fast) at 1 MHz and the model 65.53 dB in both ranges. Above the filter pole the direct path from VDD to VREF sets the PSR of the drawn core, so the model follows the extracted coupling cd, which the filter run measures at 10 MHz. The start-up row is missed in the fast range at tt (61 %) and ff_hot (59 %) and at ss_cold (27 %), where the model reaches 1 % earlier than the transistors.
+
+Limits of the model:
+
+- The small-signal values are those of the corner's own temperature. Only VR and MP7 follow temperature.
+- The halver and MP7 are linear, so the model does not show the nonlinear charging of VREF through the halver after the switch opens, nor the rectification of large ripple by MP7.
+- The start-up is a first-order bias state plus a kick, without the overshoot of VR to the rail that the transistors show (see the start-up plot), so its time to 1 % differs by up to 61 % (fast range, tt).
+- Event detection follows the slew of the pin voltages, not the trigger levels of vref_pin, so a runt that the trigger ignores still empties the model's timer.

@@ -504,3 +504,29 @@ The corners of the specification are tt, ss_cold (ss, 1.62 V, -40 C, high resist
      - 0.0001 or less
 
 Every row of the specification and every project row among these is met at the crossings. The largest gmin disagreement is in the least PSR at ss and sf, where gmin of 1e-12 gives 81.7 dB against 91 dB at 1e-15 and the table gives the former, and in the settling time of the settle bench at ff, 1.62 V and 85 C in the low-power range. There VREF came within 0.1 % at 0.97 ms, and at gmin of 1e-15 the step of the switch's release at 54.9 ms took it outside 0.1 % for a moment, so the settling time reads 54.9 ms while the reading at 110 ms is 0.0013 % off.
+
+Verilog-A model
+---------------
+
+The model, its card and the bench that makes the card are described in the datasheet (Verilog-A model). The notes below keep what went wrong while they were built. Figures are from the model bench at tt on the extracted core unless another corner is named.
+
+Injection without bias
+   The first card put VR at -5.1 V at the start of the start-up transient. With the supply at 0 V the loop's state held its residual share of the nominal supply, and the injection current pulled VR below ground, where the exponential diode of MP6 could not return it. The injection now scales with the bias state, and the diode law passes through zero current at 0 V, so VR starts at 0 V.
+
+Halver current in the diode law
+   VREF of the model sat 0.35 % low, because the diode law of MP6 carried the whole reference current while the halver also took its share. MP6 now carries the reference current less the halver's, and VREF agrees within 0.01 %.
+
+Offset of the diode law
+   At ff_hot VR of the model sat 1.8 mV high at every temperature. MP6 works in moderate inversion, so its current divided by its conductance is about 0.2 V, and the term that makes the diode law pass through zero at 0 V took 0.9 % of its current at the operating point. The law is now normalised so that it carries exactly the MP6 current at the fitted VR.
+
+Start-up without the kick
+   Without the kick the model's VR took 67 us to reach 1 % at tt in the low-power range, against 42 us on the transistors, because the reference current alone slews 7.7 pF. A sweep of the current into VR held below its operating point shows the kick (12.8 uA below 0.59 V at tt), and the card now carries it. The model still reaches 1 % 10 to 61 % away from the transistors, which overshoot VR to the rail first (stretch row model_startup).
+
+Slow dc sweeps
+   Every point of the dc sweeps of the extracted core needed gmin stepping, about one second a point, and the first bench took four minutes a corner. The supply and timer sweeps now use 6 and 9 points, and a corner with both ranges takes about one minute of one core.
+
+PSR at 1 MHz and the sign of a nanovolt
+   At ff_hot in the low-power range the transistors' PSR at 1 MHz read 64.24 dB with the default iteration limit of the operating point and 64.92 dB with 1000 iterations, with the same psr deck otherwise. Every node agreed to 0.1 % or better. The only difference seen was the sign of the drain-source voltage of MP7, 0.1 nV either way, and the charge partition of the device follows which end is taken as the source. The model's psr deck now uses the options of the psr bench, so the transistor figure is the psr bench's own, and the agreement holds within 3 dB either way.
+
+Planted fault
+   tests/faults/cv_side_typo.patch types the four squares of CV as 7 um instead of 17 um in the schematic and the layout. On the patched extraction the bias loop keeps only 9.9 to 27.1 degrees of phase margin over the three corners and both ranges (loop bench, `signoff sim` in a patched copy), so the phase_margin row catches it, and the model's loop bandwidth moves from 20.0 kHz to 50.4 kHz (model bench at tt, low-power range).

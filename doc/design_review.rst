@@ -81,12 +81,12 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - VH misses 30 dB at 100 kHz in the fast range. Node 2 sat 9 to 14 % off VDD above the loop bandwidth, and MP0 turned that into current. A VR capacitor large enough to fix it alone would break startup_fast at ss_cold.
      - high
      - CC merged into CV, so node 2 follows VDD above the loop bandwidth and MP0 injects nothing. 6 pF from VR to VSS against the junction coupling, sized with the fast-range gm of MP6 (about 1.5 us).
-     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. On the extracted core the mean of VREF moves by 0.023 % or less (ff_hot, fast, against 0.063 % in the first design), the switch stays open, and startup_fast is 15.8 us at ss_cold. VH kept 32.9 dB or more from 100 kHz to 80 MHz on the schematic, but only 26.4 dB on the extracted core (ff_hot, fast), so the stretch row vh_psr_hf is missed there. The extraction adds 0.15 pF from VH to VR against 0.68 pF from VH to VSS, most of it in the wells of the halver. VREF keeps 64.7 dB or more at 10 MHz.
+     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. On the extracted core the mean of VREF moves by 0.023 % or less (ff_hot, fast, against 0.063 % in the first design), the switch stays open, and startup_fast is 15.8 us at ss_cold. VH kept 33.1 dB or more from 100 kHz to 80 MHz on the schematic (`make schematic`), but only 26.4 dB on the extracted core (ff_hot, fast), so the stretch row vh_psr_hf is missed there. The extraction adds 0.15 pF from VH to VR against 0.68 pF from VH to VSS, most of it in the wells of the halver. VREF keeps 64.7 dB or more at 10 MHz.
    * - 9
      - A temperature change moves VH with no edge, and MP7 takes tens of minutes at -40 C to carry it to VREF, so a tester's cold reading is stale.
      - high
      - At each temperature the tester writes the code, toggles TRIM0 twice, waits 120 ms and reads VREF, with no power cycle. The datasheet states the filter's time constant at -40 C.
-     - The tester sequence is in the trim script's description and in the README. events bench case 3 (TRIM LSB change with a 1 ms edge), row vref_after_event. The datasheet is not written yet, so its statement of the time constant is open with the model.
+     - The tester sequence is in the trim script's description and in the README. events bench case 3 (TRIM LSB change with a 1 ms edge), row vref_after_event. The datasheet (Trim) states the time constant at -40 C: 397 s at tt, 1045 s with ss devices and 17.8 s with ff devices, from the filter run of the model bench on the extracted core.
    * - 10
      - A dip detector set by a VDD level fires on ripple at the 1.62 V floor and keeps the filter shorted.
      - high

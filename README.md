@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_sc
 
 ## Results at tt
 
-The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted column comes from `signoff run signoff/vref.toml` in CI, which simulates Magic's extraction of the drawn core. The schematic column comes from `make schematic` (`signoff sim --schematic` for every bench at tt, ss_cold and ff_hot, outside CI), which simulates the same core from its schematic, without wire loads. Each run leaves the full table over the corners in `build/signoff/vref/spec/table.md`.
+The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted column comes from `signoff run signoff/vref.toml` in CI (the model row from `signoff sim signoff/vref.toml model`), which simulates Magic's extraction of the drawn core. The schematic column comes from `make schematic` (`signoff sim --schematic` for every bench at tt, ss_cold and ff_hot, outside CI), which simulates the same core from its schematic, without wire loads. Each run leaves the full table over the corners in `build/signoff/vref/spec/table.md`.
 
 | Figure | Bench | Schematic | Extracted | Limit |
 |---|---|---|---|---|
@@ -43,11 +43,11 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 | VREF noise, 0.1 to 10 Hz | noise | 13.8 / 9.3 uV | 13.2 / 8.9 uV | 50 uV (stretch) |
 | TC after trim, -40 to 85 C | trim | 29.5 / 29.9 ppm/C | 29.0 / 29.8 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 18 / 18 | 18 / 18 | |
-| Verilog-A model against the transistors, PSR at 1 MHz | model | | MODEL_TT | 3 dB or less |
+| Verilog-A model against the transistors, PSR at 1 MHz | model | | 0.40 / 0.32 dB | 3 dB or less |
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row is met on the extracted core except the model's agreement, which waits for the Verilog-A model. The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.023 % (ff_hot, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. The open items are listed in `signoff/pending`.
+Over the three corners every row is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.023 % (ff_hot, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. `signoff/pending` lists no open item.
 
 ## Layout
 
