@@ -27,8 +27,8 @@ module bight_vref(VDD, VSS, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VREF, IBIA
     parameter real gr_exp = 1;
     parameter real cr = 7e-12 from (0:inf);
     parameter real cr_fast = 7e-12 from (0:inf);
-    parameter real crd = 0.1e-12 from [0:inf);
-    parameter real crd_fast = 0.1e-12 from [0:inf);
+    parameter real crd = 0.1e-12;
+    parameter real crd_fast = 0.1e-12;
 
     // supply injection into VR and the bias loop that cancels it below floop
     parameter real ginj = 1e-7 from [0:inf);
@@ -46,15 +46,15 @@ module bight_vref(VDD, VSS, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VREF, IBIA
     parameter real chu_fast = 0.1e-12 from [0:inf);
     parameter real chl = 0.1e-12 from [0:inf);
     parameter real chl_fast = 0.1e-12 from [0:inf);
-    parameter real chd = 0 from [0:inf);
-    parameter real chd_fast = 0 from [0:inf);
+    parameter real chd = 0;
+    parameter real chd_fast = 0;
 
     // low-pass filter: MP7 at -40 and 85 C, its overlap, MN6, the direct path from VDD, the precharge switch
     parameter real g7_cold = 1e-16 from (0:inf);
     parameter real g7_hot = 1e-12 from (0:inf);
     parameter real ca = 30e-15 from [0:inf);
     parameter real cb = 2e-12 from (0:inf);
-    parameter real cd = 1e-15 from [0:inf);
+    parameter real cd = 1e-15;
     parameter real gsw = 1e-7 from (0:inf);
 
     // start-up: supply at which the core biases, release timer, outputs
@@ -66,7 +66,7 @@ module bight_vref(VDD, VSS, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VREF, IBIA
     parameter real it_exp = 0;
     parameter real ct = 2e-12 from (0:inf);
     parameter real vtrip = 0.5 from (0:1);
-    parameter real tedge = 1e-6 from (0:inf);
+    parameter real tedge = 1e-3 from (0:inf);
     parameter real ibias = 100e-9 from [0:inf);
     parameter real ibias_exp = 1;
     parameter real idd = 1.2e-6 from [0:inf);
@@ -135,13 +135,13 @@ module bight_vref(VDD, VSS, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VREF, IBIA
         I(vh, VSS) <+ gl_k * V(vh, VSS) + chl_x * ddt(V(vh, VSS));
         I(vh, VDD) <+ chd_x * ddt(V(vh, VDD));
 
-        // pin edges, each as its slew times tedge
-        I(edge_range, VSS) <+ V(edge_range, VSS) - tedge * ddt(V(RANGE, VSS));
-        I(edge4, VSS) <+ V(edge4, VSS) - tedge * ddt(V(TRIM4, VSS));
-        I(edge3, VSS) <+ V(edge3, VSS) - tedge * ddt(V(TRIM3, VSS));
-        I(edge2, VSS) <+ V(edge2, VSS) - tedge * ddt(V(TRIM2, VSS));
-        I(edge1, VSS) <+ V(edge1, VSS) - tedge * ddt(V(TRIM1, VSS));
-        I(edge0, VSS) <+ V(edge0, VSS) - tedge * ddt(V(TRIM0, VSS));
+        // pin edges, each as the slew of its level against the supply, so ripple on a pin tied to VDD is none
+        I(edge_range, VSS) <+ V(edge_range, VSS) - tedge * ddt(level(V(RANGE, VSS), vdd));
+        I(edge4, VSS) <+ V(edge4, VSS) - tedge * ddt(level(V(TRIM4, VSS), vdd));
+        I(edge3, VSS) <+ V(edge3, VSS) - tedge * ddt(level(V(TRIM3, VSS), vdd));
+        I(edge2, VSS) <+ V(edge2, VSS) - tedge * ddt(level(V(TRIM2, VSS), vdd));
+        I(edge1, VSS) <+ V(edge1, VSS) - tedge * ddt(level(V(TRIM1, VSS), vdd));
+        I(edge0, VSS) <+ V(edge0, VSS) - tedge * ddt(level(V(TRIM0, VSS), vdd));
         edges = V(edge_range, VSS) * V(edge_range, VSS) + V(edge4, VSS) * V(edge4, VSS)
               + V(edge3, VSS) * V(edge3, VSS) + V(edge2, VSS) * V(edge2, VSS)
               + V(edge1, VSS) * V(edge1, VSS) + V(edge0, VSS) * V(edge0, VSS);
@@ -150,7 +150,7 @@ module bight_vref(VDD, VSS, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VREF, IBIA
         lost = 1 / (1 + exp((b - 0.5) / 0.02));
         I(tcap, VSS) <+ ct * ddt(V(tcap, VSS))
                        - it * pow(k, it_exp) * b / (1 + exp((V(tcap, VSS) - (vdd - 0.05)) / 0.02))
-                       + (1e-6 * lost + 1e-3 * edges) * V(tcap, VSS);
+                       + 1e-6 * (lost + edges) * V(tcap, VSS);
         closed = 1 / (1 + exp((V(tcap, VSS) - vtrip * vdd) / 0.02));
 
         // filter: MP7 follows an activation law between -40 and 85 C; the switch shorts it until release

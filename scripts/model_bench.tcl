@@ -613,68 +613,6 @@ echo "t_start_us = $&t_start"
 .end}
 }
 
-set root [pwd]
-set header [file normalize [setting SIGNOFF_HEADER]]
-set netlist [file normalize [setting SIGNOFF_NETLIST]]
-set folder [file normalize [setting SIGNOFF_DIR]]
-set vdd [number SIGNOFF_VDD]
-set temperature [number SIGNOFF_TEMP]
-set fast_text [setting SIGNOFF_FAST]
-if {$fast_text ni {0 0.0 1 1.0}} {
-    fail "SIGNOFF_FAST = '$fast_text', expected 0 or 1"
-}
-set fast [expr {int($fast_text)}]
-file mkdir $folder
-cd $folder
-
-set ports [file join $folder core_ports.spice]
-port_netlist $netlist $ports
-
-# block runs
-set dc [dc_runs]
-foreach range {0 1} {
-    if {[dict get $dc ibias_$range] < 20e-9} {
-        fail "the core sits at zero current in the range fast=$range"
-    }
-}
-set card [dc_card $dc]
-set low [range_card 0 $dc]
-set high [range_card 1 $dc]
-
-dict set card vdd_nom $vdd
-foreach name {ir gr ginj floop gh it ibias idd ikick} {
-    dict set card $name [dict get $low $name]
-    dict set card ${name}_exp [exponent [dict get $low $name] [dict get $high $name] $name]
-}
-foreach name {cr crd residual chu chl chd} {
-    dict set card $name [dict get $low $name]
-    dict set card ${name}_fast [dict get $high $name]
-}
-foreach name {halver_ratio ca cb cd g7_cold g7_hot gsw ct vtrip vkick} {
-    dict set card $name [dict get $low $name]
-}
-set model_top [file join $folder bight_vref_card.spice]
-write_card $model_top $card
-
-set transistor_top [file join $folder bight_vref_transistors.spice]
-set channel [open $transistor_top w]
-puts $channel ".include \"$netlist\"\n.include \"$root/spice/bight_vref.spice\""
-close $channel
-
-# the same decks on both
-set names {psr_10_db psr_100k_db psr_1m_db psr_10m_db vref_cold vref_room vref_hot}
-foreach {kind top probe} [list transistors $transistor_top xdut.xcore.vr model $model_top xdut.vr] {
-    set base $folder
-    set folder [file join $base $kind]
-    file mkdir $folder
-    cd $folder
-    set result($kind) [figures [simulate psr [psr_deck $top]] $names]
-    set result($kind) [dict merge $result($kind) [figures [simulate startup [startup_deck $top $probe]] t_start_us]]
-    set folder $base
-    cd $folder
-    file copy -force [file join $kind psr.dat] psr_$kind.dat
-}
-
 proc difference {name} {
     expr {abs([dict get $::result(model) $name] - [dict get $::result(transistors) $name])}
 }
@@ -683,14 +621,79 @@ proc relative {name} {
     expr {100 * abs([dict get $::result(model) $name] / [dict get $::result(transistors) $name] - 1)}
 }
 
-puts [format "psr_1m_error_db = %.3f" [difference psr_1m_db]]
-puts [format "psr_10_error_db = %.3f" [difference psr_10_db]]
-puts [format "psr_100k_error_db = %.3f" [difference psr_100k_db]]
-puts [format "psr_10m_error_db = %.3f" [difference psr_10m_db]]
-puts [format "vref_cold_error_pct = %.4f" [relative vref_cold]]
-puts [format "vref_room_error_pct = %.4f" [relative vref_room]]
-puts [format "vref_hot_error_pct = %.4f" [relative vref_hot]]
-puts [format "startup_error_pct = %.2f" [relative t_start_us]]
-puts [format "psr_1m_transistors_db = %.3f" [dict get $result(transistors) psr_1m_db]]
-puts [format "psr_1m_model_db = %.3f" [dict get $result(model) psr_1m_db]]
-puts [format "lpf_tau_cold_s = %.4g" [dict get $low lpf_tau_cold]]
+# run as a bench, not when sourced by the tests
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set root [pwd]
+    set header [file normalize [setting SIGNOFF_HEADER]]
+    set netlist [file normalize [setting SIGNOFF_NETLIST]]
+    set folder [file normalize [setting SIGNOFF_DIR]]
+    set vdd [number SIGNOFF_VDD]
+    set temperature [number SIGNOFF_TEMP]
+    set fast_text [setting SIGNOFF_FAST]
+    if {$fast_text ni {0 0.0 1 1.0}} {
+        fail "SIGNOFF_FAST = '$fast_text', expected 0 or 1"
+    }
+    set fast [expr {int($fast_text)}]
+    file mkdir $folder
+    cd $folder
+
+    set ports [file join $folder core_ports.spice]
+    port_netlist $netlist $ports
+
+    # block runs
+    set dc [dc_runs]
+    foreach range {0 1} {
+        if {[dict get $dc ibias_$range] < 20e-9} {
+            fail "the core sits at zero current in the range fast=$range"
+        }
+    }
+    set card [dc_card $dc]
+    set low [range_card 0 $dc]
+    set high [range_card 1 $dc]
+
+    dict set card vdd_nom $vdd
+    foreach name {ir gr ginj floop gh it ibias idd ikick} {
+        dict set card $name [dict get $low $name]
+        dict set card ${name}_exp [exponent [dict get $low $name] [dict get $high $name] $name]
+    }
+    foreach name {cr crd residual chu chl chd} {
+        dict set card $name [dict get $low $name]
+        dict set card ${name}_fast [dict get $high $name]
+    }
+    foreach name {halver_ratio ca cb cd g7_cold g7_hot gsw ct vtrip vkick} {
+        dict set card $name [dict get $low $name]
+    }
+    set model_top [file join $folder bight_vref_card.spice]
+    write_card $model_top $card
+
+    set transistor_top [file join $folder bight_vref_transistors.spice]
+    set channel [open $transistor_top w]
+    puts $channel ".include \"$netlist\"\n.include \"$root/spice/bight_vref.spice\""
+    close $channel
+
+    # the same decks on both
+    set names {psr_10_db psr_100k_db psr_1m_db psr_10m_db vref_cold vref_room vref_hot}
+    foreach {kind top probe} [list transistors $transistor_top xdut.xcore.vr model $model_top xdut.vr] {
+        set base $folder
+        set folder [file join $base $kind]
+        file mkdir $folder
+        cd $folder
+        set result($kind) [figures [simulate psr [psr_deck $top]] $names]
+        set result($kind) [dict merge $result($kind) [figures [simulate startup [startup_deck $top $probe]] t_start_us]]
+        set folder $base
+        cd $folder
+        file copy -force [file join $kind psr.dat] psr_$kind.dat
+    }
+
+    puts [format "psr_1m_error_db = %.3f" [difference psr_1m_db]]
+    puts [format "psr_10_error_db = %.3f" [difference psr_10_db]]
+    puts [format "psr_100k_error_db = %.3f" [difference psr_100k_db]]
+    puts [format "psr_10m_error_db = %.3f" [difference psr_10m_db]]
+    puts [format "vref_cold_error_pct = %.4f" [relative vref_cold]]
+    puts [format "vref_room_error_pct = %.4f" [relative vref_room]]
+    puts [format "vref_hot_error_pct = %.4f" [relative vref_hot]]
+    puts [format "startup_error_pct = %.2f" [relative t_start_us]]
+    puts [format "psr_1m_transistors_db = %.3f" [dict get $result(transistors) psr_1m_db]]
+    puts [format "psr_1m_model_db = %.3f" [dict get $result(model) psr_1m_db]]
+    puts [format "lpf_tau_cold_s = %.4g" [dict get $low lpf_tau_cold]]
+}

@@ -1,0 +1,7 @@
+* bight_vref_core with the nets the model bench brings out, its port line continued
+.subckt bight_vref_core VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ VREF IBIAS nbias ngate
+X1 VR VH VSS halver
+X2 VH VREF VSS lpf
+X3 VDD VSS timer hold startup
+.ends
