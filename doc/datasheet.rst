@@ -802,7 +802,7 @@ The model is written in the design's own quantities:
 - The halver is gh and chu from VR to VH and a lower half set by halver_ratio, with chl to VSS and chd to VDD.
 - The filter is MP7 (g7, from an activation law between its values at -40 and 85 C) with its overlap ca from VH to VREF, MN6 (cb) and the direct path cd from VDD to VREF. The precharge switch adds gsw until the release timer trips.
 - RANGE is a continuous input x from 0 (low-power) to 1 (fast). Each bias-dependent value p follows p k^p_exp with k = 1 + 3x, and each switched capacitance moves linearly from its low-power value to its fast value.
-- Start-up is a bias state that follows the supply once it passes vdd_on, at the loop's pace, and a kick current ikick into VR below vkick. The release timer charges ct with it and trips at vtrip VDD. A loss of bias empties it, and so does an edge on any pin, which the model sees through the slew of each pin voltage.
+- Start-up is a bias state that follows the supply once it passes vdd_on, at the loop's pace, and a kick current ikick into VR below vkick. The release timer charges ct with it and trips at vtrip VDD. A loss of bias empties it, and so does an edge on any pin, which the model sees through the slew of the pin's level against the supply, so ripple on a pin tied to VDD is no event.
 
 The card is made at each corner by the model bench (`tclsh scripts/model_bench.tcl`, bench model of signoff/vref.toml) from runs of single blocks of the extracted core, with VR, VH, the timer and hold brought out as ports of a copy of the netlist. It never takes a value from the whole-circuit PSR that it is compared with.
 
@@ -877,4 +877,4 @@ Limits of the model:
 - The small-signal values are those of the corner's own temperature. Only VR and MP7 follow temperature.
 - The halver and MP7 are linear, so the model does not show the nonlinear charging of VREF through the halver after the switch opens, nor the rectification of large ripple by MP7.
 - The start-up is a first-order bias state plus a kick, without the overshoot of VR to the rail that the transistors show (see the start-up plot), so its time to 1 % differs by up to 61 % (fast range, tt).
-- Event detection follows the slew of the pin voltages, not the trigger levels of vref_pin, so a runt that the trigger ignores still empties the model's timer.
+- Event detection follows the slew of each pin's level, taken against half the supply with no hysteresis, not the trigger levels of vref_pin. A runt that crosses half the supply empties the model's timer, and one that stays above it does not.

@@ -522,6 +522,12 @@ Offset of the diode law
 Start-up without the kick
    Without the kick the model's VR took 67 us to reach 1 % at tt in the low-power range, against 42 us on the transistors, because the reference current alone slews 7.7 pF. A sweep of the current into VR held below its operating point shows the kick (12.8 uA below 0.59 V at tt), and the card now carries it. The model still reaches 1 % 10 to 61 % away from the transistors, which overshoot VR to the rail first (stretch row model_startup).
 
+Coupling of the wrong sign
+   On the schematic the filter and halver runs give a small negative coupling from VDD to VH (-0.004 fF), because VH also follows VDD through other nodes in opposite phase. The card's first bounds refused it and the model's psr deck stopped. The couplings crd, chd and cd may now take either sign.
+
+Pin edges and ripple
+   The first event detector of the model took the slew of each pin voltage, which a pin tied to VDD shares with any supply ripple, so 50 mV at 1 MHz would have emptied the timer. It now takes the slew of the pin's level against half the supply, which ripple does not move. A TRIM4 step from 1 to 0 at 100 ms (a scratch deck of the model card at tt) closes the switch, and VREF follows the new VH within 4 ms.
+
 Slow dc sweeps
    Every point of the dc sweeps of the extracted core needed gmin stepping, about one second a point, and the first bench took four minutes a corner. The supply and timer sweeps now use 6 and 9 points, and a corner with both ranges takes about one minute of one core.
 
