@@ -7,7 +7,7 @@ Departures from the plan
 ------------------------
 
 V-to-I pair in pfet_01v8_hvt
-   The plan put MP1 and MP2 in pfet_01v8_lvt. In this kit the subthreshold voltage difference of the PTAT pair grows only as about T^0.3 to T^0.8, not as T, so the bias current is less than proportional to mu T^2. With an lvt pair the zero-TC point of VR sat at 1.14 to 1.17 V, above the 1.03 to 1.07 V window. An hvt pair (W = 1 um, L = 20 um) moves it to 1.07 V at tt. VR at code 10000 is 1.069 V at tt, 1.127 V at ss_cold and 1.010 V at ff_hot (dc bench, low-power range).
+   The plan put MP1 and MP2 in pfet_01v8_lvt. In this kit the subthreshold voltage difference of the PTAT pair grows only as about T^0.3 to T^0.8, not as T, so the bias current is less than proportional to mu T^2. With an lvt pair the zero-TC point of VR sat at 1.14 to 1.17 V, above the 1.03 to 1.07 V window. An hvt pair (W = 1 um, L = 20 um) moves it to 1.07 V at tt. In that first design VR at code 10000 was 1.069 V at tt, 1.127 V at ss_cold and 1.010 V at ff_hot (dc bench, low-power range). The drawn core gives 1.048 V, 1.111 V and 0.985 V (dc bench, extracted, signoff run in CI).
 
 Second compensation capacitor
    The Miller capacitor CC alone, from node 2 to the ground-referenced node 3, let supply ripple above the loop bandwidth reach node 2, and VR showed -4 dB of rejection at 100 kHz. CV, a MIM capacitor from node 2 to VDD, sets the dominant pole and holds the gate of MP0 to VDD above the loop bandwidth. A switched copy of CV keeps the crossover in the fast range, where the first fast-range cut, with CV alone, had only 45 degrees of margin. CC was later merged into CV (see Supply ripple on VH below), so node 2 now has capacitance to VDD alone.
@@ -16,7 +16,7 @@ Loop topology
    Node 2 drives the gate of MP0, MP0 feeds MN0, and MN0 is the diode master of every NMOS mirror (node 3, nbias). MP1 is diode-connected, and the loop holds node 2 at node 1 so MN1 and MN2 see equal drain voltages. MP2 is two MP1 units. pbias is made by the diode MP4 from MN4, and every PMOS mirror (MP5, the trim legs, the IBIAS leg) hangs on it.
 
 Halver
-   Each half of the halver is 20 series pfet_01v8_lvt segments of W = 1 um and L = 20 um with a common gate, one device of W/L = 1/400. A regular pfet_01v8 carries only 10 to 60 fA at ss_cold, too little to charge VREF. An lvt device of W/L = 1/20 takes 14 % of the MP6 current at ff_hot. At 1/400 the halver takes 0.71 % of MP6 at ff_hot with code 11111 (dc bench, ff_hot, low-power range) and 0.27 % at tt. At tt it carries about 0.86 nA, above the plan's 0.7 nA, because VR sits at 1.07 V rather than lower in the window.
+   Each half of the halver is 20 series pfet_01v8_lvt segments of W = 1 um and L = 20 um with a common gate, one device of W/L = 1/400. A regular pfet_01v8 carries only 10 to 60 fA at ss_cold, too little to charge VREF. An lvt device of W/L = 1/20 takes 14 % of the MP6 current at ff_hot. At 1/400 the halver takes 0.71 % of MP6 at ff_hot with code 11111 (dc bench, ff_hot, low-power range) and 0.27 % at tt. At tt it carries about 0.86 nA, above the plan's 0.7 nA, because VR sat at 1.07 V in that design rather than lower in the window.
 
 Release of the VREF precharge
    The plan released the precharge a fixed short delay after the core biased. The start-up cell instead holds the switch closed until a bias-derived current has charged a 2 pF MIM capacitor. The halver needs about 20 ms at ss_cold to bring VREF within 0.1 % through the switch, and a 10 ms supply ramp must be over before release. The switch opens 46 to 72 ms after an event (events bench, every corner and both ranges) and within 85 ms of power-up at the three corners, about 90 ms with ff devices and high capacitors. The events bench checks that the switch is open before its event at 100 ms. The settle bench shows VREF within 0.1 % of its dc value 0.94 to 18.9 ms after a 10 us ramp, at every corner and in both ranges, with the same result at gmin of 1e-12 and 1e-15 (settle bench at each corner). After a 10 ms ramp it takes 9.4 to 27.4 ms from the start of the ramp, still before release.

@@ -1,6 +1,6 @@
 # bight-vref
 
-bight-vref is an all-MOSFET, resistorless voltage reference for SKY130 (sky130A), built as hard IP for an industrial sensor interface. A composite-transistor PTAT generator biases a constant-gm bias circuit, whose current is proportional to mobility and to the square of absolute temperature. That current biases a diode-connected pfet_01v8_lvt (MP6) whose source voltage VR has zero temperature coefficient near 1.07 V. A matched PMOS halver divides VR by two, and a compact MOSFET low-pass filter turns the halver's output into VREF. The bias loop's gain cancels supply injection at low frequency, and the filter removes it at high frequency. A 5-bit current DAC trims the MP6 current and with it the temperature coefficient. RANGE selects a low-power range or a fast range with four times the bias. The design follows the all-MOSFET voltage reference with wide-bandwidth PSR of the IEEE brief on 0.18 um CMOS (Section II).
+bight-vref is an all-MOSFET, resistorless voltage reference for SKY130 (sky130A), built as hard IP for an industrial sensor interface. A composite-transistor PTAT generator biases a constant-gm bias circuit, whose current is proportional to mobility and to the square of absolute temperature. That current biases a diode-connected pfet_01v8_lvt (MP6) whose source voltage VR has zero temperature coefficient near 1.06 V at tt once trimmed. A matched PMOS halver divides VR by two, and a compact MOSFET low-pass filter turns the halver's output into VREF. The bias loop's gain cancels supply injection at low frequency, and the filter removes it at high frequency. A 5-bit current DAC trims the MP6 current and with it the temperature coefficient. RANGE selects a low-power range or a fast range with four times the bias. The design follows the all-MOSFET voltage reference with wide-bandwidth PSR of the IEEE brief on 0.18 um CMOS (Section II).
 
 ```
  VDD ─┬────────────┬───────────────┬──────────────┬───────────┐
