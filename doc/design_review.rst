@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
    * - R10
      - With a slow supply ramp the precharge ends before VR reaches its final value.
      - high
-     - The release timer opens the switch 46 to 72 ms after the core biases, longer than a 10 ms ramp.
+     - The release timer opens the switch 51 to 88 ms after the core biases on the extracted core (46 to 72 ms on the schematic), longer than a 10 ms ramp.
      - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp, and row vref_precharged. Run: signoff run, VREF within 0.1 % 9.4 to 32.4 ms after the ramp starts at every corner, before the switch opens (extracted).
 
 Review of the events change
