@@ -81,8 +81,8 @@ proc figures {text names} {
     return $values
 }
 
-# wrdata of complex vectors: frequency, real and imaginary part for each vector
-proc read_ac {name count} {
+# wrdata writes the scale, then each vector as one real value (width 2) or as real and imaginary part (width 3)
+proc read_wrdata {name count width} {
     set path [file join $::folder $name]
     if {![file exists $path]} {
         fail "$name was not written"
@@ -93,12 +93,13 @@ proc read_ac {name count} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != 3 * $count} {
-            fail "$name: expected [expr {3 * $count}] columns in '$line'"
+        if {[llength $line] != $width * $count} {
+            fail "$name: expected [expr {$width * $count}] columns in '$line'"
         }
         set row [list [lindex $line 0]]
         for {set index 0} {$index < $count} {incr index} {
-            lappend row [lrange $line [expr {3 * $index + 1}] [expr {3 * $index + 2}]]
+            set first [expr {$width * $index + 1}]
+            lappend row [lrange $line $first [expr {$first + $width - 2}]]
         }
         lappend rows $row
     }
@@ -109,29 +110,17 @@ proc read_ac {name count} {
     return $rows
 }
 
-# wrdata of real vectors: sweep value and value for each vector
+proc read_ac {name count} {
+    read_wrdata $name $count 3
+}
+
 proc read_real {name count} {
-    set path [file join $::folder $name]
-    if {![file exists $path]} {
-        fail "$name was not written"
-    }
-    set channel [open $path]
-    set rows {}
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 * $count} {
-            fail "$name: expected [expr {2 * $count}] columns in '$line'"
-        }
-        set row [list [lindex $line 0]]
-        for {set index 0} {$index < $count} {incr index} {
-            lappend row [lindex $line [expr {2 * $index + 1}]]
-        }
-        lappend rows $row
-    }
-    close $channel
-    return $rows
+    read_wrdata $name $count 2
+}
+
+# an impedance run turned into admittance against frequency
+proc admittance {name} {
+    lmap row [read_ac $name 1] {list [lindex $row 0] [cinv [lindex $row 1]]}
 }
 
 # the sweep point nearest to a frequency, since a decade sweep drifts off the round values
@@ -202,28 +191,26 @@ set highest 1e7
 proc dc_runs {} {
     global vdd temperature
     set deck [deck_head "model dc sweep" 0 16]
-    append deck \n [string map [list @VDD $vdd @TEMP $temperature] {
+
+    # operating points in both ranges, suffixed _0 and _1
+    set operating {}
+    foreach range {0 1} {
+        append operating [string map [list @RANGE $range @LEVEL [expr {$range * $vdd}]] {alter vrange dc = @LEVEL
+op
+let vr_dc = v(vr)
+let vh_dc = v(vh)
+let ibias_dc = i(vibias)
+let idd_dc = -i(vvdd)
+echo "vr_@RANGE = $&vr_dc"
+echo "vh_@RANGE = $&vh_dc"
+echo "ibias_@RANGE = $&ibias_dc"
+echo "idd_@RANGE = $&idd_dc"
+}]
+    }
+    append operating "alter vrange dc = 0"
+    append deck \n [string map [list @OPERATING $operating @VDD $vdd @TEMP $temperature] {
 .control
-op
-let vr_dc = v(vr)
-let vh_dc = v(vh)
-let ibias_dc = i(vibias)
-let idd_dc = -i(vvdd)
-echo "vr_0 = $&vr_dc"
-echo "vh_0 = $&vh_dc"
-echo "ibias_0 = $&ibias_dc"
-echo "idd_0 = $&idd_dc"
-alter vrange dc = @VDD
-op
-let vr_dc = v(vr)
-let vh_dc = v(vh)
-let ibias_dc = i(vibias)
-let idd_dc = -i(vvdd)
-echo "vr_1 = $&vr_dc"
-echo "vh_1 = $&vh_dc"
-echo "ibias_1 = $&ibias_dc"
-echo "idd_1 = $&idd_dc"
-alter vrange dc = 0
+@OPERATING
 
 dc temp -40 85 25
 wrdata dc_code16.dat v(vr) v(vref)
@@ -349,7 +336,7 @@ proc range_card {fast dc} {
     set high [omega $highest]
 
     # filter: MP7 and its overlap, MN6 and the direct path from VDD, all against the VREF impedance
-    set filter_admittance [lmap row [read_ac filter_impedance.dat 1] {list [lindex $row 0] [cinv [lindex $row 1]]}]
+    set filter_admittance [admittance filter_impedance.dat]
     set through [cmul [at [read_ac filter.dat 1] $highest] [at $filter_admittance $highest]]
     set direct [cmul [at [read_ac core_supply.dat 2] $highest 2] [at $filter_admittance $highest]]
     set card(ca) [expr {[lindex $through 1] / $high}]
@@ -362,7 +349,7 @@ proc range_card {fast dc} {
     set card(lpf_tau_cold) [expr {($card(ca) + $card(cb) + $card(cd)) / $card(g7_cold)}]
 
     # halver: upper half against the VH impedance, lower half from the dc ratio
-    set halver_admittance [lmap row [read_ac halver_impedance.dat 1] {list [lindex $row 0] [cinv [lindex $row 1]]}]
+    set halver_admittance [admittance halver_impedance.dat]
     set upper_low [cmul [at [read_ac halver.dat 1] $lowest] [at $halver_admittance $lowest]]
     set upper_high [cmul [at [read_ac halver.dat 1] $highest] [at $halver_admittance $highest]]
     set supply_high [cmul [at [read_ac halver_supply.dat 1] $highest] [at $halver_admittance $highest]]
@@ -374,7 +361,7 @@ proc range_card {fast dc} {
     set card(halver_ratio) [expr {$vh / $vr}]
 
     # core: VR impedance less the halver's upper half, and the injection current from VDD
-    set core_admittance [lmap row [read_ac core_impedance.dat 1] {list [lindex $row 0] [cinv [lindex $row 1]]}]
+    set core_admittance [admittance core_impedance.dat]
     set injection {}
     foreach row [read_ac core_supply.dat 2] admittance $core_admittance {
         lappend injection [list [lindex $row 0] [cmul [lindex $row 1] [lindex $admittance 1]]]
