@@ -1,8 +1,10 @@
-CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
+CORE_CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
+CELLS := $(CORE_CELLS) vref_buffer
 BENCHES := dc psr startup settle loop events ripple noise trim model
 CROSSING_RUNS := dc psr startup settle events:1 events:5
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORE_NETLISTS := $(CORE_CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bight_vref_core.gds
 
@@ -21,8 +23,8 @@ xschem/%.sch xschem/%.sym: cells/%.spice scripts/draw_schematic.tcl
 netlist: $(NETLISTS) build/netlist/bight_vref_core.spice
 
 # the drawn core's schematic: its blocks and the hand-written level that joins them
-build/netlist/bight_vref_core.spice: $(NETLISTS) spice/bight_vref_core.spice
-	cat $(NETLISTS) spice/bight_vref_core.spice > $@
+build/netlist/bight_vref_core.spice: $(CORE_NETLISTS) spice/bight_vref_core.spice
+	cat $(CORE_NETLISTS) spice/bight_vref_core.spice > $@
 
 layout: $(LAYOUT)
 

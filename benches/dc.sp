@@ -1,7 +1,7 @@
 bight-vref dc: operating point, line regulation, range step and ptat match
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 {vdd}
 * more iterations per sweep point, so that each point starts from the last one; at ss_cold a restart
 * with gmin stepping can land the pA nodes of the halver and the latch on a false solution

@@ -1,6 +1,6 @@
 bight-vref events: power-up, one pin change or supply dip, VREF against the dc value of the new state
 .include $ROOT/spice/bight_vref.spice
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 * at ss_cold the operating point needs more than the default 100 iterations, and the fallback lands
 * on the zero-current state
 .option gmin=1e-15 itl1=1000
@@ -38,12 +38,14 @@ rtrim2 0 TRIM2 1k
 rtrim1 0 TRIM1 1k
 btrim0 trim0_drive 0 v = {vdd} * v(lsb_shape)
 rtrim0 trim0_drive TRIM0 1k
+rbufen 0 BUFEN 1k
 
 * loads
 xvref_load 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vibias IBIAS ibias_load 0
 xibias_load ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cload VREF 0 1p
+cvrefbuf VREFBUF 0 100p
 
 .control
 let t_event = 100e-3

@@ -6,7 +6,8 @@ vvdd VDD 0 {vdd}
 .option gmin=1e-15 itl1=1000
 
 * the loop broken between nbias and ngate; the ptat sink sits on the mn1 side so every loop path crosses it
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias ngate bight_vref_core
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias ngate BUFEN bufen_level pbias restart bight_vref_core
+xbuffer VDD 0 VREF VREFBUF VREFBUF bufen_level restart pbias vref_buffer
 vprobe ngate nbias dc 0 ac 0
 iprobe 0 nbias dc 0 ac 0
 

@@ -1,7 +1,7 @@
 bight-vref noise: VREF and VH from 0.1 Hz to 100 kHz
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 dc {vdd} ac 1
 
 * the sparse solver, because klu gives wrong noise densities

@@ -1,7 +1,7 @@
 bight-vref psr: supply to VREF, 10 Hz to 80 MHz
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 dc {vdd} ac 1
 .option gmin=1e-15
 

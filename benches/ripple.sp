@@ -1,7 +1,7 @@
 bight-vref ripple: VREF's mean under 50 mV of supply ripple at 100 kHz and at 1 MHz, after power-up and release
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 
 * timeline: 10 us ramp from 0 V, release at most 85 ms after power-up, the 100 kHz burst from 92 ms,
 * the 1 MHz burst from 99 ms, each 5 ms (a whole number of periods), 2 ms after the last

@@ -1,7 +1,7 @@
 bight-vref settle: filtered VREF to 0.1 % of its dc value after power-up, with the precharge
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 cload VREF 0 1p
 

@@ -1,7 +1,7 @@
 bight-vref startup: 10 us supply ramp from 0 V, VR to 1 % and idle current
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 .option gmin=1e-15
 

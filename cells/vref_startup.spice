@@ -1,4 +1,4 @@
-.subckt vref_startup VDD VSS RANGE nbias node2 pbias VR VH VREF timer hold
+.subckt vref_startup VDD VSS RANGE nbias node2 pbias VR VH VREF timer hold restart
 * range decode
 XMI1 rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area
 XMI2 rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; static logic, minimum area

@@ -458,12 +458,12 @@ tech unlock *
 drc off
 
 if {![info exists pins]} {
-    set pins {VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias ngate}
+    set pins {VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias ngate BUFEN bufen_level pbias restart}
 }
 # blocks from the bottom up: pins and trim far from the output, the filter at the top so VREF stays short
 if {![info exists blocks]} {
     set blocks {}
-    foreach {pin level} {RANGE range_level TRIM4 trim4_level TRIM3 trim3_level TRIM2 trim2_level TRIM1 trim1_level TRIM0 trim0_level} {
+    foreach {pin level} {RANGE range_level TRIM4 trim4_level TRIM3 trim3_level TRIM2 trim2_level TRIM1 trim1_level TRIM0 trim0_level BUFEN bufen_level} {
         lappend blocks vref_pin.tcl xpin_[string tolower $pin] [list VDD VDD VSS VSS nbias nbias PIN $pin LEVEL $level TIMER timer]
     }
     lappend blocks \
@@ -472,7 +472,7 @@ if {![info exists blocks]} {
         vref_ptat.tcl xptat {VDD VDD VSS VSS RANGE range_level nbias ngate vptat vptat} \
         vref_refgen.tcl xrefgen {VDD VDD VSS VSS RANGE range_level pbias pbias VR VR} \
         vref_halver.tcl xhalver {VR VR VH VH VSS VSS} \
-        vref_startup.tcl xstartup {VDD VDD VSS VSS RANGE range_level nbias nbias node2 node2 pbias pbias VR VR VH VH VREF VREF timer timer hold hold} \
+        vref_startup.tcl xstartup {VDD VDD VSS VSS RANGE range_level nbias nbias node2 node2 pbias pbias VR VR VH VH VREF VREF timer timer hold hold restart restart} \
         vref_lpf.tcl xlpf {VH VH VREF VREF VSS VSS}
 }
 

@@ -177,7 +177,7 @@ proc deck_head {title fast code} {
         lappend lines "vtrim$bit trim${bit}_drive 0 dc [expr {($code >> $bit & 1) * $vdd}]" \
             "rtrim$bit trim${bit}_drive TRIM$bit 1k"
     }
-    lappend lines "" "xcore VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias nbias vr vh timer hold bight_vref_core" \
+    lappend lines "" "xcore VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS nbias nbias 0 bufen_level pbias restart vr vh timer hold bight_vref_core" \
         "vibias IBIAS ibias_load 0" \
         "xibias_load ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
     return [join $lines \n]
@@ -527,8 +527,10 @@ proc write_card {path card} {
     foreach name [lsort [dict keys $card]] {
         lappend lines [format "+ %s = %.6g" $name [dict get $card $name]]
     }
-    lappend lines "" ".subckt bight_vref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS" \
-        "nvref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS vr bight_vref_card" ".ends"
+    lappend lines "" ".subckt bight_vref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF" \
+        "nvref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS vr bight_vref_card" \
+        "* the card has no buffer yet; its pull-down holds VREFBUF at VSS as the buffer does while off" \
+        "rbuffer_off VREFBUF VSS 1meg" ".ends"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -542,7 +544,7 @@ proc psr_deck {top} {
 .include "@HEADER"
 .include "@TOP"
 .include "@ROOT/benches/harness.spice"
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 dc {vdd} ac 1
 .option gmin=1e-15 num_threads=1
 .control
@@ -582,7 +584,7 @@ proc startup_deck {top probe} {
 .include "@HEADER"
 .include "@TOP"
 .include "@ROOT/benches/harness.spice"
-xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref
+xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 .option gmin=1e-15 num_threads=1
 .control

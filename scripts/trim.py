@@ -143,7 +143,7 @@ def bench_deck(header, netlist, top):
     for bit in reversed(range(BITS)):
         level = "{vdd}" if UNTRIMMED_CODE >> bit & 1 else 0
         lines += [f"vtrim{bit} trim{bit}_drive 0 {level}", f"rtrim{bit} trim{bit}_drive TRIM{bit} 1k"]
-    lines += ["", "xvref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS bight_vref", "",
+    lines += ["", "xvref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS VSS VREFBUF bight_vref", "",
               "* next-stage loads",
               "xload VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
               "vibias IBIAS ibias_load 0",

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 -100 240 100 240 {}
-L 4 -100 0 -100 240 {}
-L 4 100 0 100 240 {}
+L 4 -100 260 100 260 {}
+L 4 -100 0 -100 260 {}
+L 4 100 0 100 260 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
 L 4 -120 20 -100 20 {}
 T {VDD} -95 14 0 0 0.2 0.2 {}
@@ -44,5 +44,8 @@ T {timer} -95 194 0 0 0.2 0.2 {}
 B 5 -122.5 217.5 -117.5 222.5 {name=hold dir=inout}
 L 4 -120 220 -100 220 {}
 T {hold} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=restart dir=inout}
+L 4 -120 240 -100 240 {}
+T {restart} -95 234 0 0 0.2 0.2 {}
 T {@symname} -100 -20 0 0 0.25 0.25 {}
-T {@name} -100 245 0 0 0.25 0.25 {}
+T {@name} -100 265 0 0 0.25 0.25 {}
