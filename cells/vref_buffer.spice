@@ -30,13 +30,15 @@ XMT3 tail enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; parks the tail
 * cascodes keep the input drains off VDD
 XMC1 pm vc n1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ; wide, so its source sits about 0.1 V under vc
 XMC2 g vc n2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ; matches XMC1, same drain voltage on both inputs
-XM3B vc pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ; copy of XM3 feeds the cascode bias diode
+XB6 nvc pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=7 L=8 nf=1 ; third unit of the pbias leg feeds the cascode bias diode
+XB7 vc enb nvc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; opens that branch while off
 XMV vc vc tail VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ; narrow diode on the tail, vc follows the tail
 XMV2 vc enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; turns the cascodes off while off
+XCV VSS vc VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; 1.9 pF holds vc against the overlap of XMC1 to pm, so the input drain stays off VDD
 
 * pmos mirror
-XM3 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ; long L for output resistance, lvt for headroom at ss_cold
-XM4 g pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ; matches XM3
+XM3 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 nf=1 ; long L halves the offset from the VSD step to XM4, the small gate keeps the mirror pole, lvt for headroom at ss_cold
+XM4 g pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 nf=1 ; matches XM3
 XM5 pm en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; holds the mirror off while off
 
 * dominant pole on the follower gate
