@@ -57,28 +57,18 @@ if v(scope) > 0.5
   let offset_full = (v(VREFBUF) - v(VREF)) * 1e3
   echo "offset_full_load_mv = $&offset_full"
   let worst_offset = abs(offset_full)
-  if abs(offset_none) > worst_offset
-    let worst_offset = abs(offset_none)
+  if abs($offset_none_text) > worst_offset
+    let worst_offset = abs($offset_none_text)
   end
   echo "buffer_offset_mv = $&worst_offset"
   quit 0
 end
 * capacitance from VREF to the nodes of the input stack, overlap included
-let cap_n1 = abs(@m.xbuffer.xm1a.msky130_fd_pr__nfet_03v3_nvt[cgd]) + @m.xbuffer.xm1a.msky130_fd_pr__nfet_03v3_nvt[cgdo]
-let cap_m1b = abs(@m.xbuffer.xm1a.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xbuffer.xm1a.msky130_fd_pr__nfet_03v3_nvt[cgso]
-let cap_m1b = cap_m1b + abs(@m.xbuffer.xm1b.msky130_fd_pr__nfet_03v3_nvt[cgd]) + @m.xbuffer.xm1b.msky130_fd_pr__nfet_03v3_nvt[cgdo]
-let cap_m1c = abs(@m.xbuffer.xm1b.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xbuffer.xm1b.msky130_fd_pr__nfet_03v3_nvt[cgso]
-let cap_m1c = cap_m1c + abs(@m.xbuffer.xm1c.msky130_fd_pr__nfet_03v3_nvt[cgd]) + @m.xbuffer.xm1c.msky130_fd_pr__nfet_03v3_nvt[cgdo]
-let cap_tail = abs(@m.xbuffer.xm1c.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xbuffer.xm1c.msky130_fd_pr__nfet_03v3_nvt[cgso]
+let cap_n1 = abs(@m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgd]) + @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgdo]
+let cap_tail = abs(@m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgso]
 let cap_ff = cap_n1 * 1e15
 echo "vref_cap_n1_ff = $&cap_ff"
 set cap_n1_text = "$&cap_n1"
-let cap_ff = cap_m1b * 1e15
-echo "vref_cap_m1b_ff = $&cap_ff"
-set cap_m1b_text = "$&cap_m1b"
-let cap_ff = cap_m1c * 1e15
-echo "vref_cap_m1c_ff = $&cap_ff"
-set cap_m1c_text = "$&cap_m1c"
 let cap_ff = cap_tail * 1e15
 echo "vref_cap_tail_ff = $&cap_ff"
 set cap_tail_text = "$&cap_tail"
@@ -174,35 +164,30 @@ option temp = -40
 op
 let cold_n1 = v(xbuffer.n1)
 set cold_n1_text = "$&cold_n1"
-let cold_m1b = v(xbuffer.m1b)
-set cold_m1b_text = "$&cold_m1b"
-let cold_m1c = v(xbuffer.m1c)
-set cold_m1c_text = "$&cold_m1c"
 let cold_tail = v(xbuffer.tail)
 set cold_tail_text = "$&cold_tail"
+let cold_charge = @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[qg]
+set cold_charge_text = "$&cold_charge"
 option temp = 85
 op
 let shift_n1 = $cap_n1_text * (v(xbuffer.n1) - $cold_n1_text) / $vref_cap_text / $vref_text * 100
 echo "vref_drift_n1_pct = $&shift_n1"
-let shift_m1b = $cap_m1b_text * (v(xbuffer.m1b) - $cold_m1b_text) / $vref_cap_text / $vref_text * 100
-echo "vref_drift_m1b_pct = $&shift_m1b"
-let shift_m1c = $cap_m1c_text * (v(xbuffer.m1c) - $cold_m1c_text) / $vref_cap_text / $vref_text * 100
-echo "vref_drift_m1c_pct = $&shift_m1c"
 let shift_tail = $cap_tail_text * (v(xbuffer.tail) - $cold_tail_text) / $vref_cap_text / $vref_text * 100
 echo "vref_drift_tail_pct = $&shift_tail"
-let total_shift = shift_n1 + shift_m1b + shift_m1c + shift_tail
+let total_shift = shift_n1 + shift_tail
+
+* the gate charge itself moves with temperature at fixed terminals, so its whole change is printed too
+let charge_shift = (@m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[qg] - $cold_charge_text) / $vref_cap_text / $vref_text * 100
+echo "vref_drift_charge_pct = $&charge_shift"
 let worst_shift = abs(total_shift)
 if abs(shift_n1) > worst_shift
   let worst_shift = abs(shift_n1)
 end
-if abs(shift_m1b) > worst_shift
-  let worst_shift = abs(shift_m1b)
-end
-if abs(shift_m1c) > worst_shift
-  let worst_shift = abs(shift_m1c)
-end
 if abs(shift_tail) > worst_shift
   let worst_shift = abs(shift_tail)
+end
+if abs(charge_shift) > worst_shift
+  let worst_shift = abs(charge_shift)
 end
 echo "vref_drift_total_pct = $&total_shift"
 echo "vref_coupling_drift_pct = $&worst_shift"

@@ -17,12 +17,8 @@ XB4 nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; local mirror master, un
 XB5 nb enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; holds every local source off
 
 * input pair, native thick oxide in weak inversion
-XM1A n1 VREF m1b VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ; gate charge goes to the body, threshold near 0 V leaves the tail room under VREF
-XM1B m1b VREF m1c VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ; one of three series segments, area for the offset
-XM1C m1c VREF tail VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ; one of three series segments
-XM2A n2 sense m2b VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ; matches XM1A
-XM2B m2b sense m2c VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ; matches XM1B
-XM2C m2c sense tail VSS sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ; matches XM1C
+XM1 n1 VREF tail VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 nf=1 ; 3.3 V oxide, no gate current, native threshold leaves the tail room under VREF, longest L modelled, 4.5 um2 keeps the drift of its charge and nodes under 0.1 % of VREF
+XM2 n2 sense tail VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 nf=1 ; matches XM1
 XMT1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; tail, one unit
 XMT2 tail nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; tail, second unit, a third of it feeds the cascode bias
 XMT3 tail enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; parks the tail at VSS while off, so the input gate sees a quiet node
@@ -37,20 +33,20 @@ XMV2 vc enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; turns the cascod
 XCV VSS vc VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; 1.9 pF holds vc against the overlap of XMC1 to pm, so the input drain stays off VDD
 
 * pmos mirror
-XM3 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 nf=1 ; long L halves the offset from the VSD step to XM4, the small gate keeps the mirror pole, lvt for headroom at ss_cold
-XM4 g pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 nf=1 ; matches XM3
-XM5 pm en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; holds the mirror off while off
+XM3 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ; longest L modelled holds the offset from the VSD step to XM4, the small gate keeps the mirror pole, lvt for headroom at ss_cold
+XM4 g pm VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20 nf=1 ; matches XM3
+XM5 pm en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ; holds the mirror off while off, long so its leakage at ff_hot stays far under the 10 nA of the pair
 
 * dominant pole on the follower gate
 XCG1 g VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 ; 4.6 pF in four squares, loop crossover well under the follower pole with 100 pF
 XCG2 g VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 ; one of four squares
 XCG3 g VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 ; one of four squares
 XCG4 g VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 ; one of four squares
-XMG g enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; parks the follower gate at VSS while off
+XMG g enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ; parks the follower gate at VSS while off, long for the same leakage as XM5
 
 * output follower from vdd and its pull-down
 XMH nh enb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ; header cuts the follower's leakage while off
-XMF nh g VREFBUF VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ; sources the load, weak inversion at the quiescent current
+XMF nh g VREFBUF VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ; sources the load, weak inversion at the quiescent current, standard threshold lifts g so XMC2 stays saturated at ff_hot
 XMQ VREFBUF nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; quiescent pull-down, one unit
 XMQ2 VREFBUF nb VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=8 nf=10 ; twenty units more, 0.3 uA low-power sets the follower's gm for the kick
 XMO VREFBUF enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; pulls VREFBUF to VSS while off
