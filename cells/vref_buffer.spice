@@ -16,7 +16,7 @@ XB3 nb enb nleg VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ; opens the leg wh
 XB4 nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; local mirror master, unit of every nmos source here
 XB5 nb enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; holds every local source off
 
-* input pair, native thick oxide in weak inversion
+* input pair, native 3.3 V devices in weak inversion
 XM1 n1 VREF tail VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 nf=1 ; 3.3 V oxide, no gate current, native threshold leaves the tail room under VREF, longest L modelled, 4.5 um2 keeps the drift of its charge and nodes under 0.1 % of VREF
 XM2 n2 sense tail VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 nf=1 ; matches XM1
 XMT1 tail nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ; tail, one unit
