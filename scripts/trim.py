@@ -15,6 +15,7 @@ UNTRIMMED_CODE = 0b10000
 SWEEP_POINTS = 11
 MIN_SUPPLY_CURRENT = 100e-9
 MIN_BIAS_CURRENT = 20e-9
+MAX_BUFFER_OFFSET = 0.05
 TOP = Path("spice/bight_vref.spice")
 SWEEP_FILE = "trim_sweep.dat"
 
@@ -143,8 +144,10 @@ def bench_deck(header, netlist, top):
     for bit in reversed(range(BITS)):
         level = "{vdd}" if UNTRIMMED_CODE >> bit & 1 else 0
         lines += [f"vtrim{bit} trim{bit}_drive 0 {level}", f"rtrim{bit} trim{bit}_drive TRIM{bit} 1k"]
-    lines += ["", "xvref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS VSS VREFBUF bight_vref", "",
+    lines += ["vbufen bufen_drive 0 0", "rbufen bufen_drive BUFEN 1k"]
+    lines += ["", "xvref VDD VSS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref", "",
               "* next-stage loads",
+              "cvrefbuf VREFBUF VSS 100p",
               "xload VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
               "vibias IBIAS ibias_load 0",
               "xsink ibias_load ibias_load VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -155,13 +158,15 @@ def bench_deck(header, netlist, top):
 class Bench:
     """Operating points of the whole reference at one trim code, range and temperature."""
 
-    def __init__(self, spice, deck, vdd):
+    def __init__(self, spice, deck, vdd, buffered=False):
         self.spice = spice
         self.vdd = vdd
+        self.buffered = buffered
         self.levels = {}
         spice.command("set ngbehavior=hsa")
         spice.command("set ng_nomodcheck")
         spice.command(f"source {deck}")
+        self.drive("vbufen", vdd if buffered else 0)
 
     def drive(self, source, level):
         if self.levels.get(source) != level:
@@ -191,7 +196,14 @@ class Bench:
         if not (supply > MIN_SUPPLY_CURRENT and bias > MIN_BIAS_CURRENT):
             raise TrimError(f"supply current {supply:.3e} A and IBIAS {bias:.3e} A at code {code}, {temperature} C: "
                             "the core is not biased")
-        return vref
+        if not self.buffered:
+            return vref
+
+        buffered = scalar(self.spice.vector(f"{plot}.vrefbuf"), "vrefbuf")
+        if abs(buffered - vref) > MAX_BUFFER_OFFSET:
+            raise TrimError(f"VREFBUF {buffered:.6f} V against VREF {vref:.6f} V at code {code}, {temperature} C: "
+                            "the buffer does not follow")
+        return buffered
 
 
 def sweep(bench, code, fast):
@@ -206,14 +218,14 @@ def trim(bench, fast, temperature):
     return box_tc_ppm(sweep_temperatures(), values), code, untrimmed, values
 
 
-def write_sweep(path, corner, fast, code, trimmed, untrimmed=None):
-    """VREF against temperature at the code found and, if given, at the untrimmed code, one line a temperature."""
+def write_sweep(path, corner, fast, code, trimmed, untrimmed=None, node="vref"):
+    """VREF or VREFBUF against temperature at the code found and, if given, at the untrimmed code, one line a temperature."""
     temperatures = sweep_temperatures()
     columns = [trimmed] + ([untrimmed] if untrimmed is not None else [])
     if any(len(column) != len(temperatures) for column in columns):
         raise TrimError(f"a sweep has {[len(column) for column in columns]} values for {len(temperatures)} temperatures")
 
-    names = ["temperature_c", f"vref_code_{code}_v"] + ([f"vref_code_{UNTRIMMED_CODE}_v"] if untrimmed is not None else [])
+    names = ["temperature_c", f"{node}_code_{code}_v"] + ([f"{node}_code_{UNTRIMMED_CODE}_v"] if untrimmed is not None else [])
     lines = [f"# trim sweep of bight_vref at {corner}, fast={int(fast)}", f"# code {code}", "# " + " ".join(names)]
     for index, temperature in enumerate(temperatures):
         lines.append(" ".join([f"{temperature:g}"] + [f"{column[index]:.9f}" for column in columns]))
@@ -262,6 +274,12 @@ def main(argv=None):
         fast = {"0": False, "0.0": False, "1": True, "1.0": True}.get(fast_text)
         if fast is None:
             raise TrimError(f"SIGNOFF_FAST = {fast_text!r}, expected 0 or 1")
+
+        # rows that read VREFBUF set bufen; the specification's rows read VREF with BUFEN low
+        bufen_text = os.environ.get("SIGNOFF_BUFEN", "0").strip()
+        buffered = {"0": False, "0.0": False, "1": True, "1.0": True}.get(bufen_text)
+        if buffered is None:
+            raise TrimError(f"SIGNOFF_BUFEN = {bufen_text!r}, expected 0 or 1")
         for path in (header, netlist, options.top):
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
@@ -272,21 +290,23 @@ def main(argv=None):
 
         # ngspice writes its model-check report into the working folder
         os.chdir(folder)
-        bench = Bench(Ngspice(options.library), deck, vdd)
+        bench = Bench(Ngspice(options.library), deck, vdd, buffered)
         tc, code, untrimmed, trimmed_sweep = trim(bench, fast, temperature)
 
         # the untrimmed sweep costs 11 more operating points, so the mismatch samples leave it out
         untrimmed_sweep = None
         if not os.environ.get("SIGNOFF_SEED", "").strip():
             untrimmed_sweep = sweep(bench, UNTRIMMED_CODE, fast)
-        write_sweep(folder / SWEEP_FILE, corner, fast, code, trimmed_sweep, untrimmed_sweep)
+        write_sweep(folder / SWEEP_FILE, corner, fast, code, trimmed_sweep, untrimmed_sweep,
+                    "vrefbuf" if buffered else "vref")
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"tc_ppm = {tc:.2f}")
-    print(f"code = {code}")
-    print(f"vref_untrimmed_v = {untrimmed:.6f}")
+    prefix = "vrefbuf_" if buffered else ""
+    print(f"{prefix}tc_ppm = {tc:.2f}")
+    print(f"{prefix}code = {code}")
+    print(f"{prefix}untrimmed_v = {untrimmed:.6f}" if buffered else f"vref_untrimmed_v = {untrimmed:.6f}")
     return 0
 
 

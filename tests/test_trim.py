@@ -231,6 +231,31 @@ class OperatingPoints(unittest.TestCase):
         self.assertEqual(ranges, [True] + [False] * 10 + [True] * 11)
 
 
+class BufferedReading(unittest.TestCase):
+    def bench(self, vectors):
+        return trim.Bench(FakeSpice(vectors), "deck.sp", 1.8, buffered=True)
+
+    def test_reads_vrefbuf_with_bufen_high(self):
+        bench = self.bench(lambda *point: healthy(*point) | {"vrefbuf": [0.5012]})
+        self.assertAlmostEqual(bench.vref(16, 27.0), 0.5012)
+        self.assertEqual(bench.spice.sources["vbufen"], 1.8)
+
+    def test_bufen_low_by_default(self):
+        bench = trim.Bench(FakeSpice(healthy), "deck.sp", 1.8)
+        self.assertEqual(bench.spice.sources["vbufen"], 0)
+
+    def test_buffer_that_does_not_follow(self):
+        for vectors in ({"vrefbuf": [0.0]}, {"vrefbuf": []}, {}):
+            with self.subTest(vectors=vectors):
+                with self.assertRaises(trim.TrimError):
+                    self.bench(lambda *point: healthy(*point) | vectors).vref(16, 27.0)
+
+    def test_deck_drives_bufen_through_its_source(self):
+        deck = trim.bench_deck(Path("header.spice"), Path("cells.spice"), Path("top.spice"))
+        self.assertIn("vbufen bufen_drive 0 0", deck)
+        self.assertIn("IBIAS BUFEN VREFBUF bight_vref", deck)
+
+
 class SweepFile(unittest.TestCase):
     def setUp(self):
         self.path = Path(os.environ.get("TMPDIR", "/tmp")) / f"test_trim_sweep_{os.getpid()}.dat"
@@ -257,6 +282,11 @@ class SweepFile(unittest.TestCase):
         self.assertIn("fast=1", comments[0])
         self.assertEqual(comments[-1], "# temperature_c vref_code_9_v")
         self.assertEqual({len(row) for row in rows}, {2})
+
+    def test_vrefbuf_columns(self):
+        trim.write_sweep(self.path, "tt", False, 17, [0.5] * 11, node="vrefbuf")
+        comments, rows = self.rows()
+        self.assertEqual(comments[-1], "# temperature_c vrefbuf_code_17_v")
 
     def test_short_sweep(self):
         for trimmed, untrimmed in (([0.5] * 10, None), ([0.5] * 11, [0.5] * 12)):
