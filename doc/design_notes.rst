@@ -331,6 +331,84 @@ Schematic against extracted
 
    The 1 us dip to 1.0 V of the events bench (event 6) fires at no corner on the extracted core, and VREF stays within 0.018 % of its dc value. The crossings of the corners below were run on the schematic with estimated wire loads and have not been repeated on the extraction. The first `make schematic` run also drew 30 mismatch samples at ss_cold and ff_hot with the trim bench, beyond the specification's typical samples, because `signoff sim` draws them at every corner that it is given. It found no biased operating point at -40 C for 3 of the 60 samples at ss_cold, and the trim procedure stopped there with an error. At ff_hot the samples trimmed to 49.6 ppm/C or less. The target now draws samples at tt only, as CI does.
 
+Buffered output
+---------------
+
+vref_buffer follows VREF onto VREFBUF with a native NMOS pair (XM1 on VREF, XM2 on VREFBUF), cascodes XMC1 and XMC2 whose gate vc sits one diode (XMV) above the tail, a PMOS mirror and an NMOS follower from VDD. The dominant pole is 4.6 pF of MIM capacitance on the follower's gate g, and a pull-down of about 0.3 uA (low-power) sets the follower's current at no load. Every local current comes from one leg of two pbias units into the NMOS master nb, and a third unit feeds vc, so the bias follows RANGE. The buffer turns on when BUFEN is high and the start-up cell no longer asserts restart. While it is off, the pbias leg is open, nb, vc, the tail and g are held at VSS, the follower's header is open and VREFBUF is pulled to VSS, so no node coupled to VREF follows VDD.
+
+The figures below are from the buffer bench on the extracted core with the schematic of vref_buffer (`signoff sim signoff/vref.toml buffer --corner tt,ss_cold,ff_hot --at offset_only=0 --samples 0`), low-power / fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset, worst of 0 and 10 uA (mV)
+     - 0.48 / 0.12
+     - 0.97 / 1.06
+     - 1.57 / 0.94
+   * - Load regulation, 0 to 10 uA (mV)
+     - 0.31 / 0.18
+     - 0.36 / 0.27
+     - 0.35 / 0.18
+   * - Least PSR of VREFBUF, 10 pF and 100 pF (dB)
+     - 37.8 / 36.2
+     - 38.2 / 36.4
+     - 37.1 / 35.2
+   * - Largest change of VREF's PSR, on against off (dB)
+     - 0.29 / 0.39
+     - 0.29 / 0.42
+     - 0.28 / 0.39
+   * - Phase margin, least of four loads (degrees)
+     - 61.7 / 60.5
+     - 65.3 / 64.6
+     - 58.1 / 56.6
+   * - VREF shift from the gate on VREF, -40 to 85 C (%)
+     - 0.064 / 0.066
+     - 0.062 / 0.064
+     - 0.055 / 0.056
+   * - Buffer supply current, on, no load (uA)
+     - 0.38 / 1.52
+     - 0.30 / 1.21
+     - 0.43 / 1.73
+   * - Buffer supply current, off (nA)
+     - 0.0068
+     - 0.0004
+     - 0.28
+   * - VREFBUF noise, 0.1 to 10 Hz, 100 pF (uV rms)
+     - 22.1 / 20.8
+     - 16.2 / 17.6
+     - 45.6 / 35.0
+
+Input devices
+   The kit's models have no gate tunnelling, so a thin-oxide gate on VREF would look ideal in simulation and leak in silicon, where VREF sits behind teraohms. XM1 and XM2 are nfet_03v3_nvt, whose 3.3 V oxide (about 7.5 nm) passes no gate current of note, and whose native threshold near 0 V leaves the tail about 0.1 V under VREF at every corner. Each is one device of W = 5 um and L = 0.9 um (4.5 um2), because the kit models this device up to L = 0.908 um only and a series stack puts its inner nodes on VREF. In weak inversion most of the gate charge goes to the body at VSS.
+
+Charge on VREF
+   VREF holds its charge on MN6 and the buffer's gate (about 2.3 pF at 100 Hz). A node that moves with temperature under a capacitance to VREF shifts it until the filter, with its time constant of seconds to hours, brings it back. The buffer bench prints the capacitance from VREF to the drain (1.5 fF) and to the tail (3.5 to 4.4 fF), the shift that each node's drift from -40 to 85 C implies, their sum, and the change of XM1's gate charge over the same span, which the model gives with the temperature dependence of the charge at fixed terminals. The row takes the worst of them. The sum of the node terms (0.066 % at most) is the larger one at every corner, and the gate charge alone gives 0.016 to 0.020 %.
+
+Offset over mismatch
+   The kit gives nfet_03v3_nvt a threshold mismatch of 6 mV um, scaled by 1.37 in its card, so a pair of 4.5 um2 devices has about 5.6 mV of offset sigma, and the pfet_01v8_lvt mirror adds about 2.4 mV, referred to the input with the ratio of the two transconductances. Over 30 samples at tt the offset sigma is 7.6 mV and the worst sample 14.0 mV, against the 3 mV row. The gate area that the row needs, about 100 um2 a side, holds too much charge on VREF. Three sizes were tried:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input devices
+        - Coupling to VREF (tt, low-power)
+        - Offset over mismatch
+      * - three nfet_03v3_nvt W 8 L 0.9 in series a side (21.6 um2)
+        - 0.32 %, 11 fF from each inner node of the stack
+        - not run
+      * - nfet_05v0_nvt W 6 L 20 a side (120 um2)
+        - 0.34 % by nodes, 0.88 % by gate charge (10.3 fC from -40 to 85 C at 14 nA in a single-device deck)
+        - about 0.8 mV sigma for the pair from the kit's mismatch
+      * - one nfet_03v3_nvt W 5 L 0.9 a side (4.5 um2)
+        - 0.066 %
+        - 7.6 mV sigma, 14.0 mV worst
+
+   The drift row protects VREF in every use of the IP, and the offset row only the buffered output, so the last design stands and the offset row is listed as out of reach.
+
 Design failures
 ---------------
 
@@ -387,6 +465,24 @@ False points in the supply sweep
 
 Operating points at ss_cold
    With the larger mirrors the first operating point of the events bench at ss_cold needed more than 100 iterations, and ngspice fell back to a transient operating point at zero current in four of the twelve ss_cold runs. In the loop bench the same fallback in the fast range at ss_cold found an unsettled point with 328 nA of IBIAS instead of 274 nA and a phase margin of 60.4 degrees instead of 59.2. Both benches now allow 1000 iterations.
+
+Cascode bias at zero current
+   The first cascode gate vc came from a diode fed by the mirror's own output. At ss_cold that loop had a state at zero current, and the operating point landed in it. vc now takes one pbias unit (XB6) of its own.
+
+Short pbias leg
+   A pbias leg of W = 1.75 um, L = 2 um carried 2.5 times the current of the long units, because pbias is set for L = 8 um, and VREF's PSR with the buffer on moved by 5.8 dB. The leg is made of the core's own mirror units.
+
+Large mirror
+   A PMOS mirror of W = 10 um, L = 20 um put its pole near the loop's crossover. The phase margin fell to 51.8 degrees and VREF's PSR with the buffer on moved by 4.4 dB at ss_cold. The mirror is W = 2 um, L = 20 um.
+
+Inner nodes on VREF
+   The first input pair was three nfet_03v3_nvt segments of L = 0.9 um a side, for area. The two inner nodes of each stack sit under a channel in triode and add 11 fF each to VREF, and their drift from -40 to 85 C moved VREF by 0.32 % (buffer bench, tt). The pair is now one device a side.
+
+Standard-threshold mirror at ss_cold
+   A pfet_01v8 mirror, for its smaller mismatch, sat its diode 0.8 V under VDD at ss_cold. The cascode on the diode side left saturation, and the offset reached 21 mV in the low-power range and 48 mV in the fast range. The mirror stays lvt.
+
+Cascode in triode at ff_hot
+   With an lvt follower, g sat only 0.09 V above the cascode's source at ff_hot, so XMC2 ran in triode and the output resistance at g fell to about 0.4 Gohm. The offset reached 2.2 mV and the load regulation 0.76 mV in the low-power range. The follower is now a standard-threshold device, which lifts g by about 0.15 V, and the offset at ff_hot is 1.57 mV.
 
 Start-up time
 -------------
