@@ -102,3 +102,28 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - medium
      - The step was traced to MN4 against MN1 (drain-induced barrier lowering) and MP4 against MP5, which the halver share partly offsets. MN4 has a cascode from VR, and a small share of the pbias diode is switched in for the low-power range. The halver has no range copies.
      - dc bench prints range_step_pct (row vref_range_step) and range_step_code31_pct at every corner. Run: signoff run, met, 0.017 % or less at code 10000 (ff_hot), and 0.14 % with code 11111 at ff_hot (extracted).
+   * - 13
+     - Temperature drift reaches VREF through the buffer's input gate. A thin-oxide PMOS pair sized for 3 mV of offset puts 0.3 to 0.45 pF between VREF and a tail that moves about 0.13 V over temperature, and a tail parked at VDD while off carries the supply ripple into VREF.
+     - high
+     - The input gate's capacitance sits on a quiet node, and no node coupled to VREF follows VDD while BUFEN is low.
+     - buffer bench prints the capacitance from VREF to each buffer node, the VREF shift that each node's drift from -40 to 85 C implies, their sum and the change of the input gate's charge, row vref_coupling_drift. Run: `signoff sim signoff/vref.toml buffer` at tt, ss_cold and ff_hot, met, 0.066 % or less (extracted core, schematic buffer). The native pair of 4.5 um2 a side that this allows leaves the offset over mismatch at 7.6 mV sigma, so row buffer_offset_mismatch is out of reach and listed (design notes, Buffered output).
+   * - 14
+     - The buffer's rows need about 27 CPU-minutes when each BUFEN edge and the kick start from their own power-up.
+     - high
+     - BUFEN edges and the kick are appended to an events run that has already settled.
+     - events bench, rows on the BUFEN edges and the kick. CI time on a clean clone is in the README.
+   * - 15
+     - Power-up with BUFEN high loads the start-up path, and no bench ran start-up with BUFEN high.
+     - high
+     - The buffer takes its bias from one pbias leg into a local mirror, turned on once the start-up cell no longer asserts restart. The startup and settle benches also run with BUFEN high.
+     - startup and settle benches with BUFEN high at every corner, both ranges, rows on start-up, precharge and supply current with BUFEN high.
+   * - 16
+     - The trim sets the slope only, so a constant offset of the buffer stays in VREFBUF.
+     - medium
+     - The spread of VREFBUF is that of VREF plus the offset rows. VREFBUF gets a trim search of its own, so only the offset's drift enters its TC.
+     - buffer bench, rows buffer_offset and buffer_offset_mismatch. trim bench with BUFEN high reads VREFBUF, rows vrefbuf_tc and vrefbuf_tc_stretch. Run: `signoff sim signoff/vref.toml trim --corner tt`, met, 30.7 and 33.3 ppm/C (extracted core, schematic buffer).
+   * - 17
+     - A 3 dB rule on VREF's least PSR cannot see the band above 1 kHz, where the buffer could cost 16 to 22 dB unseen.
+     - medium
+     - VREF's PSR with BUFEN high and low is compared at every frequency point, within 3 dB.
+     - buffer bench, row vref_psr_buffered. Run: `signoff sim signoff/vref.toml buffer` at tt, ss_cold and ff_hot, met, 0.42 dB or less (extracted core, schematic buffer).
