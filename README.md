@@ -9,10 +9,12 @@ bight-vref is an all-MOSFET, resistorless voltage reference for SKY130 (sky130A)
   (kick, timer,  (composite        (MN0/MP0 loop,  (MP5 load,
    VREF           PTAT pair)        CV)             MP6 diode) ──VR──► vref_halver ──VH──► vref_lpf ──► VREF
    precharge) ◄── timer reset ◄─────────────────────────────────────── vref_pin ◄── RANGE   (VR/2)   (MP7, MN6)
-                                    └──► IBIAS
+       │    ▲                       └──► IBIAS                                                           │
+       │    └── timer reset ◄── vref_pin ◄── BUFEN                                                       ▼
+       └── restart, pbias ─────────────────────────────────────────────────────────────────────► vref_buffer ──► VREFBUF
 ```
 
-Each of RANGE and TRIM4 to TRIM0 enters through a pin cell (`vref_pin`): a Schmitt trigger gives the decoders a clean level, and every edge of that level empties the release timer of `vref_startup`, which closes the VREF precharge again. A loss of bias during a supply dip does the same.
+Each of RANGE, TRIM4 to TRIM0 and BUFEN enters through a pin cell (`vref_pin`): a Schmitt trigger gives the decoders a clean level, and every edge of that level empties the release timer of `vref_startup`, which closes the VREF precharge again. A loss of bias during a supply dip does the same. With BUFEN high, `vref_buffer` follows VREF onto VREFBUF, which can drive 0 to 10 uA into 10 to 100 pF. It takes its bias from one pbias leg and turns on only once the start-up cell reports the core biased. With BUFEN low it draws 1 nA or less and pulls VREFBUF to VSS.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual for integrating the core: pins, electrical characteristics over the corners on the schematic and the extraction, the trim sequence for a tester, behaviour after events, loads, layout and the Verilog-A model.
 
@@ -73,8 +75,10 @@ The core is one drawn cell, `bight_vref_core`, built by `make layout` from the M
 | TRIM4 to TRIM0 | input | 0 or VDD | TRIM4 is the MSB; a higher code gives more MP6 current; 10000 is untrimmed |
 | VREF | output | 0.45 to 0.60 V | up to 1 pF, no dc load |
 | IBIAS | output, sourcing | 100 nA low-power, 400 nA fast | compliance 0.2 V to VDD - 0.4 V |
+| BUFEN | input | 0 or VDD | VDD turns the output buffer on; each edge closes the precharge again |
+| VREFBUF | output | VREF | buffered VREF, 0 to 10 uA sourced into 10 to 100 pF; pulled to VSS while BUFEN is low |
 
-After power-up, VREF is valid once the precharge switch opens, within 92 ms of power-up at the three corners of the specification (ripple bench, extracted; on the schematic about 90 ms with ff devices and high capacitors). An edge of RANGE or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (51 to 88 ms over the corners, events bench, extracted), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
+After power-up, VREF is valid once the precharge switch opens, within 92 ms of power-up at the three corners of the specification (ripple bench, extracted; on the schematic about 90 ms with ff devices and high capacitors). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (51 to 88 ms over the corners, events bench, extracted), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
 
 ## Trim on a tester
 
