@@ -10,7 +10,7 @@ LAYOUT := build/layout/bight_vref_core.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist layout extracted model coupling schematic tt test unit signoff check-schematics crossings plots clean
+.PHONY: all schematics netlist layout extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
 
 all: netlist layout extracted model
 
@@ -20,11 +20,20 @@ schematics: $(CELLS:%=xschem/%.sch)
 xschem/%.sch xschem/%.sym: cells/%.spice scripts/draw_schematic.tcl
 	tclsh scripts/draw_schematic.tcl $< xschem
 
-netlist: $(NETLISTS) build/netlist/bight_vref_core.spice
+netlist: $(NETLISTS) build/netlist/bight_vref_core.spice build/netlist/vref_buffer_wired.spice
 
 # the drawn core's schematic: its blocks and the hand-written level that joins them
 build/netlist/bight_vref_core.spice: $(CORE_NETLISTS) spice/bight_vref_core.spice
 	cat $(CORE_NETLISTS) spice/bight_vref_core.spice > $@
+
+# a netlist with its estimated wire loads before the .ends of its subcircuit; the loads are
+# copied in rather than included, so the netlist stands alone wherever signoff copies it
+build/netlist/%_wired.spice: build/netlist/%.spice spice/%_wires.spice
+	awk -v cell=$* -v loads=spice/$*_wires.spice ' \
+	    tolower($$1) == ".subckt" && tolower($$2) == cell { inside = 1 } \
+	    inside && tolower($$1) ~ /^\.ends/ { while ((getline line < loads) > 0) print line; inside = 0; placed++ } \
+	    { print } \
+	    END { exit placed != 1 }' $< > $@ || { rm -f $@; echo "no subcircuit $* in $<" >&2; exit 1; }
 
 layout: $(LAYOUT)
 
@@ -38,6 +47,18 @@ build/extracted/bight_vref_core_merged.spice: $(LAYOUT) build/netlist/bight_vref
 # extracted capacitance from the supply to the quiet nets
 coupling: extracted
 	tclsh scripts/coupling.tcl build/extracted/bight_vref_core.spice
+
+# the core's estimated wire loads for the schematic, typed from the extraction and committed
+WIRES_COMMAND := tclsh scripts/wire_loads.tcl build/extracted/bight_vref_core.spice spice/bight_vref_core.spice
+
+wires: extracted
+	$(WIRES_COMMAND) spice/bight_vref_core_wires.spice
+
+check-wires: extracted
+	@mkdir -p build/wires
+	@$(WIRES_COMMAND) build/wires/bight_vref_core_wires.spice > /dev/null
+	@cmp -s build/wires/bight_vref_core_wires.spice spice/bight_vref_core_wires.spice \
+	    || { echo "spice/bight_vref_core_wires.spice is not what the extraction gives; run make wires" >&2; exit 1; }
 
 # the Verilog-A model, compiled for ngspice
 model: build/bight_vref.osdi
@@ -75,12 +96,13 @@ tt: netlist layout coupling model
 	done
 	@tclsh scripts/tt_table.tcl $(BENCHES)
 
-# every bench on the schematic at the three corners, for the comparison with the extraction, outside CI
-schematic: netlist model
+# every bench on the schematic with its estimated wire loads at the three corners, for the comparison with the extraction, outside CI
+schematic: netlist model build/netlist/bight_vref_core_wired.spice
 	@status=0; for bench in $(BENCHES); do \
 	    for corner in tt ss_cold ff_hot; do \
 	        samples=$$([ $$corner = tt ] && echo 30 || echo 0); \
-	        signoff sim signoff/vref.toml $$bench --corner $$corner --schematic --samples $$samples || status=1; \
+	        signoff sim signoff/vref.toml $$bench --corner $$corner --schematic --samples $$samples \
+	            -D core_schematic=build/netlist/bight_vref_core_wired.spice || status=1; \
 	    done; \
 	done; exit $$status
 
@@ -114,7 +136,7 @@ signoff: netlist layout extracted model
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-test: check-schematics unit coupling signoff
+test: check-schematics unit coupling check-wires signoff
 
 clean:
 	rm -rf build
