@@ -128,7 +128,7 @@ Electrical characteristics
 
 Every figure comes from ngspice on sky130A, from two runs of the same benches:
 
-- Schematic: `make schematic`, outside CI, on the circuit and benches of commit 3bb6994. It runs every bench with `signoff sim --schematic` at tt, ss_cold and ff_hot on the schematic of the core, without wire loads.
+- Schematic: `make schematic`, outside CI, on the circuit and benches of commit 3bb6994. It runs every bench with `signoff sim --schematic` at tt, ss_cold and ff_hot on the schematic of the core. That run had no wire loads. `make schematic` now gives the core the estimated wire loads of its extraction, so the schematic figures will move when it is run again.
 - Extracted: `signoff run signoff/vref.toml` in CI at commit 3bb6994. It runs every bench on Magic's extraction of the drawn core (capacitance only, parallel fingers merged by scripts/merge_fingers.tcl).
 
 Typical is tt. Min and max are over the three corners in the range that the row names, or over both ranges where the row says both. The trim code is 10000 unless the row says otherwise. In every bench VREF drives the gate of an nfet_01v8 (W = 10 um, L = 2 um), with 1 pF more in the settle and events benches. IBIAS drives a diode-connected nfet_01v8 (W = 1 um, L = 4 um), and the pins are driven through 1 kOhm. A limit marked stretch is a target that gates nothing. Values are rounded from the printed figures.

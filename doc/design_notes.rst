@@ -186,6 +186,11 @@ Coupling from the supply
 
    The coupling to VR has not been traced to its shapes. Ground tracks on both sides of VR's tracks left it nearly unchanged (129 fF before them, 133 fF after), so it does not come from the tracks beside VR, and the drains of MP5 and the trim legs lie in VDD wells along the whole array. The extraction also adds the capacitance of wiring and wells to the substrate, which the schematic does not hold: 1.32 pF from VR to VSS (0.78 pF before the ground tracks), 0.68 pF from VH to VSS, where the lower halver stack has its wells, and 0.15 pF from VH to VR.
 
+Estimated wire loads
+   `make schematic` simulates the core's schematic with the wiring between its blocks as the extraction has it. scripts/wire_loads.tcl reads Magic's extraction of the core and writes spice/bight_vref_core_wires.spice (`make wires`), which the Makefile copies into the core's subcircuit for that run only. LVS and the extracted runs take the bare schematic, and `make test` fails when the committed loads differ from those of a fresh extraction. Every net of the core level keeps its capacitance to VDD, and the quiet nets (VREF, VH, VR and node 2) keep each coupling of 0.1 fF or more to another net of the core level. The rest of a net's capacitance goes to VSS. The wiring inside the blocks is left out, because the core level has no name for those nets. The largest loads are 1.44 pF from VR to VSS, 0.71 pF from VH and from vptat to VSS, 0.41 pF from pbias to VDD and 0.15 pF from VR to VH. A first run with the loads, the dc bench at tt (`signoff sim --schematic` with core_schematic set as `make schematic` sets it), gave VREF 0.52412 / 0.52414 V, VR 1.0482 / 1.0483 V and a line regulation of 0.92 / 0.83 %/V (low-power / fast), as in the last run without them.
+
+   The buffer is not drawn yet, so every run simulates its schematic with hand-estimated loads (spice/vref_buffer_wires.spice), from the route length of each net in a block of about 4000 um2 at 0.1 fF/um. They range from 0.5 fF on the nodes inside the input stacks to 6 fF on enb, which reaches seven gates.
+
 Matching
    Each matched group's arrangement is written beside its placement in its block file.
 
@@ -212,7 +217,7 @@ Matching
         - one line of blocks of six and seven fingers, dummy, MP4, MP7, MP4, dummy, twice, symmetric about its centre
 
 Schematic against extracted
-   The table gives every row at its worst corner, on the schematic without wire loads (`make schematic`, outside CI) and on the extracted core (`signoff run signoff/vref.toml` in CI), as worst value and place. Where the margin to the limit moved by more than a tenth, the last column gives the cause.
+   The table gives every row at its worst corner, on the schematic without wire loads (the last `make schematic` before it added them, outside CI) and on the extracted core (`signoff run signoff/vref.toml` in CI), as worst value and place. Where the margin to the limit moved by more than a tenth, the last column gives the cause. The schematic column stands until `make schematic` is run again with the wire loads below.
 
    .. list-table::
       :header-rows: 1

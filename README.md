@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_sc
 
 ## Results at tt
 
-The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted column comes from `signoff run signoff/vref.toml` in CI (the model row from `signoff sim signoff/vref.toml model`), which simulates Magic's extraction of the drawn core. The schematic column comes from `make schematic` (`signoff sim --schematic` for every bench at tt, ss_cold and ff_hot, outside CI), which simulates the same core from its schematic, without wire loads. Each run leaves the full table over the corners in `build/signoff/vref/spec/table.md`.
+The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted column comes from `signoff run signoff/vref.toml` in CI (the model row from `signoff sim signoff/vref.toml model`), which simulates Magic's extraction of the drawn core. The schematic column comes from `make schematic` (`signoff sim --schematic` for every bench at tt, ss_cold and ff_hot, outside CI), which simulates the same core from its schematic. `make schematic` now gives the core's schematic the estimated wire loads of its extraction, but the schematic column still comes from its last run, which had no wire loads, and stands until that run is repeated. Each run leaves the full table over the corners in `build/signoff/vref/spec/table.md`.
 
 | Figure | Bench | Schematic | Extracted | Limit |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ Over the three corners every row is met on the extracted core. The Verilog-A mod
 
 ![layout](doc/layout.png)
 
-The core is one drawn cell, `bight_vref_core`, built by `make layout` from the Magic Tcl scripts in `layout/` into `build/layout/bight_vref_core.gds`. Its devices come from the kit's generators, its pins are labelled on metal3 at the top edge, and a substrate ring on VSS surrounds it. The pins nbias and ngate are the two ends of the bias loop, which the level above joins with a short strap, as `spice/bight_vref.spice` does. `signoff run signoff/vref_layout.toml` checks the drawn core with the kit's KLayout deck and Magic's full rules, matches it against the schematic with Netgen and runs its least PSR on the extraction. `signoff run signoff/vref.toml` runs every bench on Magic's extraction of the core, with its parallel fingers merged by `scripts/merge_fingers.tcl`. `make coupling` prints the extracted capacitance from VDD to the quiet nets. The floorplan, the arrangement of each matched group and the coupling figures are in the design notes.
+The core is one drawn cell, `bight_vref_core`, built by `make layout` from the Magic Tcl scripts in `layout/` into `build/layout/bight_vref_core.gds`. Its devices come from the kit's generators, its pins are labelled on metal3 at the top edge, and a substrate ring on VSS surrounds it. The pins nbias and ngate are the two ends of the bias loop, which the level above joins with a short strap, as `spice/bight_vref.spice` does. `signoff run signoff/vref_layout.toml` checks the drawn core with the kit's KLayout deck and Magic's full rules, matches it against the schematic with Netgen and runs its least PSR on the extraction. `signoff run signoff/vref.toml` runs every bench on Magic's extraction of the core, with its parallel fingers merged by `scripts/merge_fingers.tcl`. `make coupling` prints the extracted capacitance from VDD to the quiet nets, and `make wires` types the extracted wiring between the blocks into `spice/bight_vref_core_wires.spice`, the estimated wire loads of the schematic runs. The buffer (`vref_buffer`) is not drawn yet, so every run simulates its schematic with the hand-estimated loads of `spice/vref_buffer_wires.spice`. The floorplan, the arrangement of each matched group and the coupling figures are in the design notes.
 
 | Figure | Value | Run |
 |---|---|---|
