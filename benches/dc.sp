@@ -6,6 +6,9 @@ vvdd VDD 0 {vdd}
 * more iterations per sweep point, so that each point starts from the last one; at ss_cold a restart
 * with gmin stepping can land the pA nodes of the halver and the latch on a false solution
 .option gmin=1e-15 itl2=500
+* every device current is saved, because the extraction renumbers the halver and MP6 devices;
+* scripts/halver_share.py finds them by their nets after the run
+.option savecurrents
 
 .control
 let fast_range = @erange[gain]
@@ -63,7 +66,7 @@ echo "vptat_match_pct = $&vptat_match"
 let range_step = abs(v(VREF) / $vref_low_text - 1) * 100
 echo "range_step_pct = $&range_step"
 
-* both ranges at code 11111, halver load against mp6 in the run's range
+* both ranges at code 11111, and the operating point of the run's range for the halver's share
 alter @etrim3[gain] = 1
 alter @etrim2[gain] = 1
 alter @etrim1[gain] = 1
@@ -85,6 +88,8 @@ foreach range 0 1
   if $range = $range_text
     let vr_top = v(xdut.xcore.VR)
     echo "vr_code31_v = $&vr_top"
+    set filetype = ascii
+    write code31_op.raw
   end
 end
 .endc
