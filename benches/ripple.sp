@@ -1,4 +1,4 @@
-bight-vref ripple: VREF's mean under 50 mV of supply ripple at 100 kHz and at 1 MHz, after power-up and release
+bight-vref ripple: VREF's and VH's mean under 50 mV of supply ripple at 100 kHz and at 1 MHz, after power-up and release
 .include $ROOT/spice/bight_vref.spice
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
@@ -77,5 +77,22 @@ if abs(shift_high) > worst
   let worst = abs(shift_high)
 end
 echo "vref_ripple_shift_pct = $&worst"
+
+* VH over the last millisecond of each burst against the millisecond before it; rectification
+* moves VH at once, while VREF follows through the filter over seconds to hours
+let vh = v(xdut.xcore.VH)
+meas tran vh_before_low avg vh from=91m to=92m
+meas tran vh_low avg vh from=96m to=97m
+meas tran vh_before_high avg vh from=98m to=99m
+meas tran vh_high avg vh from=103m to=104m
+let vh_shift_low = (vh_low / vh_before_low - 1) * 100
+let vh_shift_high = (vh_high / vh_before_high - 1) * 100
+echo "vh_shift_100k_pct = $&vh_shift_low"
+echo "vh_shift_1m_pct = $&vh_shift_high"
+let vh_worst = abs(vh_shift_low)
+if abs(vh_shift_high) > vh_worst
+  let vh_worst = abs(vh_shift_high)
+end
+echo "vh_ripple_shift_pct = $&vh_worst"
 .endc
 .end

@@ -65,7 +65,7 @@ Supply ripple on VH
         - 37.6 / 34.0
         - 33.4 / 32.2
 
-   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.036 % or less (ff_hot, low-power, ripple bench, signoff run). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
+   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.036 % or less (ff_hot, low-power, ripple bench, signoff run). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The filter's time constant at tt and ss_cold is seconds to hours, so within a 5 ms burst VREF cannot show the shift that lasting ripple would give it, while rectification moves VH's mean at once. The ripple bench therefore also prints vh_ripple_shift_pct, the shift of VH's mean over the last millisecond of each burst against the millisecond before it, held to 0.05 % by the row vh_ripple. On the extracted core it is 0.016 / 0.035 % at tt, 0.017 / 0.021 % at ss_cold and 0.036 % at ff_hot in the low-power range (`signoff sim`, ripple bench). At ff_hot in the fast range the switch now opens 95.5 ms after power-up, after the first burst has started, so the bench gives no figure there and the ripple rows are listed as open. A copy of the deck with both bursts 8 ms later gave 0.0050 % on VH and 0.016 % on VREF there, with the switch open throughout. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
 
 Range step
    VR follows the current per unit of MP6, and that current moved by 0.5 to 1.2 % between the ranges in the first design. The step of VREF was 0.82 % at tt, 0.54 % at ss_cold and 1.04 % at ff_hot at code 10000, and 1.16 % at ff_hot with code 11111 (dc bench, both ranges in one run). The largest part was MN4 against MN1. With its drain on pbias near 1.4 V against 0.44 V on MN1, drain-induced barrier lowering gave MN4 8.3 % more current than MN1 in the low-power range and 5.1 % in the fast range. MN4 now has a cascode (W = 4 um, L = 1 um) with its gate on VR, which holds MN4's drain near node 1. The next part is MP4 against MP5. MP4 is a diode whose source-drain voltage rises 70 to 80 mV in the fast range, while MP5 sits at VDD - VR. A small share of the pbias diode (XMP4L, W = 0.8 um, L = 8 um) is switched in for the low-power range alone. The halver's share of MP6 falls in the fast range and partly offsets the MP4 part, so the halver has no range copies. Copies of the halver, with the first sizes of XMP4L, reached 0.05 to 0.18 %, but they cost 160 devices of W = 1 um and L = 20 um and would overcorrect once the mirrors grew for noise. Copies of MP4 alone gave a step of about 27 %, because pbias then stays put and MP5 loses its fourfold current. The attempts, as range_step_pct at code 10000 / 11111 (scratch op decks except the first two rows, which are the dc bench), were:

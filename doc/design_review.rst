@@ -81,7 +81,7 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - VH misses 30 dB at 100 kHz in the fast range. Node 2 sat 9 to 14 % off VDD above the loop bandwidth, and MP0 turned that into current. A VR capacitor large enough to fix it alone would break startup_fast at ss_cold.
      - high
      - CC merged into CV, so node 2 follows VDD above the loop bandwidth and MP0 injects nothing. 6 pF from VR to VSS against the junction coupling, sized with the fast-range gm of MP6 (about 1.5 us).
-     - ripple bench, rows vref_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. On the extracted core the mean of VREF moves by 0.023 % or less (ff_hot, fast, against 0.063 % in the first design), the switch stays open, and startup_fast is 15.8 us at ss_cold. VH kept 33.1 dB or more from 100 kHz to 80 MHz on the schematic (`make schematic`), but only 26.4 dB on the extracted core (ff_hot, fast), so the stretch row vh_psr_hf is missed there. The extraction adds 0.15 pF from VH to VR against 0.68 pF from VH to VSS, most of it in the wells of the halver. VREF keeps 64.7 dB or more at 10 MHz.
+     - ripple bench, rows vref_ripple, vh_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met. On the extracted core the mean of VREF moves by 0.023 % or less (ff_hot, fast, against 0.063 % in the first design), the switch stays open, and startup_fast is 15.8 us at ss_cold. VH kept 33.1 dB or more from 100 kHz to 80 MHz on the schematic (`make schematic`), but only 26.4 dB on the extracted core (ff_hot, fast), so the stretch row vh_psr_hf is missed there. The extraction adds 0.15 pF from VH to VR against 0.68 pF from VH to VSS, most of it in the wells of the halver. VREF keeps 64.7 dB or more at 10 MHz. The mean of VH moves by 0.036 % or less during the bursts at tt, ss_cold and ff_hot in the low-power range (`signoff sim`, ripple bench, extracted). At ff_hot in the fast range the switch opens 95.5 ms after power-up on the present extraction, after the bursts start, so none of the ripple rows is measured there and all three are open.
    * - 9
      - A temperature change moves VH with no edge, and MP7 takes tens of minutes at -40 C to carry it to VREF, so a tester's cold reading is stale.
      - high

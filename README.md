@@ -47,7 +47,7 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.023 % (ff_hot, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. `signoff/pending` lists no open item.
+Over the three corners every row is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.023 % (ff_hot, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. On the present extraction the precharge switch opens 95.5 ms after power-up at ff_hot in the fast range (a copy of the ripple deck), after the ripple bursts start at 92 ms, so `signoff/pending` lists the three ripple rows, which give no figure there.
 
 ## Layout
 
