@@ -86,7 +86,7 @@ On a machine with the tools below, from the project root:
 
 ```
 make tt      # builds the netlists, the layout and its extraction, runs every bench at tt and prints their table
-make test    # checks the schematics, runs the unit tests, prints the supply coupling and runs signoff on every configuration
+make test    # checks the schematics, runs the unit tests, prints the supply coupling, checks the wire loads against the extraction and runs signoff on every configuration
 ```
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then calls `make test`.
