@@ -7,7 +7,7 @@ vvdd VDD 0 {vdd}
 * with gmin stepping can land the pA nodes of the halver and the latch on a false solution
 .option gmin=1e-15 itl2=500
 * every device current is saved, because the extraction renumbers the halver and MP6 devices;
-* scripts/halver_share.py finds them by their nets after the run
+* scripts/halver_share.tcl finds them by their nets after the run
 .option savecurrents
 
 .control

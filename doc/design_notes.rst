@@ -157,7 +157,7 @@ Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
 
 Probes on the extracted netlist
-   Extraction renames the inner nets of the blocks and numbers the devices anew. The latch output hold became a port of vref_startup, so the events and ripple benches read it as a net of the core. The dc bench saves every device current and writes the operating point at code 11111 in its run's range. scripts/halver_share.py then finds the halver's top device (VR to nu1) and the four MP6 devices (VR to refgen's mid, and the three copies gated by gfast) by their nets in the netlist that the run simulated, so the schematic and the extraction give halver_pct alike. The script fails when it finds a device too many or too few. At ff_hot the halver carries 0.71 % of the MP6 current in the low-power range and 0.18 % in the fast range on the extracted core (`signoff sim`, dc bench), as the schematic with estimated wire loads gave before the layout (0.71 %, signoff run in CI).
+   Extraction renames the inner nets of the blocks and numbers the devices anew. The latch output hold became a port of vref_startup, so the events and ripple benches read it as a net of the core. The dc bench saves every device current and writes the operating point at code 11111 in its run's range. scripts/halver_share.tcl then finds the halver's top device (VR to nu1) and the four MP6 devices (VR to refgen's mid, and the three copies gated by gfast) by their nets in the netlist that the run simulated, so the schematic and the extraction give halver_pct alike. The script fails when it finds a device too many or too few. At ff_hot the halver carries 0.71 % of the MP6 current in the low-power range and 0.18 % in the fast range on the extracted core (`signoff sim`, dc bench), as the schematic with estimated wire loads gave before the layout (0.71 %, signoff run in CI).
 
 Merged fingers and the solver
    Magic extracts each finger as a device of its own, 691 transistors against 319 once parallel fingers are joined, and the extraction adds about 2,400 coupling capacitors. With those, a 3 ms power-up at tt took 27 s of simulation against about 2 s on the schematic, and the transient benches could not have run in CI. scripts/merge_fingers.tcl joins fingers in parallel (same model, width, length, gate, bulk and channel nets) into one instance of one finger with m and mult set to their count, and copies every capacitor unchanged. signoff/vref.toml simulates that file, which the sign-off checks against the schematic like its own extraction. The width stays that of one finger because the kit's corner shift of the threshold is scaled by the width given, and mult scales the mismatch of the instance's one draw to that of the whole group. The transient benches (settle, events, ripple, startup) switch to the KLU solver after their operating point, which stays with the default solver because KLU does not find it at ss_cold. The same power-up then takes about 2 s on the merged extraction, against 5.2 s with the default solver (single runs in the build folder, outside CI).

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - The halver current grows about six times from 27 to 85 C, to 7 % of MP6 at ff_hot with code 11111, which bends VR at the hot end.
      - medium
      - The halver carries 1 % or less of MP6 at ff_hot with code 11111. Benches set gmin to 1e-15.
-     - dc bench, row halver_share at every corner in both ranges. The extraction numbers the devices anew, so scripts/halver_share.py finds the halver and MP6 by their nets in each run's own netlist. Run: `signoff sim signoff/vref.toml dc --corner ff_hot,tt`, met on the extracted core. At ff_hot the halver carries 0.71 % of the MP6 current in the low-power range and 0.18 % in the fast range (halver_pct), and at tt 0.26 % and 0.066 %. Before the layout the schematic with estimated wire loads gave 0.71 % at ff_hot in the low-power range (signoff run).
+     - dc bench, row halver_share at every corner in both ranges. The extraction numbers the devices anew, so scripts/halver_share.tcl finds the halver and MP6 by their nets in each run's own netlist. Run: `signoff sim signoff/vref.toml dc --corner tt,ss_cold,ff_hot`, met on the extracted core. At ff_hot the halver carries 0.71 % of the MP6 current in the low-power range and 0.18 % in the fast range (halver_pct), at tt 0.26 % and 0.066 %, and at ss_cold 0.018 % and 0.0046 %. Before the layout the schematic with estimated wire loads gave 0.71 % at ff_hot in the low-power range (signoff run).
    * - R5
      - RANGE changes the inversion level of the PTAT pair, moving VPTAT by 3.7 % and the TC by about 69 ppm/C between the ranges.
      - high

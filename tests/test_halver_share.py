@@ -34,7 +34,7 @@ class HalverShareTest(unittest.TestCase):
     def share(self, environment=None):
         if environment is None:
             environment = {"SIGNOFF_DIR": str(self.run_folder), "SIGNOFF_NETLIST": str(self.run_folder / "cells.spice")}
-        result = subprocess.run(["python3", str(ROOT / "scripts" / "halver_share.py")], capture_output=True, text=True,
+        result = subprocess.run(["tclsh", str(ROOT / "scripts" / "halver_share.tcl")], capture_output=True, text=True,
                                 timeout=60, env={"PATH": os.environ["PATH"], **environment})
         return result.returncode, result.stdout, result.stderr
 
