@@ -3,9 +3,9 @@ bight-vref ripple: VREF's and VH's mean under 50 mV of supply ripple at 100 kHz 
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 
-* timeline: 10 us ramp from 0 V, release at most 85 ms after power-up, the 100 kHz burst from 92 ms,
-* the 1 MHz burst from 99 ms, each 5 ms (a whole number of periods), 2 ms after the last
-.param t_low=92m t_high=99m burst=5m amplitude=50m
+* timeline: 10 us ramp from 0 V, release at most 96 ms after power-up, the 100 kHz burst from 110 ms,
+* the 1 MHz burst from 117 ms, each 5 ms (a whole number of periods), 2 ms after the last
+.param t_low=110m t_high=117m burst=5m amplitude=50m
 
 * the supply is the ramp plus two bursts; each burst is a sine and its negative started 5 ms later,
 * which cancel exactly because 5 ms holds a whole number of periods
@@ -32,7 +32,7 @@ save v(VREF) v(xdut.xcore.VH) v(xdut.xcore.hold) i(vibias)
 * klu runs the transient about three times faster on the extracted core; the operating point
 * above keeps the default solver, because klu does not find it at ss_cold
 option klu
-tran 1u 106m 0 2u
+tran 1u 124m 0 2u
 
 let last = length(v(VREF)) - 1
 let bias_na = i(vibias)[last] * 1e9
@@ -44,26 +44,30 @@ end
 
 * the switch must have opened before the first burst: hold low over the millisecond before it
 let hold = v(xdut.xcore.hold)
-meas tran hold_before max hold from=91m to=92m
+meas tran hold_before max hold from=109m to=110m
 if hold_before > 0.5 * $supply_text
   echo "precharge switch still closed before the ripple, no figure"
   quit 1
 end
+let half_supply = 0.5 * $supply_text
+meas tran t_release when hold=$&half_supply fall=last to=110m
+let release_ms = t_release * 1e3
+echo "release_ms = $&release_ms"
 
 * time the switch spends closed during the bursts and the millisecond after each
 let closed = hold gt 0.5 * $supply_text
-meas tran closed_low integ closed from=92m to=98m
-meas tran closed_high integ closed from=99m to=105m
+meas tran closed_low integ closed from=110m to=116m
+meas tran closed_high integ closed from=117m to=123m
 let closed_us = (closed_low + closed_high) * 1e6
 echo "precharge_closed_us = $&closed_us"
 
 * VREF before each burst, and over the last millisecond of the burst and the one after it
 let vref = v(VREF)
-meas tran vref_before_low avg vref from=91m to=92m
-meas tran vref_low avg vref from=96m to=98m
-meas tran vref_before_high avg vref from=98m to=99m
-meas tran vref_high avg vref from=103m to=105m
-meas tran vref_drift_start avg vref from=86m to=87m
+meas tran vref_before_low avg vref from=109m to=110m
+meas tran vref_low avg vref from=114m to=116m
+meas tran vref_before_high avg vref from=116m to=117m
+meas tran vref_high avg vref from=121m to=123m
+meas tran vref_drift_start avg vref from=104m to=105m
 let shift_low = (vref_low / vref_before_low - 1) * 100
 let shift_high = (vref_high / vref_before_high - 1) * 100
 let shift_total = (vref_high / vref_before_low - 1) * 100
@@ -81,10 +85,10 @@ echo "vref_ripple_shift_pct = $&worst"
 * VH over the last millisecond of each burst against the millisecond before it; rectification
 * moves VH at once, while VREF follows through the filter over seconds to hours
 let vh = v(xdut.xcore.VH)
-meas tran vh_before_low avg vh from=91m to=92m
-meas tran vh_low avg vh from=96m to=97m
-meas tran vh_before_high avg vh from=98m to=99m
-meas tran vh_high avg vh from=103m to=104m
+meas tran vh_before_low avg vh from=109m to=110m
+meas tran vh_low avg vh from=114m to=115m
+meas tran vh_before_high avg vh from=116m to=117m
+meas tran vh_high avg vh from=121m to=122m
 let vh_shift_low = (vh_low / vh_before_low - 1) * 100
 let vh_shift_high = (vh_high / vh_before_high - 1) * 100
 echo "vh_shift_100k_pct = $&vh_shift_low"

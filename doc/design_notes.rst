@@ -65,7 +65,35 @@ Supply ripple on VH
         - 37.6 / 34.0
         - 33.4 / 32.2
 
-   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.036 % or less (ff_hot, low-power, ripple bench, signoff run). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The filter's time constant at tt and ss_cold is seconds to hours, so within a 5 ms burst VREF cannot show the shift that lasting ripple would give it, while rectification moves VH's mean at once. The ripple bench therefore also prints vh_ripple_shift_pct, the shift of VH's mean over the last millisecond of each burst against the millisecond before it, held to 0.05 % by the row vh_ripple. On the extracted core it is 0.016 / 0.035 % at tt, 0.017 / 0.021 % at ss_cold and 0.036 % at ff_hot in the low-power range (`signoff sim`, ripple bench). At ff_hot in the fast range the switch now opens 95.5 ms after power-up, after the first burst has started, so the bench gives no figure there and the ripple rows are listed as open. A copy of the deck with both bursts 8 ms later gave 0.0050 % on VH and 0.016 % on VREF there, with the switch open throughout. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
+   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.036 % or less (ff_hot, low-power, ripple bench, signoff run). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
+
+   The filter's time constant at tt and ss_cold is seconds to hours, so within a 5 ms burst VREF cannot show the shift that lasting ripple would give it, while rectification moves VH's mean at once. The ripple bench therefore also prints vh_ripple_shift_pct, the shift of VH's mean over the last millisecond of each burst against the millisecond before it, held to 0.05 % by the row vh_ripple. The figures below are from `signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot` on the extracted core, low-power / fast, with the bursts at 110 and 117 ms.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Release of the switch after power-up (ms)
+        - 81.0 / 87.2
+        - 53.7 / 60.4
+        - 88.3 / 95.5
+      * - VREF shift, vref_ripple_shift_pct (%)
+        - 0.0028 / 0.0010
+        - 0.0009 / 0.0010
+        - 0.014 / 0.025
+      * - VH shift, vh_ripple_shift_pct (%)
+        - 0.047 / 0.014
+        - 0.015 / 0.024
+        - 0.018 / 0.027
+      * - Time the switch is closed during the bursts (us)
+        - 0 / 0
+        - 0 / 0
+        - 0 / 0
+
+   Note that the 1 MHz burst is not resolved by the bench. The transient runs at its 2 us maximum step through that burst, and each step samples the sine at the same phase, so the core sees a dc step of up to 50 mV for 5 ms instead of ripple, and the 1 MHz figures measure that step. Scratch decks of the extracted core outside CI apply 1 ms of ripple from the operating point instead. At 100 kHz a maximum step of 250 ns instead of 2 us moved VH's shift by 0.0014 % (tt, low-power), so the five points a period of the bench suffice there. At 1 MHz with a maximum step of 25 ns, VH's mean moved by -0.038 / -0.024 % at tt, -0.041 / -0.048 % at ss_cold and -0.030 / -0.023 % at ff_hot, inside the 0.05 % of vh_ripple but with little margin at ss_cold in the fast range. At the same rate a step of 25 ns through the bench's 5 ms burst would take about ten minutes a run.
 
 Range step
    VR follows the current per unit of MP6, and that current moved by 0.5 to 1.2 % between the ranges in the first design. The step of VREF was 0.82 % at tt, 0.54 % at ss_cold and 1.04 % at ff_hot at code 10000, and 1.16 % at ff_hot with code 11111 (dc bench, both ranges in one run). The largest part was MN4 against MN1. With its drain on pbias near 1.4 V against 0.44 V on MN1, drain-induced barrier lowering gave MN4 8.3 % more current than MN1 in the low-power range and 5.1 % in the fast range. MN4 now has a cascode (W = 4 um, L = 1 um) with its gate on VR, which holds MN4's drain near node 1. The next part is MP4 against MP5. MP4 is a diode whose source-drain voltage rises 70 to 80 mV in the fast range, while MP5 sits at VDD - VR. A small share of the pbias diode (XMP4L, W = 0.8 um, L = 8 um) is switched in for the low-power range alone. The halver's share of MP6 falls in the fast range and partly offsets the MP4 part, so the halver has no range copies. Copies of the halver, with the first sizes of XMP4L, reached 0.05 to 0.18 %, but they cost 160 devices of W = 1 um and L = 20 um and would overcorrect once the mirrors grew for noise. Copies of MP4 alone gave a step of about 27 %, because pbias then stays put and MP5 loses its fourfold current. The attempts, as range_step_pct at code 10000 / 11111 (scratch op decks except the first two rows, which are the dc bench), were:
@@ -385,7 +413,10 @@ Runt at the trigger's level
    The first runt of the events bench fell to 0.3 VDD, which at tt is 2 mV above the falling level of the trigger, so the pin never switched and the run tested nothing. The runt now falls to 0.2 VDD.
 
 Benches before release
-   The first ripple bench started its bursts at 80 ms, but in the fast range at ff_hot the switch opens about 82 ms after power-up, so the bench printed no figure. The bursts now start at 92 ms. For the same reason the events bench printed no figure in the fast range with ff devices and high capacitors, where the switch opens about 90 ms after power-up, so its event moved from 85 ms to 100 ms.
+   The first ripple bench started its bursts at 80 ms, but in the fast range at ff_hot the switch opens about 82 ms after power-up, so the bench printed no figure. The bursts then moved to 92 ms. For the same reason the events bench printed no figure in the fast range with ff devices and high capacitors, where the switch opens about 90 ms after power-up, so its event moved from 85 ms to 100 ms.
+
+Release delayed by the BUFEN pin
+   The pin cell that brings BUFEN into the core added a seventh reset device on the timer node, beside those of the other six pins and the restart device of the start-up cell. Each is an nfet of W = 0.42 um and L = 4 um that is off in normal operation but leaks 1.1 to 1.2 pA at ff_hot, against about 28 pA from the timer mirror in the fast range. The eight leaks take a third of that current, and the new one lowers the net charging current at 0.6 V from 18.4 to 16.9 pA. At ff_hot in the fast range the switch therefore opened 95.5 ms after power-up instead of 88.3 ms, after the ripple bench's first burst at 92 ms, so the bench gave no figure there. With the BUFEN pin's reset device taken out of the extraction the release came at 88.7 ms, so the wiring added with the pin accounts for less than 0.5 ms. These figures come from the ripple deck without bursts, run to 100 ms at ff_hot in the fast range on the present extraction and on the extraction of the core before the BUFEN pin, and from operating points with the timer node held at 0.3 to 0.9 V (scratch decks outside CI). The design is unchanged. The ripple bench now starts its bursts at 110 ms, 14.5 ms after the slowest release, and prints release_ms, the time from power-up to the opening of the switch.
 
 False points in the supply sweep
    At ss_cold in the fast range the supply sweep of the dc bench landed at two points on a false solution, with VH at 0.29 V and the latch closed, after the default iteration limit sent the solver to gmin stepping. The line figure read 119 %/V. The sweep now allows 500 iterations a point and gives 0.77 %/V.
