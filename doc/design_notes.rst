@@ -67,6 +67,34 @@ Supply ripple on VH
 
    The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.036 % or less (ff_hot, low-power, ripple bench, signoff run). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
 
+   The filter's time constant at tt and ss_cold is seconds to hours, so within a 5 ms burst VREF cannot show the shift that lasting ripple would give it, while rectification moves VH's mean at once. The ripple bench therefore also prints vh_ripple_shift_pct, the shift of VH's mean over the last millisecond of each burst against the millisecond before it, held to 0.05 % by the row vh_ripple. The figures below are from `signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot` on the extracted core, low-power / fast, with the bursts at 110 and 117 ms.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Release of the switch after power-up (ms)
+        - 81.0 / 87.2
+        - 53.7 / 60.4
+        - 88.3 / 95.5
+      * - VREF shift, vref_ripple_shift_pct (%)
+        - 0.0028 / 0.0010
+        - 0.0009 / 0.0010
+        - 0.014 / 0.025
+      * - VH shift, vh_ripple_shift_pct (%)
+        - 0.047 / 0.014
+        - 0.015 / 0.024
+        - 0.018 / 0.027
+      * - Time the switch is closed during the bursts (us)
+        - 0 / 0
+        - 0 / 0
+        - 0 / 0
+
+   Note that the 1 MHz burst is not resolved by the bench. The transient runs at its 2 us maximum step through that burst, and each step samples the sine at the same phase, so the core sees a dc step of up to 50 mV for 5 ms instead of ripple, and the 1 MHz figures measure that step. Scratch decks of the extracted core outside CI apply 1 ms of ripple from the operating point instead. At 100 kHz a maximum step of 250 ns instead of 2 us moved VH's shift by 0.0014 % (tt, low-power), so the five points a period of the bench suffice there. At 1 MHz with a maximum step of 25 ns, VH's mean moved by -0.038 / -0.024 % at tt, -0.041 / -0.048 % at ss_cold and -0.030 / -0.023 % at ff_hot, inside the 0.05 % of vh_ripple but with little margin at ss_cold in the fast range. At the same rate a step of 25 ns through the bench's 5 ms burst would take about ten minutes a run.
+
 Range step
    VR follows the current per unit of MP6, and that current moved by 0.5 to 1.2 % between the ranges in the first design. The step of VREF was 0.82 % at tt, 0.54 % at ss_cold and 1.04 % at ff_hot at code 10000, and 1.16 % at ff_hot with code 11111 (dc bench, both ranges in one run). The largest part was MN4 against MN1. With its drain on pbias near 1.4 V against 0.44 V on MN1, drain-induced barrier lowering gave MN4 8.3 % more current than MN1 in the low-power range and 5.1 % in the fast range. MN4 now has a cascode (W = 4 um, L = 1 um) with its gate on VR, which holds MN4's drain near node 1. The next part is MP4 against MP5. MP4 is a diode whose source-drain voltage rises 70 to 80 mV in the fast range, while MP5 sits at VDD - VR. A small share of the pbias diode (XMP4L, W = 0.8 um, L = 8 um) is switched in for the low-power range alone. The halver's share of MP6 falls in the fast range and partly offsets the MP4 part, so the halver has no range copies. Copies of the halver, with the first sizes of XMP4L, reached 0.05 to 0.18 %, but they cost 160 devices of W = 1 um and L = 20 um and would overcorrect once the mirrors grew for noise. Copies of MP4 alone gave a step of about 27 %, because pbias then stays put and MP5 loses its fourfold current. The attempts, as range_step_pct at code 10000 / 11111 (scratch op decks except the first two rows, which are the dc bench), were:
 
@@ -157,7 +185,7 @@ Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
 
 Probes on the extracted netlist
-   Extraction renames the inner nets of the blocks and numbers the devices anew. The latch output hold became a port of vref_startup, so the events and ripple benches read it as a net of the core. The dc bench no longer reads the halver's current from its devices. The last figure, 0.71 % of the MP6 current at ff_hot with code 11111 in the low-power range, is from the schematic with estimated wire loads (signoff run in CI before the layout).
+   Extraction renames the inner nets of the blocks and numbers the devices anew. The latch output hold became a port of vref_startup, so the events and ripple benches read it as a net of the core. The dc bench saves every device current and writes the operating point at code 11111 in its run's range. scripts/halver_share.tcl then finds the halver's top device (VR to nu1) and the four MP6 devices (VR to refgen's mid, and the three copies gated by gfast) by their nets in the netlist that the run simulated, so the schematic and the extraction give halver_pct alike. The script fails when it finds a device too many or too few. At ff_hot the halver carries 0.71 % of the MP6 current in the low-power range and 0.18 % in the fast range on the extracted core (`signoff sim`, dc bench), as the schematic with estimated wire loads gave before the layout (0.71 %, signoff run in CI).
 
 Merged fingers and the solver
    Magic extracts each finger as a device of its own, 691 transistors against 319 once parallel fingers are joined, and the extraction adds about 2,400 coupling capacitors. With those, a 3 ms power-up at tt took 27 s of simulation against about 2 s on the schematic, and the transient benches could not have run in CI. scripts/merge_fingers.tcl joins fingers in parallel (same model, width, length, gate, bulk and channel nets) into one instance of one finger with m and mult set to their count, and copies every capacitor unchanged. signoff/vref.toml simulates that file, which the sign-off checks against the schematic like its own extraction. The width stays that of one finger because the kit's corner shift of the threshold is scaled by the width given, and mult scales the mismatch of the instance's one draw to that of the whole group. The transient benches (settle, events, ripple, startup) switch to the KLU solver after their operating point, which stays with the default solver because KLU does not find it at ss_cold. The same power-up then takes about 2 s on the merged extraction, against 5.2 s with the default solver (single runs in the build folder, outside CI).
@@ -186,6 +214,11 @@ Coupling from the supply
 
    The coupling to VR has not been traced to its shapes. Ground tracks on both sides of VR's tracks left it nearly unchanged (129 fF before them, 133 fF after), so it does not come from the tracks beside VR, and the drains of MP5 and the trim legs lie in VDD wells along the whole array. The extraction also adds the capacitance of wiring and wells to the substrate, which the schematic does not hold: 1.32 pF from VR to VSS (0.78 pF before the ground tracks), 0.68 pF from VH to VSS, where the lower halver stack has its wells, and 0.15 pF from VH to VR.
 
+Estimated wire loads
+   `make schematic` simulates the core's schematic with the wiring between its blocks as the extraction has it. scripts/wire_loads.tcl reads Magic's extraction of the core and writes spice/bight_vref_core_wires.spice (`make wires`), which the Makefile copies into the core's subcircuit for that run only. LVS and the extracted runs take the bare schematic, and `make test` fails when the committed loads differ from those of a fresh extraction. Every net of the core level keeps its capacitance to VDD, and the quiet nets (VREF, VH, VR and node 2) keep each coupling of 0.1 fF or more to another net of the core level. The rest of a net's capacitance goes to VSS. The wiring inside the blocks is left out, because the core level has no name for those nets. The largest loads are 1.44 pF from VR to VSS, 0.71 pF from VH and from vptat to VSS, 0.41 pF from pbias to VDD and 0.15 pF from VR to VH. A first run with the loads, the dc bench at tt (`signoff sim --schematic` with core_schematic set as `make schematic` sets it), gave VREF 0.52412 / 0.52414 V, VR 1.0482 / 1.0483 V and a line regulation of 0.92 / 0.83 %/V (low-power / fast), as in the last run without them.
+
+   The buffer is not drawn yet, so every run simulates its schematic with hand-estimated loads (spice/vref_buffer_wires.spice), from the route length of each net in a block of about 4000 um2 at 0.1 fF/um. They range from 0.5 fF on the nodes inside the input stacks to 6 fF on enb, which reaches seven gates.
+
 Matching
    Each matched group's arrangement is written beside its placement in its block file.
 
@@ -212,7 +245,7 @@ Matching
         - one line of blocks of six and seven fingers, dummy, MP4, MP7, MP4, dummy, twice, symmetric about its centre
 
 Schematic against extracted
-   The table gives every row at its worst corner, on the schematic without wire loads (`make schematic`, outside CI) and on the extracted core (`signoff run signoff/vref.toml` in CI), as worst value and place. Where the margin to the limit moved by more than a tenth, the last column gives the cause.
+   The table gives every row at its worst corner, on the schematic without wire loads (the last `make schematic` before it added them, outside CI) and on the extracted core (`signoff run signoff/vref.toml` in CI), as worst value and place. Where the margin to the limit moved by more than a tenth, the last column gives the cause. The schematic column stands until `make schematic` is run again with the wire loads below.
 
    .. list-table::
       :header-rows: 1
@@ -458,7 +491,10 @@ Runt at the trigger's level
    The first runt of the events bench fell to 0.3 VDD, which at tt is 2 mV above the falling level of the trigger, so the pin never switched and the run tested nothing. The runt now falls to 0.2 VDD.
 
 Benches before release
-   The first ripple bench started its bursts at 80 ms, but in the fast range at ff_hot the switch opens about 82 ms after power-up, so the bench printed no figure. The bursts now start at 92 ms. For the same reason the events bench printed no figure in the fast range with ff devices and high capacitors, where the switch opens about 90 ms after power-up, so its event moved from 85 ms to 100 ms.
+   The first ripple bench started its bursts at 80 ms, but in the fast range at ff_hot the switch opens about 82 ms after power-up, so the bench printed no figure. The bursts then moved to 92 ms. For the same reason the events bench printed no figure in the fast range with ff devices and high capacitors, where the switch opens about 90 ms after power-up, so its event moved from 85 ms to 100 ms.
+
+Release delayed by the BUFEN pin
+   The pin cell that brings BUFEN into the core added a seventh reset device on the timer node, beside those of the other six pins and the restart device of the start-up cell. Each is an nfet of W = 0.42 um and L = 4 um that is off in normal operation but leaks 1.1 to 1.2 pA at ff_hot, against about 28 pA from the timer mirror in the fast range. The eight leaks take a third of that current, and the new one lowers the net charging current at 0.6 V from 18.4 to 16.9 pA. At ff_hot in the fast range the switch therefore opened 95.5 ms after power-up instead of 88.3 ms, after the ripple bench's first burst at 92 ms, so the bench gave no figure there. With the BUFEN pin's reset device taken out of the extraction the release came at 88.7 ms, so the wiring added with the pin accounts for less than 0.5 ms. These figures come from the ripple deck without bursts, run to 100 ms at ff_hot in the fast range on the present extraction and on the extraction of the core before the BUFEN pin, and from operating points with the timer node held at 0.3 to 0.9 V (scratch decks outside CI). The design is unchanged. The ripple bench now starts its bursts at 110 ms, 14.5 ms after the slowest release, and prints release_ms, the time from power-up to the opening of the switch.
 
 False points in the supply sweep
    At ss_cold in the fast range the supply sweep of the dc bench landed at two points on a false solution, with VH at 0.29 V and the latch closed, after the default iteration limit sent the solver to gmin stepping. The line figure read 119 %/V. The sweep now allows 500 iterations a point and gives 0.77 %/V.
