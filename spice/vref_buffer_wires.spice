@@ -26,5 +26,6 @@ cwire_tail tail VSS 2f
 * cascodes, mirror and output stage
 cwire_pm pm VSS 2f
 cwire_vc vc VSS 2f
+cwire_nvc nvc VSS 1f
 cwire_g g VSS 3f
 cwire_nh nh VSS 1f
