@@ -1,6 +1,6 @@
 CORE_CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
 CELLS := $(CORE_CELLS) vref_buffer
-BENCHES := dc psr startup settle loop events ripple noise trim model
+BENCHES := dc psr startup settle loop buffer events ripple noise trim model
 CROSSING_RUNS := dc psr startup settle events:1 events:5
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
