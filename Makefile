@@ -1,5 +1,6 @@
 CORE_CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
 CELLS := $(CORE_CELLS) vref_buffer
+TYPED_CELLS := $(CORE_CELLS)
 BENCHES := dc psr startup settle loop events ripple noise trim model
 CROSSING_RUNS := dc psr startup settle events:1 events:5
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -14,8 +15,8 @@ LAYOUT := build/layout/bight_vref_core.gds
 
 all: netlist layout extracted model
 
-# schematics are typed out from the device lists and committed
-schematics: $(CELLS:%=xschem/%.sch)
+# the core cells are typed out from their device lists and committed, while vref_buffer is drawn by hand
+schematics: $(TYPED_CELLS:%=xschem/%.sch)
 
 xschem/%.sch xschem/%.sym: cells/%.spice scripts/draw_schematic.tcl
 	tclsh scripts/draw_schematic.tcl $< xschem
@@ -60,9 +61,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	    -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@ || { echo "no netlist for $*" >&2; exit 1; }
 
+# picture of the hand-drawn sheet, outside CI. xschem draws a PNG only on a display, so it runs under xvfb-run
+doc/vref_buffer_schematic.png: xschem/vref_buffer.sch xschem/vref_buffer.sym
+	@mkdir -p $(HOME)/.xschem
+	cd xschem && xvfb-run -a xschem -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	    --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ 3000 1500; xschem exit closewindow force' \
+	    vref_buffer.sch
+	@test -s $@ || { echo "no picture of vref_buffer" >&2; exit 1; }
+
 check-schematics:
 	@rm -rf build/redrawn && mkdir -p build/redrawn
-	@for cell in $(CELLS); do \
+	@for cell in $(TYPED_CELLS); do \
 	    tclsh scripts/draw_schematic.tcl cells/$$cell.spice build/redrawn || exit 1; \
 	    cmp -s build/redrawn/$$cell.sch xschem/$$cell.sch && cmp -s build/redrawn/$$cell.sym xschem/$$cell.sym \
 	        || { echo "xschem/$$cell is not what cells/$$cell.spice gives; run make schematics" >&2; exit 1; }; \

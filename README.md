@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual f
 
 The IP has no synthesised logic. RANGE and TRIM4 to TRIM0 are static levels decoded by transistor switches, and the pin-edge and bias-loss detectors are transistor-level, so no logic bench, synthesis flow or logic fault applies.
 
-The leaf cells are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The core that joins them (`spice/bight_vref_core.spice`) and the top cell (`spice/bight_vref.spice`), which straps nbias to the mirror gates, are hand-written SPICE. The core is drawn by the Magic Tcl scripts in `layout/`, one a block and `bight_vref_core.tcl` for the floorplan, and every bench runs on its extraction. The trim procedure is `scripts/trim.py`.
+The leaf cells of the core are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The core that joins them (`spice/bight_vref_core.spice`) and the top cell (`spice/bight_vref.spice`), which straps nbias to the mirror gates, are hand-written SPICE. The output buffer is drawn by hand, and its sheet `xschem/vref_buffer.sch` is the source of the cell, with the reason for each size written beside the device. `doc/vref_buffer_schematic.png` is rendered from that sheet by `make doc/vref_buffer_schematic.png`. The core is drawn by the Magic Tcl scripts in `layout/`, one a block and `bight_vref_core.tcl` for the floorplan, and every bench runs on its extraction. The trim procedure is `scripts/trim.py`.
 
 ## Results at tt
 
@@ -99,3 +99,4 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then calls `m
 - KLayout's Python module (`$PYTHON_EXE`) for `scripts/plot_layout.py`, which drew `doc/layout.png` from the built GDS.
 - matplotlib (from PyPI) for `scripts/plot_datasheet.py`, which drew the datasheet's plots from `signoff sim` output (`make plots`, outside CI).
 - The sky130A PDK under `$PDK_ROOT`.
+- Xvfb (`xvfb-run`) for the picture of the buffer's sheet, outside CI.
