@@ -369,7 +369,7 @@ Buffered output
 
 vref_buffer follows VREF onto VREFBUF with a native NMOS pair (XM1 on VREF, XM2 on VREFBUF), cascodes XMC1 and XMC2 whose gate vc sits one diode (XMV) above the tail, a PMOS mirror and an NMOS follower from VDD. The dominant pole is 4.6 pF of MIM capacitance on the follower's gate g, and a pull-down of about 0.3 uA (low-power) sets the follower's current at no load. Every local current comes from one leg of two pbias units into the NMOS master nb, and a third unit feeds vc, so the bias follows RANGE. The buffer turns on when BUFEN is high and the start-up cell no longer asserts restart. While it is off, the pbias leg is open, nb, vc, the tail and g are held at VSS, the follower's header is open and VREFBUF is pulled to VSS, so no node coupled to VREF follows VDD.
 
-The figures below are from the buffer bench on the extracted core with the schematic of vref_buffer (`signoff sim signoff/vref.toml buffer --corner tt,ss_cold,ff_hot --at offset_only=0 --samples 0`), low-power / fast.
+The figures below are from the buffer bench on the extracted core with the schematic of vref_buffer and its estimated wire loads (`signoff sim signoff/vref.toml buffer --corner tt,ss_cold,ff_hot --at offset_only=0 --samples 0`), low-power / fast.
 
 .. list-table::
    :header-rows: 1
@@ -387,11 +387,11 @@ The figures below are from the buffer bench on the extracted core with the schem
      - 0.36 / 0.27
      - 0.35 / 0.18
    * - Least PSR of VREFBUF, 10 pF and 100 pF (dB)
-     - 37.8 / 36.2
-     - 38.2 / 36.4
-     - 37.1 / 35.2
+     - 38.0 / 36.3
+     - 38.4 / 36.5
+     - 37.3 / 35.3
    * - Largest change of VREF's PSR, on against off (dB)
-     - 0.29 / 0.39
+     - 0.29 / 0.38
      - 0.29 / 0.42
      - 0.28 / 0.39
    * - Phase margin, least of four loads (degrees)
