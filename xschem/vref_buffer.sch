@@ -51,9 +51,9 @@ T {second unit, a third
 feeds the cascode bias} 1750 825 0 1 0.2 0.2 {}
 T {parks g at VSS when off,
 long like M5} 2030 710 0 0 0.2 0.2 {}
-T {4.6 pF in four squares,
-crossover well under the
-follower pole at 100 pF} 2210 845 0 0 0.2 0.2 {}
+T {2.9 pF in four squares,
+small for a fast loop after
+the kick, 55 degrees kept} 2210 845 0 0 0.2 0.2 {}
 T {one of four
 squares} 2390 845 0 0 0.2 0.2 {}
 T {one of four
@@ -67,8 +67,8 @@ standard Vt lifts g so MC2
 stays saturated at ff_hot} 3120 245 0 0 0.2 0.2 {}
 T {quiescent pull-down,
 one unit} 2990 710 0 0 0.2 0.2 {}
-T {twenty more units, 0.3 uA
-sets the follower gm for the kick} 3190 710 0 0 0.2 0.2 {}
+T {34 more units, 0.5 uA sets the
+follower gm for the kick} 3190 710 0 0 0.2 0.2 {}
 T {pulls VREFBUF to
 VSS when off} 3390 710 0 0 0.2 0.2 {}
 T {minimum-area
@@ -486,10 +486,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1180 120 0 0 {name=l10 lab=en}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=CG1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 800 0 0 {name=CG2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 800 0 0 {name=CG3 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 800 0 0 {name=CG4 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=CG1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 800 0 0 {name=CG2 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 800 0 0 {name=CG3 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 800 0 0 {name=CG4 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MG
 W=0.42
 L=2
@@ -527,9 +527,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2940 800 0 0 {name=l21 lab=nb}
 C {sky130_fd_pr/nfet_01v8.sym} 3160 800 0 0 {name=MQ2
-W=40
+W=68
 L=8
-nf=10
+nf=17
 mult=1
 model=nfet_01v8
 spiceprefix=X
