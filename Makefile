@@ -1,7 +1,7 @@
 CORE_CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
 CELLS := $(CORE_CELLS) vref_buffer
 BENCHES := dc psr startup settle loop events ripple noise trim model
-CROSSING_RUNS := dc psr startup settle events:1 events:5
+CROSSING_RUNS := dc psr startup settle events
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_NETLISTS := $(CORE_CELLS:%=build/netlist/%.spice)
@@ -87,10 +87,8 @@ schematic: netlist model
 # the corners that the three of the specification do not cover, once outside CI
 crossings: netlist layout extracted
 	@status=0; for corner in ff_low_hot ss_high_cold sf fs ff_high_caps; do \
-	    for run in $(CROSSING_RUNS); do \
-	        bench=$${run%%:*}; event=$${run#*:}; \
-	        case $$run in *:*) at="--at event=$$event" ;; *) at="" ;; esac; \
-	        signoff sim runs/crossings.toml $$bench --corner $$corner $$at || status=1; \
+	    for bench in $(CROSSING_RUNS); do \
+	        signoff sim runs/crossings.toml $$bench --corner $$corner || status=1; \
 	    done; \
 	done; exit $$status
 
@@ -101,7 +99,7 @@ plots: netlist layout extracted model
 	signoff sim signoff/vref.toml model --corner tt -j 3 || status=1; \
 	signoff sim signoff/vref.toml startup --corner tt,ss_cold -j 3 || status=1; \
 	signoff sim signoff/vref.toml noise --corner tt,ss_cold,ff_hot -j 3 || status=1; \
-	signoff sim signoff/vref.toml events --corner tt --at event=1,5 -j 3 || status=1; \
+	signoff sim signoff/vref.toml events --corner tt -j 3 || status=1; \
 	python3 scripts/plot_datasheet.py || status=1; \
 	exit $$status
 

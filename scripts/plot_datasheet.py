@@ -19,15 +19,15 @@ SOURCE = "extracted layout"
 STARTUP_CORNERS = ("tt", "ss_cold")
 STARTUP_STOPS = {0: 400e-6, 1: 150e-6}
 EVENTS = (1, 5)
-T_EVENT = 100e-3
-T_READ = 220e-3
+T_WAIT = 120e-3
+BEFORE_EVENT = 100e-6
 
 COMMANDS = {
     "temperature": "signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --at fast=0 --samples 0",
     "psr": "signoff sim signoff/vref.toml model --corner tt",
     "startup": "signoff sim signoff/vref.toml startup --corner tt,ss_cold",
     "noise": "signoff sim signoff/vref.toml noise --corner tt,ss_cold,ff_hot",
-    "recovery": "signoff sim signoff/vref.toml events --corner tt --at event=1,5",
+    "recovery": "signoff sim signoff/vref.toml events --corner tt",
 }
 
 
@@ -166,18 +166,23 @@ def noise_data(runs):
 
 
 def recovery_data(runs):
+    """Waves of events 1 and 5 of each range's events run at tt; the events deck writes the file around an
+    event from BEFORE_EVENT ahead of it."""
     names = ["time", "v(VDD)", "v(VREF)", "v(xdut.xcore.VH)", "v(xdut.xcore.hold)"]
     waves = {}
     for event in EVENTS:
         for fast in RANGES:
-            folder = run_folder(runs, "events", "tt", event=event, fast=fast)
-            whole = read_columns(folder / "events_run.dat", 5, names, span=(0, T_READ))
-            near_event = read_columns(folder / "events_event.dat", 5, names, span=(T_EVENT - 100e-6, T_EVENT + 1e-3))
-            near_release = read_columns(folder / "events_release.dat", 5, names)
-            release = released(folder / "events_release.dat", near_release)
-            if abs(release - released(folder / "events_run.dat", whole)) > 100e-6:
-                raise DataError(f"{folder}: events_release.dat and events_run.dat disagree on the release")
-            waves[event, fast] = whole, near_event, near_release, release
+            folder = run_folder(runs, "events", "tt", fast=fast)
+            near_event = read_columns(folder / f"events_event_{event}.dat", 5, names)
+            start = near_event[0][0] + BEFORE_EVENT
+            if near_event[0][-1] < start + 1e-3 * (1 - 1e-6):
+                raise DataError(f"{folder}: events_event_{event}.dat ends before 1 ms after the event")
+            whole = read_columns(folder / f"events_run_{event}.dat", 5, names, span=(start - 5e-3, start + T_WAIT))
+            near_release = read_columns(folder / f"events_release_{event}.dat", 5, names)
+            release = released(folder / f"events_release_{event}.dat", near_release)
+            if abs(release - released(folder / f"events_run_{event}.dat", whole)) > 100e-6:
+                raise DataError(f"{folder}: events_release_{event}.dat and events_run_{event}.dat disagree on the release")
+            waves[event, fast] = start, whole, near_event, near_release, release
     return waves
 
 
@@ -259,13 +264,13 @@ def draw_noise(pyplot, spectra, path):
 
 def draw_recovery(pyplot, waves, path):
     figure, (around_event, through, around_release) = new_figure(pyplot, 3)
-    for (event, fast), (whole, near_event, near_release, release) in waves.items():
+    for (event, fast), (start, whole, near_event, near_release, release) in waves.items():
         style = {"color": RANGE_COLOURS[fast], "linestyle": "-" if event == 1 else "--", "linewidth": 1.2}
         label = f"toggle from {RANGES[fast]}" if event == 1 else f"dip, {RANGES[fast]}"
         end = whole[2][-1]
-        around_event.plot([(time - T_EVENT) * 1e6 for time in near_event[0]], near_event[2], label=label, **style)
-        through.plot([(time - T_EVENT) * 1e3 for time in whole[0]], [(value - end) * 1e3 for value in whole[2]], **style)
-        through.axvline((release - T_EVENT) * 1e3, color=style["color"], linestyle=":", linewidth=0.8)
+        around_event.plot([(time - start) * 1e6 for time in near_event[0]], near_event[2], label=label, **style)
+        through.plot([(time - start) * 1e3 for time in whole[0]], [(value - end) * 1e3 for value in whole[2]], **style)
+        through.axvline((release - start) * 1e3, color=style["color"], linestyle=":", linewidth=0.8)
         around_release.plot([(time - release) * 1e6 for time in near_release[0]],
                             [(value - end) * 1e6 for value in near_release[2]], **style)
 
@@ -273,7 +278,7 @@ def draw_recovery(pyplot, waves, path):
     around_event.set_xlabel("After the event (µs)")
     around_event.set_ylabel("VREF (V)")
     around_event.set_title("event")
-    through.set_xlim(-5, (T_READ - T_EVENT) * 1e3)
+    through.set_xlim(-5, T_WAIT * 1e3)
     through.set_ylim(-0.3, 0.3)
     through.set_xlabel("After the event (ms)")
     through.set_ylabel("VREF − end value (mV)")
