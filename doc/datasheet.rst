@@ -513,7 +513,7 @@ Typical is tt. Min and max are over the three corners in the range that the row 
      - 0.026
      - 0.0001
      - 0.013
-     - 0.042
+     - 0.038
      - 0.1 or less
    * - VREF 120 ms after an event against the dc value of the new state, worst of six events (%)
      - fast
@@ -521,17 +521,17 @@ Typical is tt. Min and max are over the three corners in the range that the row 
      - 0.0059
      - 0.012
      - 0.0001
-     - 0.014
-     - 0.041
+     - 0.015
+     - 0.026
      - 0.1 or less
    * - Release delay after a pin event or a dip to 0 V (ms)
      - both
      - 46.6
      - 66.4 to 72.2
      - 72.2
-     - 51.0
-     - 76.7 to 85.4
-     - 88.0
+     - 50.4
+     - 75.9 to 85.9
+     - 95.2
      -
    * - Shift of VREF's mean under 50 mV of supply ripple (%)
      - low-power
@@ -641,7 +641,7 @@ A temperature change moves VH with no pin edge, and the filter then carries it t
 5. Keep the bit if the reading at -40 C is higher than the reading at 85 C, else clear it.
 6. Repeat steps 2 to 5 for TRIM3 to TRIM0, then store the final code.
 
-Each edge of TRIM0 empties the release timer, so the precharge closes again and VREF follows VH. Two toggles leave the written code in place. The wait of 120 ms covers the release delay, which is 88 ms at most (extracted), and VREF is then within 0.042 % of its new value (events bench, extracted).
+Each edge of TRIM0 empties the release timer, so the precharge closes again and VREF follows VH. Two toggles leave the written code in place. The wait of 120 ms covers the release delay, which is 95 ms at most (extracted), and VREF is then within 0.038 % of its new value (events bench, extracted).
 
 The filter's time constant at -40 C, the capacitance of VREF over the conductance of MP7 at VSG = 0, is 397 s at tt, 1045 s with ss devices and 17.8 s with ff devices (filter alone with VH held, model bench, extracted, at each corner's process and supply). A reading of VREF taken on a tester at -40 C without the forced event would therefore lag a change of VH by many minutes.
 
@@ -652,7 +652,7 @@ Behaviour after events
 
 At power-up the precharge switch is closed, and VREF follows VH through it until the release timer expires. In every run of the ripple bench the switch was open 91 ms after power-up (extracted). VREF is within 0.022 % of its dc value 110 ms after a 10 us or a 10 ms supply ramp at every corner (settle bench, extracted). After a 10 ms ramp VREF reaches 0.1 % between 9.4 and 32.4 ms from the start of the ramp, before the switch opens.
 
-Each event below closes the switch again and restarts the whole release delay, so VREF follows the new state. The events bench applies one event per run at 100 ms, after release, and reads VREF 120 ms after it. Pins are driven through 1 kOhm from a source of their own, so a supply dip leaves them where they are. Release and error are given over the three corners and both ranges.
+Each event below closes the switch again and restarts the whole release delay, so VREF follows the new state. The events bench powers up, waits for the release and then applies the events of the table one after another in one run for each corner and range, in the order 4, 6, 5, 3, 2, 1. It reads VREF 120 ms after each event, just before the next, so the trim events go from code 10000 to 10001 and then to 00001. Pins are driven through 1 kOhm from a source of their own, so a supply dip leaves them where they are. Release and error are given over the three corners and both ranges.
 
 .. list-table::
    :header-rows: 1
@@ -667,39 +667,41 @@ Each event below closes the switch again and restarts the whole release delay, s
    * - 1
      - RANGE toggle, 10 ns edge
      - yes
-     - 51.8 to 86.7
+     - 52.1 to 93.9
      - 0.013
      - 47.8 to 71.9 ms, 0.010 %
    * - 2
-     - TRIM4 from 1 to 0, 10 ns edges
+     - TRIM4 from 1 to 0, 10 ns edges (code 10001 to 00001)
      - yes
-     - 51.6 to 86.4
-     - 0.042
+     - 51.9 to 93.6
+     - 0.038
      - 47.5 to 71.7 ms, 0.026 %
    * - 3
-     - TRIM0 from 0 to 1 with a 1 ms edge
+     - TRIM0 from 0 to 1 with a 1 ms edge (code 10000 to 10001)
      - yes
-     - 52.0 to 86.6
-     - 0.019
+     - 52.2 to 93.9
+     - 0.022
      - 48.2 to 72.2 ms, 0.015 %
    * - 4
      - runt on TRIM4 to 0.2 VDD for 2 us
      - yes
-     - 51.0 to 86.4
-     - 0.015
+     - 50.4 to 93.6
+     - 0.026
      - 47.5 to 71.9 ms, 0.010 %
    * - 5
      - supply dip to 0 V for 20 us
      - yes
-     - 51.7 to 88.0
-     - 0.013
+     - 52.0 to 95.2
+     - 0.035
      - 46.6 to 71.3 ms, 0.0087 %
    * - 6
      - supply dip to 1.0 V for 1 us
      - no, the core stays biased
      -
-     - 0.018
+     - 0.026
      - fired at tt and ff_hot (16.7 to 65.4 ms) and not at ss_cold, 0.012 %
+
+The extracted columns come from `signoff sim signoff/vref.toml events --corner tt,ss_cold,ff_hot`, on the extracted core with the buffer's schematic. The schematic column comes from the former bench, one event a run at 100 ms, before the buffer. An edge of BUFEN is an event as well. The same runs start with BUFEN high, let it fall before event 4 and raise it again after event 1, in the other range. 120 ms after either edge VREF is within 0.026 % of its dc value and VREFBUF within 0.011 % (or, with BUFEN low, within 3e-6 % of VREF from VSS), and the switch opens again 51.7 to 93.7 ms after the edge.
 
 Pins are judged by level, at any edge rate from 10 ns to 1 ms, in either direction. A runt that does not cross the trigger's levels changes nothing, and a runt that crosses the falling level makes one event on the way down and one on the way back. A pin that keeps toggling holds the switch closed, and VREF then follows VH without the filter. A supply dip counts as an event only when it takes the core out of bias, and never by a VDD level. In case 6 on the schematic at tt in the fast range the dip emptied the timer only in part, and the switch opened again 16.7 ms later with VREF within 0.006 %.
 
@@ -787,7 +789,7 @@ The plots are drawn by scripts/plot_datasheet.py from `signoff sim` output on th
 .. figure:: plot_recovery.png
    :width: 100%
 
-   VREF after a RANGE toggle (event 1) and a 20 us supply dip to 0 V (event 5) at tt, both ranges, around the event and around the release. Extracted, `signoff sim signoff/vref.toml events --corner tt --at event=1,5`.
+   VREF after a RANGE toggle (event 1) and a 20 us supply dip to 0 V (event 5) at tt, both ranges, around the event and around the release. Extracted, `signoff sim signoff/vref.toml events --corner tt`.
 
 Verilog-A model
 ---------------

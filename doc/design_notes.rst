@@ -30,6 +30,12 @@ Spread of VREF
 Events
    MN6 holds VREF behind a filter of teraohms or more, so VREF follows a change of VH only while the precharge switch is closed. Every event therefore empties the release timer, which closes the switch again for the whole release delay. Each of RANGE and TRIM4 to TRIM0 goes through a pin cell (vref_pin): a static CMOS Schmitt trigger, a clean level for the decoders, two nbias-starved delay stages and a transmission-gate XOR of the level and its delayed copy. The XOR output is high for a few microseconds after every edge of the level, in either direction and at any edge rate, and drives an nfet that empties the timer capacitor. The trigger switches at 0.61 to 0.63 VDD rising and 0.28 to 0.31 VDD falling over the three corners (single-cell deck outside CI), so a runt that crosses the falling level makes one event on the way down and one on the way back. A supply dip is seen as loss of bias, not as a VDD level. The kick node of the start-up cell rises only when nbias or VR has collapsed and VDD - VR exceeds a PMOS threshold, and its 50 fF capacitor and weak pull-up filter the width. A restoring stage (an lvt inverter with a weak pull-up, then a static inverter) turns the kick into a full-swing reset of the timer. A dip to 1.0 V for 1 us sits at the edge of the width filter. At ss_cold it leaves the core biased and does not fire, and VREF ends within 0.01 % (events bench, event 6). At tt it fires, and in the fast range it empties the timer only in part, so the switch opens again 16 ms later, with VREF within 0.006 %. The same dip for 30 us, 200 us or 1 ms fired at tt, and for 1 ms at ss_cold (single runs outside CI, before the mirror and ripple changes). After every event VREF is within 0.027 % of its new dc value 120 ms later, at every corner and in both ranges (events bench, signoff run), and the switch opens again 46 to 72 ms after a full reset. None of the pin or dip detectors draws static current: the supply current at the end of the start-up transient is the same as before they were added, within 0.2 nA at ff_hot (startup bench, low-power range, at tt, ss_cold and ff_hot, before and after the detectors were added).
 
+Events in one run
+   The plan gave every event of the events bench a power-up of its own. A power-up to the release costs as much transient as an event, and an event needs only the timer state that the release before it leaves, so the bench now runs every event of a corner and range in one transient. The run powers up with BUFEN high, reads VREF and VREFBUF 110 ms later and then switches 1 pF at 0 V onto VREFBUF (the kick). BUFEN falls 1 ms after the kick, events 4, 6, 5, 3, 2 and 1 follow, and BUFEN rises last. Each event comes 20 us after the reading of the one before and is read 120 ms after it, at steps of 2 us or less from the power-up on. The RANGE toggle comes last but one, so every pin and supply event sees the range that the run started in, and BUFEN rises in the other range. The trim events set TRIM0 and then clear TRIM4 (codes 10001 and 00001). Every event has a row of its own.
+
+Supply current with BUFEN high
+   The row takes the supply current over the 20 us before the reading 110 ms after power-up in the events run, where VREFBUF has settled, rather than at the end of the startup bench's 400 us. With the first buffer (cascode bias from the mirror's own output) VREFBUF still sat at 1 uV at 400 us at tt, and the supply current there was 1.28 uA against 1.27 uA with BUFEN low. With the present buffer VREFBUF is up at 400 us (0.469 V), and the current there is 1.67 uA against 1.64 uA at 110 ms (tt, low-power; a copy of the startup run with VREFBUF saved, outside CI, and the events run of the table under Verification time). The reading at 110 ms does not depend on how fast the buffer starts.
+
 Supply ripple on VH
    In the first design VH followed the supply at -17 to -18 dB from 10 kHz to 80 MHz (psr bench with VH added, tt and ff_hot). Two paths set it. Above about 1 MHz VR sits on a capacitive divider between about 0.09 pF of coupling to VDD (drain junctions of MP5 and the trim legs, their gate-drain overlap, and the gates of the kick pull-up) and its own capacitance to ground. Near 100 kHz in the fast range, node 2 sat 9 to 14 % off VDD because CC tied it to nbias, and MP0 turned that into a current. CC is now part of CV (W = L = 34 um, the same dominant pole, since drawn as four squares of 17 um), so node 2 follows VDD above the loop bandwidth, and a 6 pF MIM capacitor from VR to VSS shunts the junction coupling. With the fast-range gm of MP6 its time constant is about 1.5 us. The attempts are below, as vh_psr_hf_db from 100 kHz to 80 MHz (psr bench with VH, low-power / fast, schematic). The MN4 low-pass of the plan was tried and dropped because its resistor, a stack of nfets with their gates on VDD, coupled the supply into MN4's gate through its own channel.
 
@@ -293,10 +299,10 @@ Schematic against extracted
         - 0.010 (ss_cold, low-power)
         - 0.022 (ss_cold, low-power)
         - the slower approach of VREF through the switch at ss_cold, as for vref_settling
-      * - vref_after_event
+      * - vref_after_range_toggle to vref_after_dip_1v (six event rows)
         - 0.1 %
         - 0.026 (ss_cold, TRIM MSB change, low-power)
-        - 0.042 (ss_cold, TRIM MSB change, low-power)
+        - 0.042 (ss_cold, TRIM MSB change, low-power); 0.038 in the chained run with the buffer (Verification time)
         - the same slower approach before the switch opens again
       * - vref_ripple
         - 0.05 %
@@ -408,6 +414,61 @@ Offset over mismatch
         - 7.6 mV sigma, 14.0 mV worst
 
    The drift row protects VREF in every use of the IP, and the offset row only the buffered output, so the last design stands and the offset row is listed as out of reach.
+
+Verification time
+-----------------
+
+Every transient bench runs the extracted core at steps of 2 us or less, so each millisecond of transient is 500 time points, and each point takes two Newton iterations between events. One iteration costs about 1 ms of one core on an idle machine: the first 20 ms after power-up at tt took 20.8 s for 10,080 points and 22,615 iterations, 60 % of it in the device models and 23 % in the factorisation (scratch copy of the events deck, outside CI). With the other cores busy the same point costs up to 40 % more. An event read 120 ms after it is therefore at least 60,000 points, and the 36 events and 12 BUFEN edges of the events bench cost about 100 CPU-minutes on an idle machine however they are split into runs. The plan's budget (bight-vref architecture, Verification cost) assumed runs of 250 ms in under 90 s, three to four times faster than the extracted core runs.
+
+The table gives the CPU time of each bench against that budget. The column before the buffer is the last `signoff run signoff/vref.toml` before the buffer (1947 s in all). The column now is `signoff sim signoff/vref.toml events --corner tt,ss_cold,ff_hot -j 3` and the same for startup, taken from each run folder's time, on a machine shared with other runs. Each ngspice process has one thread, so its time is its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Transient of a run
+     - Plan's budget (CPU-min)
+     - Before the buffer (CPU-min)
+     - Now (CPU-min)
+   * - events
+     - 6 (36 before)
+     - 1.07 s (220 ms before)
+     - 54 (36 runs under 90 s), and 13 for the buffer's rows
+     - 159
+     - 148 (1360 to 1590 s a run), with both BUFEN edges, the kick and the settling with BUFEN high
+   * - settle
+     - 6
+     - three of 110 ms
+     - 6 (under 60 s a run)
+     - 36
+     - 36, not changed and not rerun
+   * - startup
+     - 6
+     - two of 400 us (low-power) or 150 us (fast)
+     - 6
+     - not recorded
+     - 1.6 (11 to 21 s a run), with BUFEN high as well
+   * - ripple
+     - 6
+     - 106 ms
+     - 6
+     - 12
+     - not rerun
+   * - dc
+     - 6
+     - operating points and sweeps
+     - 6
+     - 11
+     - not rerun
+
+The events bench stays above the 90 CPU-minutes that a CI run of 30 minutes on 8 cores would leave it, because the cost above does not allow that at 2 us steps with every event read 120 ms after it. By the same cost, appending the BUFEN edges and the kick to six of the former runs would have come to about 190 CPU-minutes, and a fourth transient of 110 ms with BUFEN high in the settle bench about 12 more. Each of the six runs takes 23 to 27 minutes, so it is also the longest run of `signoff run`. The following were measured and not kept (event 2 at ss_cold in the low-power range, one event a run of 220 ms, scratch copies of the former deck):
+
+- Device bypass (option bypass=1) took 276 s against 295 s, but VREF read 0.977 % off against 0.053 %, and IBIAS 86.4 nA against 80.4 nA. With gear integration as well, 248 s and 0.504 %.
+- Gear integration (option method=gear) took 298 s and read 0.057 %. Between events trapezoidal and gear integration both take 2.0 iterations a point, and gear saves iterations only around the power-up.
+- An event timed by the release that the run sees. ngspice lands on a source's corners only when they were written before the transient. Corners moved at a stop were stepped over at 2 us in a scratch deck, so every event time must stand in the deck. The first event waits for the reading at 110 ms anyway, which the settling rows with BUFEN high need.
+- Saving fewer vectors. The bench saves seven, and writing them is no measurable part of the time.
+- Reading each event a few milliseconds after its release rather than 120 ms after it would cut the events bench to about 100 CPU-minutes by the cost above, but the rows and the tester's sequence read at 120 ms, so the reading stays there.
 
 Design failures
 ---------------

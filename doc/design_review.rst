@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - VREF does not follow a trim code change at -40 C, because the precharge switch stays open. A real trim then misreads the cold value.
      - high
      - Every edge of a TRIM or RANGE pin closes the precharge again for the whole release delay (see 9 and 11 below). In simulation every reading of the trim search is a fresh operating point.
-     - trim bench, and events bench cases 2 and 3 (TRIM MSB change with 10 ns edges, TRIM LSB change with a 1 ms edge), row vref_after_event. Before the pin cells, a code step from 10000 to 11000 at ss_cold (a transient outside CI) raised VH by 18.4 mV while VREF moved by 4 uV in 30 ms.
+     - trim bench, and events bench cases 2 and 3 (TRIM MSB change with 10 ns edges, TRIM LSB change with a 1 ms edge), rows vref_after_msb_step and vref_after_lsb_ramp. Before the pin cells, a code step from 10000 to 11000 at ss_cold (a transient outside CI) raised VH by 18.4 mV while VREF moved by 4 uV in 30 ms.
    * - R10
      - With a slow supply ramp the precharge ends before VR reaches its final value.
      - high
@@ -86,17 +86,17 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - A temperature change moves VH with no edge, and MP7 takes tens of minutes at -40 C to carry it to VREF, so a tester's cold reading is stale.
      - high
      - At each temperature the tester writes the code, toggles TRIM0 twice, waits 120 ms and reads VREF, with no power cycle. The datasheet states the filter's time constant at -40 C.
-     - The tester sequence is in the trim script's description and in the README. events bench case 3 (TRIM LSB change with a 1 ms edge), row vref_after_event. The datasheet (Trim) states the time constant at -40 C: 397 s at tt, 1045 s with ss devices and 17.8 s with ff devices, from the filter run of the model bench on the extracted core.
+     - The tester sequence is in the trim script's description and in the README. events bench case 3 (TRIM LSB change with a 1 ms edge), row vref_after_lsb_ramp. The datasheet (Trim) states the time constant at -40 C: 397 s at tt, 1045 s with ss devices and 17.8 s with ff devices, from the filter run of the model bench on the extracted core.
    * - 10
      - A dip detector set by a VDD level fires on ripple at the 1.62 V floor and keeps the filter shorted.
      - high
      - A dip is the loss of bias: the kick node of the start-up cell rises only when nbias or VR has collapsed, with a capacitor and a weak pull-up as width filter and a restoring stage with a low trip point.
-     - events bench cases 5 (0 V for 20 us) and 6 (1.0 V for 1 us), row vref_after_event. ripple bench at ss_cold (1.62 V), row ripple_no_precharge. Run: signoff run, met. On the extracted core VREF is within 0.013 % after the dip to 0 V and within 0.018 % after the 1 us dip to 1.0 V, which leaves the core biased and fires at no corner (on the schematic it fired at tt and ff_hot). The switch never closes during the ripple at ss_cold.
+     - events bench cases 5 (0 V for 20 us) and 6 (1.0 V for 1 us), rows vref_after_dip_0v and vref_after_dip_1v. ripple bench at ss_cold (1.62 V), row ripple_no_precharge. Run: signoff run, met. On the extracted core VREF is within 0.013 % after the dip to 0 V and within 0.018 % after the 1 us dip to 1.0 V, which leaves the core biased and fires at no corner (on the schematic it fired at tt and ff_hot). The switch never closes during the ripple at ss_cold.
    * - 11
      - Capacitive edge detectors miss slow pin edges, so a slow MSB change leaves VH 18.4 mV from a VREF that holds the old code.
      - medium
      - Each pin goes through a static CMOS Schmitt trigger, and an XOR of its level with a delayed copy empties the timer on every edge.
-     - events bench cases 1 to 4 (RANGE toggle, MSB with 10 ns edges, LSB with a 1 ms edge, runt to 0.2 VDD on the MSB), row vref_after_event. Run: signoff run, met, with VREF within 0.042 % of its new dc value 120 ms after each event (ss_cold, MSB change, low-power, extracted).
+     - events bench cases 1 to 4 (RANGE toggle, MSB with 10 ns edges, LSB with a 1 ms edge, runt to 0.2 VDD on the MSB), rows vref_after_range_toggle, vref_after_msb_step, vref_after_lsb_ramp and vref_after_runt. Run: signoff run, met, with VREF within 0.042 % of its new dc value 120 ms after each event (ss_cold, MSB change, low-power, extracted).
    * - 12
      - The halver has no range copies, so its share of MP6 falls from 0.71 % to 0.18 % at ff_hot with code 11111, nearly all of the 0.2 % range budget.
      - medium

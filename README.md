@@ -40,16 +40,23 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 | Start-up of VR to 1 % | startup | 37.2 / 13.8 us | 42.4 / 18.5 us | 100 us and 20 us or less |
 | VREF to 0.1 % after power-up | settle | 1.84 / 1.90 ms | 2.26 / 2.33 ms | reported |
 | Bias-loop phase margin | loop | 70.1 / 57.2 deg | 65.2 / 53.7 deg | 45 deg or more |
-| VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.013 / 0.014 % | 0.1 % or less |
+| VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.013 / 0.015 % | 0.1 % or less |
+| VREF and VREFBUF 120 ms after a BUFEN edge, worst | events | | 0.011 / 0.014 % | 0.1 % or less |
+| VREFBUF back within 0.05 % after the kick | events | | 55.3 / 15.4 us, missed | 50 us and 12 us or less |
+| Supply current with BUFEN high | events | | 1.64 / 6.63 uA | 2 uA and 8 uA or less |
+| Start-up of VR to 1 % with BUFEN high | startup | | 42.4 / 18.7 us | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up with BUFEN high | events | | 2.26 / 2.33 ms | reported |
 | Shift of VREF's mean under 50 mV of ripple | ripple | 0.0001 / 0.0001 % | 0.0018 / 0.0004 % | 0.05 % or less |
 | VREF noise, 0.1 to 10 Hz | noise | 13.8 / 9.3 uV | 13.2 / 8.9 uV | 50 uV (stretch) |
 | TC after trim, -40 to 85 C | trim | 29.5 / 29.9 ppm/C | 29.0 / 29.8 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 18 / 18 | 18 / 18 | |
 | Verilog-A model against the transistors, PSR at 1 MHz | model | | 0.40 / 0.32 dB | 3 dB or less |
 
+The rows of the events bench and the rows with BUFEN high come from `signoff sim signoff/vref.toml events --corner tt,ss_cold,ff_hot` and the same for the startup bench, on the extracted core with the schematic of `vref_buffer`. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. The kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, and BUFEN rises after the RANGE toggle, so in the other range.
+
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.023 % (ff_hot, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. `signoff/pending` lists no open item.
+Over the three corners every row of the specification is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.038 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power, events bench with the buffer), a ripple shift of 0.023 % (ff_hot, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. The buffer misses its kick rows at every corner (53.3 to 60.5 us in the low-power range and 14.6 to 17.1 us in the fast range), and `signoff/pending` lists them beside the buffer's offset over mismatch.
 
 ## Layout
 
@@ -78,7 +85,7 @@ The core is one drawn cell, `bight_vref_core`, built by `make layout` from the M
 | BUFEN | input | 0 or VDD | VDD turns the output buffer on; each edge closes the precharge again |
 | VREFBUF | output | VREF | buffered VREF, 0 to 10 uA sourced into 10 to 100 pF; pulled to VSS while BUFEN is low |
 
-After power-up, VREF is valid once the precharge switch opens, within 92 ms of power-up at the three corners of the specification (ripple bench, extracted; on the schematic about 90 ms with ff devices and high capacitors). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (51 to 88 ms over the corners, events bench, extracted), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
+After power-up, VREF is valid once the precharge switch opens, within 92 ms of power-up at the three corners of the specification (ripple bench, extracted; on the schematic about 90 ms with ff devices and high capacitors). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (50 to 95 ms over the corners, events bench, extracted core with the buffer), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
 
 ## Trim on a tester
 
