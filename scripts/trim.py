@@ -173,12 +173,15 @@ class Bench:
             self.spice.command(f"alter {source} dc = {level}")
             self.levels[source] = level
 
-    def vref(self, code, temperature, fast=False):
+    def set_state(self, code, fast):
         if not 0 <= code < 1 << BITS:
             raise TrimError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
         for bit in range(BITS):
             self.drive(f"vtrim{bit}", self.vdd if code >> bit & 1 else 0)
         self.drive("vrange", self.vdd if fast else 0)
+
+    def vref(self, code, temperature, fast=False):
+        self.set_state(code, fast)
         self.spice.command(f"option temp = {temperature}")
 
         # a fresh dc solution stands for the tester's settled reading: on the tester every reading follows
@@ -205,9 +208,42 @@ class Bench:
                             "the buffer does not follow")
         return buffered
 
+    def sweep(self, code, fast=False):
+        """VREF (or VREFBUF) at the sweep temperatures, cold first, from one dc sweep of temperature."""
+        self.set_state(code, fast)
+
+        # the sweep runs from the hot end and starts each point from the one before, as a slow
+        # temperature change does; a fresh solution at each cold point can land on a false state
+        temperatures = sweep_temperatures()
+        step = (COLD - HOT) / (len(temperatures) - 1)
+        before = self.spice.plot()
+        self.spice.command(f"dc temp {HOT} {COLD} {step}")
+        plot = self.spice.plot()
+        if not plot or plot == before:
+            raise TrimError(f"temperature sweep at code {code} left no new plot")
+
+        names = ["vref", "vsupply#branch", "vibias#branch"] + (["vrefbuf"] if self.buffered else [])
+        columns = {}
+        for name in names:
+            values = self.spice.vector(f"{plot}.{name}")
+            if values is None or len(values) != len(temperatures) or not all(map(math.isfinite, values)):
+                raise TrimError(f"temperature sweep at code {code}: vector {name} is missing, short or not finite")
+            columns[name] = list(reversed(values))
+
+        for index, temperature in enumerate(temperatures):
+            supply = -columns["vsupply#branch"][index]
+            bias = columns["vibias#branch"][index]
+            if not (supply > MIN_SUPPLY_CURRENT and bias > MIN_BIAS_CURRENT):
+                raise TrimError(f"supply current {supply:.3e} A and IBIAS {bias:.3e} A at code {code}, {temperature:g} C "
+                                "in the sweep: the core is not biased")
+            if self.buffered and abs(columns["vrefbuf"][index] - columns["vref"][index]) > MAX_BUFFER_OFFSET:
+                raise TrimError(f"VREFBUF {columns['vrefbuf'][index]:.6f} V against VREF {columns['vref'][index]:.6f} V "
+                                f"at code {code}, {temperature:g} C in the sweep: the buffer does not follow")
+        return columns["vrefbuf" if self.buffered else "vref"]
+
 
 def sweep(bench, code, fast):
-    return [bench.vref(code, point, fast) for point in sweep_temperatures()]
+    return bench.sweep(code, fast)
 
 
 def trim(bench, fast, temperature):
@@ -293,7 +329,7 @@ def main(argv=None):
         bench = Bench(Ngspice(options.library), deck, vdd, buffered)
         tc, code, untrimmed, trimmed_sweep = trim(bench, fast, temperature)
 
-        # the untrimmed sweep costs 11 more operating points, so the mismatch samples leave it out
+        # the untrimmed sweep costs a second temperature sweep, so the mismatch samples leave it out
         untrimmed_sweep = None
         if not os.environ.get("SIGNOFF_SEED", "").strip():
             untrimmed_sweep = sweep(bench, UNTRIMMED_CODE, fast)

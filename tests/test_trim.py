@@ -141,11 +141,24 @@ class FakeSpice:
         elif words[0] == "option":
             self.temperature = float(words[-1])
         elif words[0] == "op":
-            code = sum(1 << bit for bit in range(5) if self.sources.get(f"vtrim{bit}", 0) > 0.9)
-            fast = self.sources.get("vrange", 0) > 0.9
+            code, fast = self.state()
             self.current = self.vectors(code, self.temperature, fast)
             if self.new_plot:
                 self.count += 1
+        elif words[:2] == ["dc", "temp"]:
+            start, stop, step = (float(word) for word in words[2:5])
+            points = round((stop - start) / step) + 1
+            code, fast = self.state()
+            self.current = {}
+            for index in range(points):
+                for name, values in self.vectors(code, start + index * step, fast).items():
+                    self.current.setdefault(name, []).extend(values)
+            if self.new_plot:
+                self.count += 1
+
+    def state(self):
+        code = sum(1 << bit for bit in range(5) if self.sources.get(f"vtrim{bit}", 0) > 0.9)
+        return code, self.sources.get("vrange", 0) > 0.9
 
     def plot(self):
         return f"op{self.count}" if self.count else ""
@@ -229,6 +242,47 @@ class OperatingPoints(unittest.TestCase):
 
         trim.trim(self.bench(vectors), fast=True, temperature=27.0)
         self.assertEqual(ranges, [True] + [False] * 10 + [True] * 11)
+
+
+class TemperatureSweep(unittest.TestCase):
+    def bench(self, vectors, buffered=False):
+        return trim.Bench(FakeSpice(vectors), "deck.sp", 1.8, buffered)
+
+    def test_runs_from_the_hot_end(self):
+        bench = self.bench(healthy)
+        values = bench.sweep(13, fast=True)
+        self.assertIn("dc temp 85.0 -40.0 -12.5", bench.spice.commands)
+        temperatures = trim.sweep_temperatures()
+        for value, temperature in zip(values, temperatures):
+            self.assertAlmostEqual(value, linear_reference(13.4)(13, temperature) + 0.01)
+
+    def test_unbiased_point(self):
+        def vectors(code, temperature, fast):
+            found = healthy(code, temperature, fast)
+            if temperature < -30:
+                found["vibias#branch"] = [1e-12]
+            return found
+        with self.assertRaises(trim.TrimError):
+            self.bench(vectors).sweep(13)
+
+    def test_short_or_garbled_sweep(self):
+        for broken in ({"vref": []}, {"vref": [math.nan]}):
+            with self.subTest(broken=broken):
+                with self.assertRaises(trim.TrimError):
+                    self.bench(lambda *point: healthy(*point) | broken).sweep(13)
+
+    def test_buffer_that_stops_following(self):
+        def vectors(code, temperature, fast):
+            level = 0.0 if temperature == -27.5 else linear_reference(13.4)(code, temperature)
+            return healthy(code, temperature, fast) | {"vrefbuf": [level]}
+        with self.assertRaises(trim.TrimError):
+            self.bench(vectors, buffered=True).sweep(13)
+
+    def test_no_new_plot(self):
+        bench = self.bench(healthy)
+        bench.spice.new_plot = False
+        with self.assertRaises(trim.TrimError):
+            bench.sweep(13)
 
 
 class BufferedReading(unittest.TestCase):
@@ -324,7 +378,7 @@ class CommandLine(unittest.TestCase):
         folder = Path(os.environ.get("TMPDIR", "/tmp")) / f"test_trim_main_{os.getpid()}"
         self.addCleanup(shutil.rmtree, folder, ignore_errors=True)
         self.addCleanup(os.chdir, os.getcwd())
-        for seed, columns, points in (("", 3, 33), ("1", 2, 22)):
+        for seed, columns, sweeps in (("", 3, 2), ("1", 2, 1)):
             with self.subTest(seed=seed):
                 spice = FakeSpice(healthy)
                 output = io.StringIO()
@@ -334,7 +388,8 @@ class CommandLine(unittest.TestCase):
                 rows = [line.split() for line in (folder / trim.SWEEP_FILE).read_text().splitlines()
                         if not line.startswith("#")]
                 self.assertEqual({len(row) for row in rows}, {columns})
-                self.assertEqual(spice.commands.count("op"), points)
+                self.assertEqual(spice.commands.count("op"), 11)
+                self.assertEqual(len([command for command in spice.commands if command.startswith("dc temp")]), sweeps)
                 self.assertIn("code = 13", output.getvalue())
 
     def test_missing_top(self):
