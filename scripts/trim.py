@@ -15,6 +15,7 @@ UNTRIMMED_CODE = 0b10000
 SWEEP_POINTS = 11
 MIN_SUPPLY_CURRENT = 100e-9
 MIN_BIAS_CURRENT = 20e-9
+MAX_BIAS_CURRENT = {False: 300e-9, True: 1.2e-6}
 MAX_BUFFER_OFFSET = 0.05
 TOP = Path("spice/bight_vref.spice")
 SWEEP_FILE = "trim_sweep.dat"
@@ -196,7 +197,7 @@ class Bench:
         vref = scalar(self.spice.vector(f"{plot}.vref"), "vref")
         supply = -scalar(self.spice.vector(f"{plot}.vsupply#branch"), "vsupply#branch")
         bias = scalar(self.spice.vector(f"{plot}.vibias#branch"), "vibias#branch")
-        if not (supply > MIN_SUPPLY_CURRENT and bias > MIN_BIAS_CURRENT):
+        if not biased(supply, bias, fast):
             raise TrimError(f"supply current {supply:.3e} A and IBIAS {bias:.3e} A at code {code}, {temperature} C: "
                             "the core is not biased")
         if not self.buffered:
@@ -230,16 +231,24 @@ class Bench:
                 raise TrimError(f"temperature sweep at code {code}: vector {name} is missing, short or not finite")
             columns[name] = list(reversed(values))
 
+        # a point where the sweep lost the bias is solved again on its own, and only a second
+        # failure ends the run
+        read = columns["vrefbuf" if self.buffered else "vref"]
+        values = []
         for index, temperature in enumerate(temperatures):
             supply = -columns["vsupply#branch"][index]
             bias = columns["vibias#branch"][index]
-            if not (supply > MIN_SUPPLY_CURRENT and bias > MIN_BIAS_CURRENT):
-                raise TrimError(f"supply current {supply:.3e} A and IBIAS {bias:.3e} A at code {code}, {temperature:g} C "
-                                "in the sweep: the core is not biased")
-            if self.buffered and abs(columns["vrefbuf"][index] - columns["vref"][index]) > MAX_BUFFER_OFFSET:
-                raise TrimError(f"VREFBUF {columns['vrefbuf'][index]:.6f} V against VREF {columns['vref'][index]:.6f} V "
-                                f"at code {code}, {temperature:g} C in the sweep: the buffer does not follow")
-        return columns["vrefbuf" if self.buffered else "vref"]
+            follows = not self.buffered or abs(columns["vrefbuf"][index] - columns["vref"][index]) <= MAX_BUFFER_OFFSET
+            if biased(supply, bias, fast) and follows:
+                values.append(read[index])
+            else:
+                values.append(self.vref(code, temperature, fast))
+        return values
+
+
+def biased(supply, bias, fast):
+    """A solution with the core at its bias, neither at zero current nor on a state of many times its current."""
+    return supply > MIN_SUPPLY_CURRENT and MIN_BIAS_CURRENT < bias < MAX_BIAS_CURRENT[bool(fast)]
 
 
 def sweep(bench, code, fast):

@@ -256,7 +256,7 @@ class TemperatureSweep(unittest.TestCase):
         for value, temperature in zip(values, temperatures):
             self.assertAlmostEqual(value, linear_reference(13.4)(13, temperature) + 0.01)
 
-    def test_unbiased_point(self):
+    def test_unbiased_point_in_the_sweep_and_alone(self):
         def vectors(code, temperature, fast):
             found = healthy(code, temperature, fast)
             if temperature < -30:
@@ -264,6 +264,25 @@ class TemperatureSweep(unittest.TestCase):
             return found
         with self.assertRaises(trim.TrimError):
             self.bench(vectors).sweep(13)
+
+    def test_false_state_in_the_sweep_solved_again(self):
+        spice = FakeSpice(healthy)
+
+        def vectors(code, temperature, fast):
+            found = healthy(code, temperature, fast)
+            if temperature == -15.0 and spice.commands[-1].startswith("dc"):
+                found["vibias#branch"] = [2e-6]
+            return found
+        spice.vectors = vectors
+        values = trim.Bench(spice, "deck.sp", 1.8).sweep(13)
+        self.assertEqual(spice.commands.count("op"), 1)
+        self.assertAlmostEqual(values[trim.sweep_temperatures().index(-15.0)], linear_reference(13.4)(13, -15.0))
+
+    def test_bias_window(self):
+        self.assertTrue(trim.biased(1.3e-6, 1e-7, False))
+        self.assertFalse(trim.biased(1.3e-6, 6.7e-7, False))
+        self.assertTrue(trim.biased(5e-6, 6.7e-7, True))
+        self.assertFalse(trim.biased(-1.75e-5, 2.1e-6, True))
 
     def test_short_or_garbled_sweep(self):
         for broken in ({"vref": []}, {"vref": [math.nan]}):
