@@ -40,19 +40,33 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 | Start-up of VR to 1 % | startup | 37.2 / 13.8 us | 42.4 / 18.5 us | 100 us and 20 us or less |
 | VREF to 0.1 % after power-up | settle | 1.84 / 1.90 ms | 2.26 / 2.33 ms | reported |
 | Bias-loop phase margin | loop | 70.1 / 57.2 deg | 65.2 / 53.7 deg | 45 deg or more |
-| VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.013 / 0.015 % | 0.1 % or less |
-| VREF and VREFBUF 120 ms after a BUFEN edge, worst | events | | 0.011 / 0.014 % | 0.1 % or less |
-| VREFBUF back within 0.05 % after the kick | events | | 55.3 / 15.4 us, missed | 50 us and 12 us or less |
-| Supply current with BUFEN high | events | | 1.64 / 6.63 uA | 2 uA and 8 uA or less |
-| Start-up of VR to 1 % with BUFEN high | startup | | 42.4 / 18.7 us | 100 us and 20 us or less |
-| VREF to 0.1 % after power-up with BUFEN high | events | | 2.26 / 2.33 ms | reported |
+| VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.011 / 0.015 % | 0.1 % or less |
 | Shift of VREF's mean under 50 mV of ripple | ripple | 0.0001 / 0.0001 % | 0.0018 / 0.0004 % | 0.05 % or less |
 | VREF noise, 0.1 to 10 Hz | noise | 13.8 / 9.3 uV | 13.2 / 8.9 uV | 50 uV (stretch) |
 | TC after trim, -40 to 85 C | trim | 29.5 / 29.9 ppm/C | 29.0 / 29.8 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 18 / 18 | 18 / 18 | |
 | Verilog-A model against the transistors, PSR at 1 MHz | model | | 0.40 / 0.32 dB | 3 dB or less |
 
-The rows of the events bench and the rows with BUFEN high come from `signoff sim signoff/vref.toml events --corner tt,ss_cold,ff_hot` and the same for the startup bench, on the extracted core with the schematic of `vref_buffer`. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. The kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, and BUFEN rises after the RANGE toggle, so in the other range.
+
+The buffered output (BUFEN high) at tt, low-power / fast, from the same CI run (`signoff run signoff/vref.toml`) on the extracted core with the buffer's schematic and its estimated wire loads, since the buffer is not drawn yet. `make schematic` has not been run with the buffer. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. Then the kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, BUFEN falls before the six events, and BUFEN rises last, after the RANGE toggle, so in the other range.
+
+| Figure | Bench | Extracted core, buffer schematic | Limit |
+|---|---|---|---|
+| Offset VREFBUF - VREF, worst of 0 and 10 uA | buffer | 0.44 / 0.08 mV | 2 mV or less |
+| Offset over 30 mismatch samples, sigma and worst (low-power) | buffer | 7.6 mV and 14.0 mV | 3 mV or less, out of reach |
+| Load regulation, 0 to 10 uA | buffer | 0.27 / 0.14 mV | 0.5 mV or less |
+| Least PSR of VREFBUF, 10 Hz to 80 MHz, 10 pF and 100 pF | buffer | 40.5 / 38.2 dB | 30 dB or more |
+| Largest change of VREF's PSR, BUFEN high against low | buffer | 0.28 / 0.26 dB | 3 dB or less |
+| Buffer phase margin, least of 0 and 10 uA, 10 pF and 100 pF | buffer | 61.2 / 59.3 deg | 45 deg or more |
+| VREF shift from the buffer's gate, -40 to 85 C | buffer | 0.064 / 0.066 % | 0.1 % or less |
+| Supply current with BUFEN high | events | 1.87 / 7.54 uA | 2 uA and 8 uA or less |
+| Buffer supply current with BUFEN low | buffer | 0.007 nA | 1 nA or less |
+| VREFBUF back within 0.05 % after the 1 pF kick, 100 pF | events | 34.8 / 9.9 us | 50 us and 12 us or less |
+| VREF and VREFBUF 120 ms after a BUFEN edge, worst | events | 0.013 / 0.012 % | 0.1 % or less |
+| Start-up of VR to 1 % with BUFEN high | startup | 42.5 / 18.7 us | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up with BUFEN high | events | 2.26 / 2.33 ms | reported |
+| TC of VREFBUF after its own trim | trim | 30.9 / 33.4 ppm/C | 120 ppm/C or less |
+| VREFBUF noise, 0.1 to 10 Hz, 100 pF | buffer | 22.1 / 20.8 uV | 50 uV (stretch) |
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
