@@ -375,7 +375,7 @@ Buffered output
 
 vref_buffer follows VREF onto VREFBUF with a native NMOS pair (XM1 on VREF, XM2 on VREFBUF), cascodes XMC1 and XMC2 whose gate vc sits one diode (XMV) above the tail, a PMOS mirror and an NMOS follower from VDD. The dominant pole is 4.6 pF of MIM capacitance on the follower's gate g, and a pull-down of about 0.3 uA (low-power) sets the follower's current at no load. Every local current comes from one leg of two pbias units into the NMOS master nb, and a third unit feeds vc, so the bias follows RANGE. The buffer turns on when BUFEN is high and the start-up cell no longer asserts restart. While it is off, the pbias leg is open, nb, vc, the tail and g are held at VSS, the follower's header is open and VREFBUF is pulled to VSS, so no node coupled to VREF follows VDD.
 
-The figures below are from the buffer bench on the extracted core with the schematic of vref_buffer and its estimated wire loads (`signoff sim signoff/vref.toml buffer --corner tt,ss_cold,ff_hot --at offset_only=0 --samples 0`), low-power / fast.
+The figures below are from the last CI run (`signoff run signoff/vref.toml`), on the extracted core with the schematic of vref_buffer and its estimated wire loads, low-power / fast.
 
 .. list-table::
    :header-rows: 1
@@ -385,33 +385,33 @@ The figures below are from the buffer bench on the extracted core with the schem
      - ss_cold
      - ff_hot
    * - Offset, worst of 0 and 10 uA (mV)
-     - 0.48 / 0.12
-     - 0.97 / 1.06
-     - 1.57 / 0.94
+     - 0.44 / 0.08
+     - 0.99 / 1.07
+     - 1.52 / 0.90
    * - Load regulation, 0 to 10 uA (mV)
-     - 0.31 / 0.18
-     - 0.36 / 0.27
-     - 0.35 / 0.18
+     - 0.27 / 0.14
+     - 0.33 / 0.23
+     - 0.30 / 0.15
    * - Least PSR of VREFBUF, 10 pF and 100 pF (dB)
-     - 38.0 / 36.3
-     - 38.4 / 36.5
-     - 37.3 / 35.3
+     - 40.5 / 38.2
+     - 40.4 / 38.1
+     - 39.8 / 37.0
    * - Largest change of VREF's PSR, on against off (dB)
-     - 0.29 / 0.38
-     - 0.29 / 0.42
-     - 0.28 / 0.39
+     - 0.28 / 0.26
+     - 0.22 / 0.27
+     - 0.21 / 1.72
    * - Phase margin, least of four loads (degrees)
-     - 61.7 / 60.5
-     - 65.3 / 64.6
-     - 58.1 / 56.6
+     - 61.2 / 59.3
+     - 64.8 / 63.6
+     - 57.5 / 55.2
    * - VREF shift from the gate on VREF, -40 to 85 C (%)
      - 0.064 / 0.066
      - 0.062 / 0.064
      - 0.055 / 0.056
    * - Buffer supply current, on, no load (uA)
-     - 0.38 / 1.52
-     - 0.30 / 1.21
-     - 0.43 / 1.73
+     - 0.61 / 2.42
+     - 0.49 / 1.94
+     - 0.69 / 2.75
    * - Buffer supply current, off (nA)
      - 0.0068
      - 0.0004
@@ -420,6 +420,8 @@ The figures below are from the buffer bench on the extracted core with the schem
      - 22.1 / 20.8
      - 16.2 / 17.6
      - 45.6 / 35.0
+
+The kick (1 pF at 0 V switched onto VREFBUF with 100 pF) is back within 0.05 % after 33.6 to 38.2 us in the low-power range and 9.7 to 11.1 us in the fast range, and the supply current with BUFEN high at tt is 1.87 / 7.54 uA (events bench, same run). The first sizes, 4.6 pF on g and 21 pull-down units, took 53 to 61 us and 15 to 17 us. The recovery is set by the loop's crossover and the follower's transconductance, so g now carries 2.9 pF and the pull-down 35 units, which costs 0.23 / 0.9 uA of supply current and leaves 55 degrees of phase margin at ff_hot in the fast range.
 
 Input devices
    The kit's models have no gate tunnelling, so a thin-oxide gate on VREF would look ideal in simulation and leak in silicon, where VREF sits behind teraohms. XM1 and XM2 are nfet_03v3_nvt, whose 3.3 V oxide (about 7.5 nm) passes no gate current of note, and whose native threshold near 0 V leaves the tail about 0.1 V under VREF at every corner. Each is one device of W = 5 um and L = 0.9 um (4.5 um2), because the kit models this device up to L = 0.908 um only and a series stack puts its inner nodes on VREF. In weak inversion most of the gate charge goes to the body at VSS.
