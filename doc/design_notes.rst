@@ -373,7 +373,7 @@ Schematic against extracted
 Buffered output
 ---------------
 
-vref_buffer follows VREF onto VREFBUF with a native NMOS pair (XM1 on VREF, XM2 on VREFBUF), cascodes XMC1 and XMC2 whose gate vc sits one diode (XMV) above the tail, a PMOS mirror and an NMOS follower from VDD. The dominant pole is 4.6 pF of MIM capacitance on the follower's gate g, and a pull-down of about 0.3 uA (low-power) sets the follower's current at no load. Every local current comes from one leg of two pbias units into the NMOS master nb, and a third unit feeds vc, so the bias follows RANGE. The buffer turns on when BUFEN is high and the start-up cell no longer asserts restart. While it is off, the pbias leg is open, nb, vc, the tail and g are held at VSS, the follower's header is open and VREFBUF is pulled to VSS, so no node coupled to VREF follows VDD.
+vref_buffer follows VREF onto VREFBUF with a native NMOS pair (XM1 on VREF, XM2 on VREFBUF), cascodes XMC1 and XMC2 whose gate vc sits one diode (XMV) above the tail, a PMOS mirror and an NMOS follower from VDD. The dominant pole is 2.9 pF of MIM capacitance on the follower's gate g, and a pull-down of about 0.5 uA (low-power) sets the follower's current at no load. Every local current comes from one leg of two pbias units into the NMOS master nb, and a third unit feeds vc, so the bias follows RANGE. The buffer turns on when BUFEN is high and the start-up cell no longer asserts restart. While it is off, the pbias leg is open, nb, vc, the tail and g are held at VSS, the follower's header is open and VREFBUF is pulled to VSS, so no node coupled to VREF follows VDD.
 
 The figures below are from the last CI run (`signoff run signoff/vref.toml`), on the extracted core with the schematic of vref_buffer and its estimated wire loads, low-power / fast.
 
