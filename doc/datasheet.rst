@@ -650,7 +650,7 @@ scripts/trim.py runs the same search in the trim bench, with an operating point 
 Behaviour after events
 ----------------------
 
-At power-up the precharge switch is closed, and VREF follows VH through it until the release timer expires. In every run of the ripple bench the switch was open 91 ms after power-up (extracted). VREF is within 0.022 % of its dc value 110 ms after a 10 us or a 10 ms supply ramp at every corner (settle bench, extracted). After a 10 ms ramp VREF reaches 0.1 % between 9.4 and 32.4 ms from the start of the ramp, before the switch opens.
+At power-up the precharge switch is closed, and VREF follows VH through it until the release timer expires. In every run of the ripple bench the switch was open 96 ms after power-up (extracted). VREF is within 0.022 % of its dc value 110 ms after a 10 us or a 10 ms supply ramp at every corner (settle bench, extracted). After a 10 ms ramp VREF reaches 0.1 % between 9.4 and 32.4 ms from the start of the ramp, before the switch opens.
 
 Each event below closes the switch again and restarts the whole release delay, so VREF follows the new state. The events bench applies one event per run at 100 ms, after release, and reads VREF 120 ms after it. Pins are driven through 1 kOhm from a source of their own, so a supply dip leaves them where they are. Release and error are given over the three corners and both ranges.
 
@@ -703,7 +703,7 @@ Each event below closes the switch again and restarts the whole release delay, s
 
 Pins are judged by level, at any edge rate from 10 ns to 1 ms, in either direction. A runt that does not cross the trigger's levels changes nothing, and a runt that crosses the falling level makes one event on the way down and one on the way back. A pin that keeps toggling holds the switch closed, and VREF then follows VH without the filter. A supply dip counts as an event only when it takes the core out of bias, and never by a VDD level. In case 6 on the schematic at tt in the fast range the dip emptied the timer only in part, and the switch opened again 16.7 ms later with VREF within 0.006 %.
 
-Supply ripple is no event. With 50 mV at 100 kHz for 5 ms and then at 1 MHz for 5 ms, after release, the switch never closes at any corner, including ss_cold at 1.62 V, and the mean of VREF moves by 0.023 % at most (ripple bench, ff_hot, fast range, extracted).
+Supply ripple is no event. With triangle ripple of 50 mV peak, 5 ms at 100 kHz and then 1 ms at 1 MHz, after release, the switch never closes at any corner, including ss_cold at 1.62 V. The mean of VREF moves by 0.0089 % at most (ff_hot, low-power range) and that of VH by 0.0265 % at most (tt, low-power range, 1 MHz), in the ripple bench on the extracted core (`signoff sim`).
 
 Temperature is no event either. VH moves with no edge, and VREF follows it slowly through the filter, within VH's own box over temperature. A reading of VREF after a fast temperature change is stale until the filter has settled or an event has been forced, as in the trim sequence.
 

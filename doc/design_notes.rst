@@ -65,9 +65,9 @@ Supply ripple on VH
         - 37.6 / 34.0
         - 33.4 / 32.2
 
-   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.036 % or less (ff_hot, low-power, ripple bench, signoff run). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
+   The binding figure is the shift of VREF's mean under 50 mV of ripple (ripple bench), because MP7 rectifies the ripple on VH. In the first design it was 0.057 % at 100 kHz and 0.063 % at 1 MHz (ff_hot, low-power), against the 0.05 % limit, and 0.030 % and 0.036 % with 3 pF on VR alone. With both changes the shift is 0.036 % or less (ff_hot, low-power, ripple bench, signoff run). The 1 MHz figures of this paragraph come from the sine bench, which applied a supply step at that frequency (see Design failures, 1 MHz ripple sampled as a supply step). The switch never closes during the ripple at any corner, including ss_cold at 1.62 V. The start-up of VR slows by about 9 us in the low-power range and 2 to 3 us in the fast range.
 
-   The filter's time constant at tt and ss_cold is seconds to hours, so within a 5 ms burst VREF cannot show the shift that lasting ripple would give it, while rectification moves VH's mean at once. The ripple bench therefore also prints vh_ripple_shift_pct, the shift of VH's mean over the last millisecond of each burst against the millisecond before it, held to 0.05 % by the row vh_ripple. The figures below are from `signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot` on the extracted core, low-power / fast, with the bursts at 110 and 117 ms.
+   The filter's time constant at tt and ss_cold is seconds to hours, so within a burst VREF cannot show the shift that lasting ripple would give it, while rectification moves VH's mean at once. The ripple bench therefore also prints vh_ripple_shift_pct, held to 0.05 % by the row vh_ripple. After power-up and release the supply carries triangle ripple of 50 mV peak, 5 ms at 100 kHz from 110 ms and then 1 ms at 1 MHz from 117 ms. VH's mean over the last millisecond of the first burst and over the last half millisecond of the second is compared with its mean over the millisecond before each burst. The figures below are from `signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot` on the extracted core, low-power / fast. VH falls in every case.
 
    .. list-table::
       :header-rows: 1
@@ -77,23 +77,82 @@ Supply ripple on VH
         - ss_cold
         - ff_hot
       * - Release of the switch after power-up (ms)
-        - 81.0 / 87.2
-        - 53.7 / 60.4
-        - 88.3 / 95.5
+        - 81.0 / 87.1
+        - 53.7 / 60.3
+        - 88.3 / 95.4
       * - VREF shift, vref_ripple_shift_pct (%)
-        - 0.0028 / 0.0010
-        - 0.0009 / 0.0010
-        - 0.014 / 0.025
-      * - VH shift, vh_ripple_shift_pct (%)
-        - 0.047 / 0.014
-        - 0.015 / 0.024
-        - 0.018 / 0.027
+        - 0.0001 / 0.0001
+        - 0.0003 / 0.0001
+        - 0.0089 / 0.0084
+      * - VH shift at 100 kHz, vh_shift_100k_pct (%)
+        - -0.0088 / -0.0033
+        - -0.0096 / -0.0164
+        - -0.0087 / -0.0038
+      * - VH shift at 1 MHz, vh_shift_1m_pct (%)
+        - -0.0265 / -0.0157
+        - -0.0257 / -0.0261
+        - -0.0238 / -0.0148
       * - Time the switch is closed during the bursts (us)
         - 0 / 0
         - 0 / 0
         - 0 / 0
 
-   Note that the 1 MHz burst is not resolved by the bench. The transient runs at its 2 us maximum step through that burst, and each step samples the sine at the same phase, so the core sees a dc step of up to 50 mV for 5 ms instead of ripple, and the 1 MHz figures measure that step. Scratch decks of the extracted core outside CI apply 1 ms of ripple from the operating point instead. At 100 kHz a maximum step of 250 ns instead of 2 us moved VH's shift by 0.0014 % (tt, low-power), so the five points a period of the bench suffice there. At 1 MHz with a maximum step of 25 ns, VH's mean moved by -0.038 / -0.024 % at tt, -0.041 / -0.048 % at ss_cold and -0.030 / -0.023 % at ff_hot, inside the 0.05 % of vh_ripple but with little margin at ss_cold in the fast range. At the same rate a step of 25 ns through the bench's 5 ms burst would take about ten minutes a run.
+   Each burst is a PWL source that repeats from its first peak, with a negative copy one burst later that returns it to zero, so every vertex of the triangle is a breakpoint and the 2 us maximum step of the power-up cannot step over a period. In a scratch run of the bench at ss_cold the saved supply shows the 1 MHz triangle with its peaks of 1.67 and 1.57 V at 0.25 and 0.75 us into each period and straight lines between them. The transient runs at reltol 1e-4. At the default of 1e-3 each Newton solve may stop 0.5 mV from the answer on VH, about five times the shift that the bench measures. The table gives VH's shift in runs restarted from the state of the extracted core at 109 ms, one burst a run, with the bench's timing (scratch decks outside CI, low-power at tt and fast at ss_cold). The reference runs at reltol 1e-5 with a maximum step of 250 ns at 100 kHz and 25 ns at 1 MHz. It did not complete at 100 kHz at ss_cold, where the step fell below the simulator's minimum.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tolerance and maximum step
+        - tt, 100 kHz
+        - tt, 1 MHz
+        - ss_cold, 100 kHz
+        - ss_cold, 1 MHz
+      * - reltol 1e-3, 2 us
+        - -0.0090
+        - -0.0335
+        - -0.0175
+        - -0.0304
+      * - reltol 1e-3, 25 ns
+        -
+        - -0.0247
+        -
+        -
+      * - reltol 1e-3, 10 ns
+        -
+        - -0.0297
+        -
+        -
+      * - reltol 1e-4, 2 us (the bench)
+        - -0.0088
+        - -0.0266
+        - -0.0164
+        - -0.0273
+      * - reltol 1e-4, 25 ns
+        -
+        - -0.0288
+        -
+        - -0.0369
+      * - reltol 1e-5, 2 us
+        -
+        - -0.0249
+        -
+        -
+      * - reltol 1e-5, 250 ns or 25 ns (reference)
+        - -0.0085
+        - -0.0244
+        - no result
+        - -0.0253
+      * - reltol 1e-6, 2 us
+        -
+        - -0.0246
+        -
+        -
+
+   The bench reads at most 0.0022 % above the reference, against 0.009 % at the default reltol. The agreement holds for the bench's own steps only. At reltol 1e-4 a maximum step of 25 ns, with five times as many Newton solves a period, read 0.0044 % and 0.012 % above the reference, and at the default reltol the runs at 25 and 10 ns disagree by 0.005 %. Only at reltol 1e-5 does the step stop mattering (0.0249 % at 2 us against 0.0244 % at 25 ns, tt). The bench cannot run at 1e-5, because both bursts in one run stopped with a time step too small at tt and at ss_cold. A bench figure within about 0.01 % of the limit therefore needs a restarted run at reltol 1e-5. The restarted runs reproduce the full bench within 0.0001 % at the same settings.
+
+   The 1 MHz burst lasts 1 ms because each millisecond of it takes about 17,000 time points at reltol 1e-4, as many as 35 ms of the power-up, and the breakpoints of a burst go on after its copies cancel, so it comes last. The bench's six runs took 21.7 CPU-minutes in the run above, against about 17 with the sine bursts. At tt VH reaches its shift within about 0.3 ms. At ss_cold part of the shift follows the bias loop over several milliseconds, so the 1 MHz figure reads low there. Scratch runs of the bench at the default reltol with 5 ms at 1 MHz, VH taken over the last millisecond, gave 0.0331 / 0.0335 % at ss_cold against 0.0274 / 0.0279 % after 1 ms, and VH was still falling. At tt the two lengths agreed within 0.0003 %.
+
+   A triangle holds 0.81 of the fundamental of a sine of the same peak, and so gives a smaller shift. At 100 kHz, where the sine bench was resolved, VH's shift at tt in the low-power range was 0.0146 % with the sine and 0.0089 % with the triangle, both at the default reltol. Earlier scratch decks with a 1 MHz sine of 50 mV peak, 1 ms from the operating point at a 25 ns step and the default reltol, gave -0.038 / -0.024 % at tt, -0.041 / -0.048 % at ss_cold and -0.030 / -0.023 % at ff_hot. Those runs carry the scatter of the default reltol shown above, so they bound the sine case only loosely.
 
 Range step
    VR follows the current per unit of MP6, and that current moved by 0.5 to 1.2 % between the ranges in the first design. The step of VREF was 0.82 % at tt, 0.54 % at ss_cold and 1.04 % at ff_hot at code 10000, and 1.16 % at ff_hot with code 11111 (dc bench, both ranges in one run). The largest part was MN4 against MN1. With its drain on pbias near 1.4 V against 0.44 V on MN1, drain-induced barrier lowering gave MN4 8.3 % more current than MN1 in the low-power range and 5.1 % in the fast range. MN4 now has a cascode (W = 4 um, L = 1 um) with its gate on VR, which holds MN4's drain near node 1. The next part is MP4 against MP5. MP4 is a diode whose source-drain voltage rises 70 to 80 mV in the fast range, while MP5 sits at VDD - VR. A small share of the pbias diode (XMP4L, W = 0.8 um, L = 8 um) is switched in for the low-power range alone. The halver's share of MP6 falls in the fast range and partly offsets the MP4 part, so the halver has no range copies. Copies of the halver, with the first sizes of XMP4L, reached 0.05 to 0.18 %, but they cost 160 devices of W = 1 um and L = 20 um and would overcorrect once the mirrors grew for noise. Copies of MP4 alone gave a step of about 27 %, because pbias then stays put and MP5 loses its fourfold current. The attempts, as range_step_pct at code 10000 / 11111 (scratch op decks except the first two rows, which are the dc bench), were:
@@ -495,6 +554,9 @@ Benches before release
 
 Release delayed by the BUFEN pin
    The pin cell that brings BUFEN into the core added a seventh reset device on the timer node, beside those of the other six pins and the restart device of the start-up cell. Each is an nfet of W = 0.42 um and L = 4 um that is off in normal operation but leaks 1.1 to 1.2 pA at ff_hot, against about 28 pA from the timer mirror in the fast range. The eight leaks take a third of that current, and the new one lowers the net charging current at 0.6 V from 18.4 to 16.9 pA. At ff_hot in the fast range the switch therefore opened 95.5 ms after power-up instead of 88.3 ms, after the ripple bench's first burst at 92 ms, so the bench gave no figure there. With the BUFEN pin's reset device taken out of the extraction the release came at 88.7 ms, so the wiring added with the pin accounts for less than 0.5 ms. These figures come from the ripple deck without bursts, run to 100 ms at ff_hot in the fast range on the present extraction and on the extraction of the core before the BUFEN pin, and from operating points with the timer node held at 0.3 to 0.9 V (scratch decks outside CI). The design is unchanged. The ripple bench now starts its bursts at 110 ms, 14.5 ms after the slowest release, and prints release_ms, the time from power-up to the opening of the switch.
+
+1 MHz ripple sampled as a supply step
+   The ripple bench built each burst from a sine source and kept the 2 us maximum step of the power-up through it. A sine source sets no breakpoints, and the supply is an independent source that no truncation-error control sees, so the transient went on at 2 us, two whole periods of the 1 MHz burst, and sampled the sine at the same phase at every step. The core therefore saw a constant step of about +47 mV for 5 ms instead of ripple, and every 1 MHz figure of the bench until then measured that step. On the present core that step moved VH by 0.037 % at tt in the low-power range, where the 100 kHz burst moved it by 0.015 % (`signoff sim` of the sine bench at tt, extracted). The bursts are now triangles from PWL sources that set a breakpoint at every vertex. At the default reltol of 1e-3 the triangle still read 0.009 % high on VH at 1 MHz (tt, low-power), because each Newton solve may stop 0.5 mV from the answer on VH, and the bench now runs its transient at reltol 1e-4. Supply ripple on VH gives the references and the figures.
 
 False points in the supply sweep
    At ss_cold in the fast range the supply sweep of the dc bench landed at two points on a false solution, with VH at 0.29 V and the latch closed, after the default iteration limit sent the solver to gmin stepping. The line figure read 119 %/V. The sweep now allows 500 iterations a point and gives 0.77 %/V.

@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part in
      - With a slow supply ramp the precharge ends before VR reaches its final value.
      - high
      - The release timer opens the switch well after a 10 ms ramp has ended.
-     - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp, and row vref_precharged. Run: signoff run, VREF within 0.1 % 9.4 to 32.4 ms after the ramp starts at every corner, before the switch opens (extracted). The switch opens 53.7 to 95.5 ms after power-up, latest at ff_hot in the fast range, where the reset devices of the seven pin cells leak on the timer node (ripple bench, release_ms, `signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot`, extracted). On the schematic, before the BUFEN pin, it opened 46 to 72 ms after an event.
+     - settle bench, t_vref_slow_ramp_ms with a 10 ms ramp, and row vref_precharged. Run: signoff run, VREF within 0.1 % 9.4 to 32.4 ms after the ramp starts at every corner, before the switch opens (extracted). The switch opens 53.7 to 95.4 ms after power-up, latest at ff_hot in the fast range, where the reset devices of the seven pin cells leak on the timer node (ripple bench, release_ms, `signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot`, extracted). On the schematic, before the BUFEN pin, it opened 46 to 72 ms after an event.
 
 Review of the events change
 ---------------------------
@@ -81,7 +81,7 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - VH misses 30 dB at 100 kHz in the fast range. Node 2 sat 9 to 14 % off VDD above the loop bandwidth, and MP0 turned that into current. A VR capacitor large enough to fix it alone would break startup_fast at ss_cold.
      - high
      - CC merged into CV, so node 2 follows VDD above the loop bandwidth and MP0 injects nothing. 6 pF from VR to VSS against the junction coupling, sized with the fast-range gm of MP6 (about 1.5 us).
-     - ripple bench, rows vref_ripple, vh_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met, and startup_fast is 15.8 us at ss_cold (extracted). With the bursts after the slowest release, the mean of VREF moves by 0.025 % or less (ff_hot, fast, against 0.063 % in the first design) and that of VH by 0.047 % or less (tt, low-power), and the switch stays open, at every corner and in both ranges (`signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot`, extracted). The bench does not resolve its 1 MHz burst, which it samples at the 2 us maximum step as a dc step. With the burst resolved, VH moves by 0.048 % at most (ss_cold, fast, scratch decks outside CI, see the design notes, Supply ripple on VH). VH kept 33.1 dB or more from 100 kHz to 80 MHz on the schematic (`make schematic`), but only 26.4 dB on the extracted core (ff_hot, fast), so the stretch row vh_psr_hf is missed there. The extraction adds 0.15 pF from VH to VR against 0.68 pF from VH to VSS, most of it in the wells of the halver. VREF keeps 64.7 dB or more at 10 MHz.
+     - ripple bench, rows vref_ripple, vh_ripple and ripple_no_precharge at every corner and in both ranges. psr bench prints vh_psr_hf_db (stretch row vh_psr_hf). startup bench, row startup_fast at ss_cold. Run: signoff run, met, and startup_fast is 15.8 us at ss_cold (extracted). The bursts are triangle ripple of 50 mV peak, 5 ms at 100 kHz and 1 ms at 1 MHz, after the slowest release. The mean of VREF moves by 0.0089 % or less (ff_hot, low-power) and that of VH by 0.0265 % or less (tt, low-power, at 1 MHz), and the switch stays open, at every corner and in both ranges (`signoff sim signoff/vref.toml ripple --corner tt,ss_cold,ff_hot`, extracted). Until this run the bench sampled a 1 MHz sine at its 2 us step, which applied a supply step instead of ripple (design notes, Design failures). At ss_cold the 1 MHz figure reads low, because part of VH's shift builds up over several milliseconds (design notes, Supply ripple on VH). VH kept 33.1 dB or more from 100 kHz to 80 MHz on the schematic (`make schematic`), but only 26.4 dB on the extracted core (ff_hot, fast), so the stretch row vh_psr_hf is missed there. The extraction adds 0.15 pF from VH to VR against 0.68 pF from VH to VSS, most of it in the wells of the halver. VREF keeps 64.7 dB or more at 10 MHz.
    * - 9
      - A temperature change moves VH with no edge, and MP7 takes tens of minutes at -40 C to carry it to VREF, so a tester's cold reading is stale.
      - high

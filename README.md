@@ -49,7 +49,7 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.025 % on VREF and 0.047 % on VH (`signoff sim` of the ripple bench with its bursts at 110 ms, ff_hot, fast and tt, low-power), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. The ripple bench samples its 1 MHz burst at its 2 us maximum step, so the core sees that burst as a dc step, and the design notes give the figures of a resolved burst.
+Over the three corners every row is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.042 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power), a ripple shift of 0.0089 % on VREF and 0.0265 % on VH (`signoff sim` of the ripple bench with triangle bursts, ff_hot and tt, low-power), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. The ripple bench applies triangle ripple of 50 mV peak, 5 ms at 100 kHz and 1 ms at 1 MHz. Its earlier sine bursts applied a supply step at 1 MHz, and at ss_cold its 1 MHz figure reads low because part of VH's shift takes several milliseconds, as the design notes give.
 
 ## Layout
 
@@ -78,7 +78,7 @@ The core is one drawn cell, `bight_vref_core`, built by `make layout` from the M
 | BUFEN | input | 0 or VDD | VDD turns the output buffer on; each edge closes the precharge again |
 | VREFBUF | output | VREF | buffered VREF, 0 to 10 uA sourced into 10 to 100 pF; pulled to VSS while BUFEN is low |
 
-After power-up, VREF is valid once the precharge switch opens, 53.7 to 95.5 ms after power-up at the three corners of the specification, latest at ff_hot in the fast range (ripple bench, release_ms, `signoff sim`, extracted). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (51 to 88 ms over the corners, events bench, extracted, before the BUFEN pin cell added a seventh leak on the timer node), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
+After power-up, VREF is valid once the precharge switch opens, 53.7 to 95.4 ms after power-up at the three corners of the specification, latest at ff_hot in the fast range (ripple bench, release_ms, `signoff sim`, extracted). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (51 to 88 ms over the corners, events bench, extracted, before the BUFEN pin cell added a seventh leak on the timer node), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
 
 ## Trim on a tester
 
