@@ -514,7 +514,7 @@ Verification time
 
 Every transient bench runs the extracted core at steps of 2 us or less, so each millisecond of transient is 500 time points, and each point takes two Newton iterations between events. One iteration costs about 1 ms of one core on an idle machine: the first 20 ms after power-up at tt took 20.8 s for 10,080 points and 22,615 iterations, 60 % of it in the device models and 23 % in the factorisation (scratch copy of the events deck, outside CI). With the other cores busy the same point costs up to 40 % more. An event read 120 ms after it is therefore at least 60,000 points, and the 36 events and 12 BUFEN edges of the events bench cost about 100 CPU-minutes on an idle machine however they are split into runs. The plan's budget (bight-vref architecture, Verification cost) assumed runs of 250 ms in under 90 s, three to four times faster than the extracted core runs.
 
-The table gives the CPU time of each bench against that budget. The column before the buffer is the last `signoff run signoff/vref.toml` before the buffer (1947 s in all). The column now is the CI run on a clean clone with the buffer (`.ci/run`, 53 minutes in all, of which 48 minutes in the spec check of `signoff run signoff/vref.toml` and 200 s in its faults), taken from each run folder's times on 8 busy cores. Each ngspice process has one thread, so its time is its CPU time.
+The table gives the CPU time of each bench against that budget. The column before the buffer is the last `signoff run signoff/vref.toml` before the buffer (1947 s in all). The column now is the last CI run on a clean clone with the buffer (`.ci/run` with the shared folder beside it, 42 min 53 s in all, of which 2301 s in the spec check of `signoff run signoff/vref.toml` and 191 s in its faults), taken from each run folder's times on 8 busy cores. Each ngspice process has one thread, so its time is its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -528,44 +528,44 @@ The table gives the CPU time of each bench against that budget. The column befor
      - 6 of 1.07 s (36 of 220 ms before)
      - 54, and 13 for the buffer's rows
      - 159
-     - 144
+     - 126
    * - trim
      - 12 corner runs (6 of them reading VREFBUF) and 60 mismatch samples
      - not budgeted apart
      - not recorded
-     - 85
+     - 54
    * - settle
      - 6, three transients of 110 ms each
      - 6
      - 36
-     - 49
+     - 40
    * - dc
      - 6
      - 6
      - 11
-     - 23, with every device current saved for the halver's share
+     - 16, with every device current saved for the halver's share
    * - buffer
      - 6, and 30 mismatch samples of the offset alone
      - in the 13 above
      - none
-     - 15
+     - 10
    * - ripple
-     - 6 of 124 ms
+     - 6 of 118 ms, with triangle bursts
      - 6
      - 12
-     - 16
+     - 21
    * - model
      - 6
      - not budgeted apart
      - not recorded
-     - 7
+     - 6
    * - startup, psr, loop, noise
      - 6 each
      - 6 each
      - not recorded
      - 2 together
 
-The whole comes to about 340 CPU-minutes, so CI cannot finish in 30 minutes on 8 cores, and the events bench alone stays above the 90 CPU-minutes that such a run would leave it, because the cost above does not allow that at 2 us steps with every event read 120 ms after it. By the same cost, appending the BUFEN edges and the kick to six of the former runs would have come to about 190 CPU-minutes, and a fourth transient of 110 ms with BUFEN high in the settle bench about 12 more. Each of the six runs takes 23 to 27 minutes, so it is also the longest run of `signoff run`. The following were measured and not kept (event 2 at ss_cold in the low-power range, one event a run of 220 ms, scratch copies of the former deck):
+The whole comes to about 275 CPU-minutes, so CI cannot finish in 30 minutes on 8 cores, and the events bench alone stays above the 90 CPU-minutes that such a run would leave it, because the cost above does not allow that at 2 us steps with every event read 120 ms after it. By the same cost, appending the BUFEN edges and the kick to six of the former runs would have come to about 190 CPU-minutes, and a fourth transient of 110 ms with BUFEN high in the settle bench about 12 more. Each of the six runs takes 23 to 27 minutes, so it is also the longest run of `signoff run`. The following were measured and not kept (event 2 at ss_cold in the low-power range, one event a run of 220 ms, scratch copies of the former deck):
 
 - Device bypass (option bypass=1) took 276 s against 295 s, but VREF read 0.977 % off against 0.053 %, and IBIAS 86.4 nA against 80.4 nA. With gear integration as well, 248 s and 0.504 %.
 - Gear integration (option method=gear) took 298 s and read 0.057 %. Between events trapezoidal and gear integration both take 2.0 iterations a point, and gear saves iterations only around the power-up.

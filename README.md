@@ -41,14 +41,14 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 | VREF to 0.1 % after power-up | settle | 1.84 / 1.90 ms | 2.26 / 2.33 ms | reported |
 | Bias-loop phase margin | loop | 70.1 / 57.2 deg | 65.2 / 53.7 deg | 45 deg or more |
 | VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.011 / 0.015 % | 0.1 % or less |
-| Shift of VREF's mean under 50 mV of ripple | ripple | 0.0001 / 0.0001 % | 0.0018 / 0.0004 % | 0.05 % or less |
+| Shift of VREF's mean under 50 mV of ripple (triangle bursts in the extracted run) | ripple | 0.0001 / 0.0001 % | 0.0001 / 0.0001 % | 0.05 % or less |
 | VREF noise, 0.1 to 10 Hz | noise | 13.8 / 9.3 uV | 13.2 / 8.9 uV | 50 uV (stretch) |
 | TC after trim, -40 to 85 C | trim | 29.5 / 29.9 ppm/C | 29.0 / 29.8 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 18 / 18 | 18 / 18 | |
 | Verilog-A model against the transistors, PSR at 1 MHz | model | | 0.40 / 0.32 dB | 3 dB or less |
 
 
-The buffered output (BUFEN high) at tt, low-power / fast, from the same CI run (`signoff run signoff/vref.toml`) on the extracted core with the buffer's schematic and its estimated wire loads, since the buffer is not drawn yet. `make schematic` has not been run with the buffer. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. Then the kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, BUFEN falls before the six events, and BUFEN rises last, after the RANGE toggle, so in the other range.
+The buffered output (BUFEN high) at tt, low-power / fast, from the CI run (`signoff run signoff/vref.toml`) on the extracted core with the buffer's schematic and its estimated wire loads, since the buffer is not drawn yet. `make schematic` has not been run with the buffer. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. Then the kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, BUFEN falls before the six events, and BUFEN rises last, after the RANGE toggle, so in the other range.
 
 | Figure | Bench | Extracted core, buffer schematic | Limit |
 |---|---|---|---|
