@@ -99,7 +99,7 @@ The core is one drawn cell, `bight_vref_core`, built by `make layout` from the M
 | BUFEN | input | 0 or VDD | VDD turns the output buffer on; each edge closes the precharge again |
 | VREFBUF | output | VREF | buffered VREF, 0 to 10 uA sourced into 10 to 100 pF; pulled to VSS while BUFEN is low |
 
-After power-up, VREF is valid once the precharge switch opens, 53.7 to 95.4 ms after power-up at the three corners of the specification, latest at ff_hot in the fast range (ripple bench, release_ms, `signoff sim`, extracted). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (51 to 88 ms over the corners, events bench, extracted, before the BUFEN pin cell added a seventh leak on the timer node), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
+After power-up, VREF is valid once the precharge switch opens, 53.7 to 95.4 ms after power-up at the three corners of the specification, latest at ff_hot in the fast range (ripple bench, release_ms, `signoff sim`, extracted). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (50 to 95 ms over the corners, events bench, extracted core with the buffer), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
 
 ## Trim on a tester
 
