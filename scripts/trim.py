@@ -204,7 +204,7 @@ class Bench:
             return vref
 
         buffered = scalar(self.spice.vector(f"{plot}.vrefbuf"), "vrefbuf")
-        if abs(buffered - vref) > MAX_BUFFER_OFFSET:
+        if not follows(buffered, vref):
             raise TrimError(f"VREFBUF {buffered:.6f} V against VREF {vref:.6f} V at code {code}, {temperature} C: "
                             "the buffer does not follow")
         return buffered
@@ -238,8 +238,8 @@ class Bench:
         for index, temperature in enumerate(temperatures):
             supply = -columns["vsupply#branch"][index]
             bias = columns["vibias#branch"][index]
-            follows = not self.buffered or abs(columns["vrefbuf"][index] - columns["vref"][index]) <= MAX_BUFFER_OFFSET
-            if biased(supply, bias, fast) and follows:
+            buffer_good = not self.buffered or follows(columns["vrefbuf"][index], columns["vref"][index])
+            if biased(supply, bias, fast) and buffer_good:
                 values.append(read[index])
             else:
                 values.append(self.vref(code, temperature, fast))
@@ -249,6 +249,10 @@ class Bench:
 def biased(supply, bias, fast):
     """A solution with the core at its bias, neither at zero current nor on a state of many times its current."""
     return supply > MIN_SUPPLY_CURRENT and MIN_BIAS_CURRENT < bias < MAX_BIAS_CURRENT[bool(fast)]
+
+
+def follows(buffered, vref):
+    return abs(buffered - vref) <= MAX_BUFFER_OFFSET
 
 
 def sweep(bench, code, fast):
@@ -298,6 +302,13 @@ def number_setting(name):
     return value
 
 
+def flag_setting(name, text):
+    flag = {"0": False, "0.0": False, "1": True, "1.0": True}.get(text)
+    if flag is None:
+        raise TrimError(f"{name} = {text!r}, expected 0 or 1")
+    return flag
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Trim search and temperature sweep of bight_vref at one corner.",
@@ -315,16 +326,10 @@ def main(argv=None):
         corner = setting("SIGNOFF_CORNER")
         vdd = number_setting("SIGNOFF_VDD")
         temperature = number_setting("SIGNOFF_TEMP")
-        fast_text = setting("SIGNOFF_FAST")
-        fast = {"0": False, "0.0": False, "1": True, "1.0": True}.get(fast_text)
-        if fast is None:
-            raise TrimError(f"SIGNOFF_FAST = {fast_text!r}, expected 0 or 1")
+        fast = flag_setting("SIGNOFF_FAST", setting("SIGNOFF_FAST"))
 
         # rows that read VREFBUF set bufen; the specification's rows read VREF with BUFEN low
-        bufen_text = os.environ.get("SIGNOFF_BUFEN", "0").strip()
-        buffered = {"0": False, "0.0": False, "1": True, "1.0": True}.get(bufen_text)
-        if buffered is None:
-            raise TrimError(f"SIGNOFF_BUFEN = {bufen_text!r}, expected 0 or 1")
+        buffered = flag_setting("SIGNOFF_BUFEN", os.environ.get("SIGNOFF_BUFEN", "0").strip())
         for path in (header, netlist, options.top):
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
