@@ -51,18 +51,6 @@ end
 let offset_none = (v(VREFBUF) - v(VREF)) * 1e3
 set offset_none_text = "$&offset_none"
 echo "offset_no_load_mv = $&offset_none"
-if v(scope) > 0.5
-  alter iload dc = 10u
-  op
-  let offset_full = (v(VREFBUF) - v(VREF)) * 1e3
-  echo "offset_full_load_mv = $&offset_full"
-  let worst_offset = abs(offset_full)
-  if abs($offset_none_text) > worst_offset
-    let worst_offset = abs($offset_none_text)
-  end
-  echo "buffer_offset_mv = $&worst_offset"
-  quit 0
-end
 * capacitance from VREF to the nodes of the input stack, overlap included
 let cap_n1 = abs(@m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgd]) + @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgdo]
 let cap_tail = abs(@m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgso]
@@ -74,6 +62,27 @@ echo "vref_cap_tail_ff = $&cap_ff"
 set cap_tail_text = "$&cap_tail"
 let vref_now = v(VREF)
 set vref_text = "$&vref_now"
+
+* full load, the offsets and, for mismatch samples, nothing more
+alter iload dc = 10u
+op
+if i(vibias) < bias_floor
+  echo "core at zero current at full load, no figure"
+  quit 1
+end
+let offset_full = (v(VREFBUF) - v(VREF)) * 1e3
+echo "offset_full_load_mv = $&offset_full"
+let regulation = abs(offset_full - $offset_none_text)
+echo "load_regulation_mv = $&regulation"
+let worst_offset = abs(offset_full)
+if abs($offset_none_text) > worst_offset
+  let worst_offset = abs($offset_none_text)
+end
+echo "buffer_offset_mv = $&worst_offset"
+if v(scope) > 0.5
+  quit 0
+end
+alter iload dc = 0
 
 * whole capacitance on VREF, from a current into it at 100 Hz
 alter vvdd acmag = 0
@@ -137,19 +146,6 @@ foreach load 0 10u
   end
 end
 echo "buffer_pm_deg = $worst_margin"
-
-* full load
-alter iload dc = 10u
-op
-let offset_full = (v(VREFBUF) - v(VREF)) * 1e3
-echo "offset_full_load_mv = $&offset_full"
-let regulation = abs(offset_full - $offset_none_text)
-echo "load_regulation_mv = $&regulation"
-let worst_offset = abs(offset_full)
-if abs($offset_none_text) > worst_offset
-  let worst_offset = abs($offset_none_text)
-end
-echo "buffer_offset_mv = $&worst_offset"
 alter iload dc = 0
 alter vvdd acmag = 1
 
@@ -162,6 +158,10 @@ echo "vrefbuf_noise_lf_uv = $&noise_uv"
 * drift of those nodes from -40 to 85 C, as a share of VREF through the capacitive divider
 option temp = -40
 op
+if i(vibias) < bias_floor
+  echo "core at zero current at -40 C, no drift figure"
+  quit 1
+end
 let cold_n1 = v(xbuffer.n1)
 set cold_n1_text = "$&cold_n1"
 let cold_tail = v(xbuffer.tail)
@@ -170,6 +170,10 @@ let cold_charge = @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[qg]
 set cold_charge_text = "$&cold_charge"
 option temp = 85
 op
+if i(vibias) < bias_floor
+  echo "core at zero current at 85 C, no drift figure"
+  quit 1
+end
 let shift_n1 = $cap_n1_text * (v(xbuffer.n1) - $cold_n1_text) / $vref_cap_text / $vref_text * 100
 echo "vref_drift_n1_pct = $&shift_n1"
 let shift_tail = $cap_tail_text * (v(xbuffer.tail) - $cold_tail_text) / $vref_cap_text / $vref_text * 100
