@@ -654,6 +654,12 @@ Standard-threshold mirror at ss_cold
 Cascode in triode at ff_hot
    With an lvt follower, g sat only 0.09 V above the cascode's source at ff_hot, so XMC2 ran in triode and the output resistance at g fell to about 0.4 Gohm. The offset reached 2.2 mV and the load regulation 0.76 mV in the low-power range. The follower is now a standard-threshold device, which lifts g by about 0.15 V, and the offset at ff_hot is 1.57 mV.
 
+Slow recovery from the kick
+   With 4.6 pF on g and 21 pull-down units, VREFBUF came back within 0.05 % of its value 53 to 61 us (low-power) and 15 to 17 us (fast) after 1 pF at 0 V was switched onto it, against 50 and 12 us (events bench, extracted core). The recovery is set by the loop's crossover and the follower's transconductance. g now carries 2.9 pF and the pull-down has 35 units, which gives 38.2 and 11.1 us at worst (CI run).
+
+False states in the trim search with BUFEN high
+   A fresh operating point at -27.5 C at tt landed on a state with 670 nA of IBIAS, six times its bias, with the buffer's master at 73 mV and VREFBUF at 0 V. The sweep that replaced the separate points then found a state of 2.1 uA at -15 C at ss_cold. The trim procedure now sweeps temperature from the hot end, each point from the one before, holds every solution to a window of IBIAS (20 to 300 nA low-power, 20 nA to 1.2 uA fast), and solves a point that fails it again on its own.
+
 Start-up time
 -------------
 
