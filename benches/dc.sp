@@ -3,9 +3,10 @@ bight-vref dc: operating point, line regulation, range step and ptat match
 .include $ROOT/benches/harness.spice
 xdut VDD 0 RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS BUFEN VREFBUF bight_vref
 vvdd VDD 0 {vdd}
-* more iterations per sweep point, so that each point starts from the last one; at ss_cold a restart
-* with gmin stepping can land the pA nodes of the halver and the latch on a false solution
-.option gmin=1e-15 itl2=500
+* the sweep keeps the default itl2. newton does not converge from one supply point to the next even
+* in 1000 iterations at ss_cold, so every point falls back to a fresh solution, and a higher limit
+* only delays that
+.option gmin=1e-15
 * every device current is saved, because the extraction renumbers the halver and MP6 devices;
 * scripts/halver_share.tcl finds them by their nets after the run
 .option savecurrents

@@ -138,8 +138,10 @@ class Ngspice:
 
 
 def bench_deck(header, netlist, top):
+    # direct newton reaches the low-power operating point in about 150 iterations; at the default
+    # limit of 100 each op falls back to gmin stepping, which takes about 1300
     lines = ["* trim search bench", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"',
-             ".option num_threads=1 gmin=1e-15", "",
+             ".option num_threads=1 gmin=1e-15 itl1=300", "",
              "vsupply VDD 0 {vdd}", "vground VSS 0 0",
              "vrange range_drive 0 0", "rrange range_drive RANGE 1k"]
     for bit in reversed(range(BITS)):
