@@ -11,9 +11,9 @@ LAYOUT := build/layout/bight_vref_core.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist layout extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
+.PHONY: all schematics netlist layout lef extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
 
-all: netlist layout extracted model
+all: netlist layout lef extracted model
 
 # the core cells are typed out from their device lists and committed, while vref_buffer is drawn by hand
 schematics: $(TYPED_CELLS:%=xschem/%.sch)
@@ -67,6 +67,16 @@ model: build/bight_vref.osdi
 build/bight_vref.osdi: model/bight_vref.va
 	@mkdir -p build
 	openvaf $< -o $@
+
+# LEF abstract of each drawn cell for placement with OpenROAD: pins on their own metal, the rest obstructions
+DRAWN_CELLS := bight_vref_core
+lef: $(DRAWN_CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/layout/%.gds build/netlist/%.spice scripts/lef.tcl
+	@mkdir -p build/lef
+	CELL=$* GDS=$< NETLIST=build/netlist/$*.spice LEF=$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl < /dev/null > build/lef/$*.log 2>&1
+	@grep -q "^pins" build/lef/$*.log && test -s $@ || { rm -f $@; tail -5 build/lef/$*.log >&2; exit 1; }
 
 # magic reads an old cell of the same name before drawing, so the folder starts empty
 $(LAYOUT): layout/*.tcl
@@ -137,7 +147,7 @@ plots: netlist layout extracted model
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist layout extracted model
+signoff: netlist layout lef extracted model
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
