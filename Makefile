@@ -8,6 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_NETLISTS := $(CORE_CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bight_vref_core.gds
+BUFFER_LAYOUT := build/layout/vref_buffer.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
@@ -36,7 +37,7 @@ build/netlist/%_wired.spice: build/netlist/%.spice spice/%_wires.spice
 	    { print } \
 	    END { exit placed != 1 }' $< > $@ || { rm -f $@; echo "no subcircuit $* in $<" >&2; exit 1; }
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(BUFFER_LAYOUT)
 
 # Magic's extraction of the core, with the fingers of each transistor merged for the benches
 extracted: build/extracted/bight_vref_core_merged.spice
@@ -73,6 +74,12 @@ $(LAYOUT): layout/*.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bight_vref_core.tcl < /dev/null > magic.log 2>&1
 	@grep -q "^extent" build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
+
+# the buffer is drawn in a folder of its own after the core, whose rule empties build/layout
+$(BUFFER_LAYOUT): layout/draw.tcl layout/vref_buffer.tcl build/netlist/vref_buffer.spice | $(LAYOUT)
+	rm -rf build/layout/vref_buffer && mkdir -p build/layout/vref_buffer
+	cd build/layout/vref_buffer && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/vref_buffer.tcl < /dev/null > magic.log 2>&1
+	@grep -q "^extent" build/layout/vref_buffer/magic.log && test -s $@ || { tail -20 build/layout/vref_buffer/magic.log >&2; exit 1; }
 
 # xschem exits 1 without a netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym

@@ -1,0 +1,811 @@
+# drawing procedures for the blocks of bight-vref, sourced by a floorplan script that magic runs
+# from build/layout; lengths are in um
+
+namespace eval draw {
+    variable grid 0.005
+    variable unit_gap 0.34
+    variable row_gap 0.5
+    variable ring_margin 0.35
+    variable thick_margin 0.5
+    variable ring_width 0.17
+    variable well_margin 0.18
+    variable track_pitch 0.5
+    variable track_width 0.26
+    variable riser_width 0.14
+    variable channel_margin 0.55
+    variable spine_width 0.3
+    variable spine_space 0.3
+    variable geometry
+    array set geometry {}
+    variable generated
+    array set generated {}
+    variable devices {}
+    variable capacitors {}
+    variable ports {}
+    variable terminals {}
+    variable extra_points {}
+}
+
+# netlist
+
+proc draw::join_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+" && $lines ne {}} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# devices of one subcircuit: MOS with {drain gate source bulk}, MIMs with {top bottom}
+proc draw::read_subckt {file cell} {
+    variable devices
+    variable capacitors
+    variable ports
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set devices {}
+    set capacitors {}
+    set ports {}
+    set inside 0
+    foreach line [join_lines $text] {
+        # quoted values hold spaces
+        set words [regexp -all -inline {[^\s=]+='[^']*'|\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $cell]}]
+            if {$inside} { set ports [lrange $words 2 end] }
+            continue
+        }
+        if {!$inside} { continue }
+        if {[string match .ends* $first]} { break }
+        if {[string index $first 0] ne "x"} { continue }
+        set values {}
+        set plain {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set values [string tolower $key] [string trim $value ']
+            } else {
+                lappend plain $word
+            }
+        }
+        set model [lindex $plain end]
+        regsub {^sky130_fd_pr__} $model {} model
+        set nets [lrange $plain 0 end-1]
+        set name [lindex $words 0]
+        if {[string match cap_mim* $model]} {
+            lappend capacitors [dict create name $name model $model w [dict get $values w] \
+                l [dict get $values l] nets $nets]
+            continue
+        }
+        if {[llength $nets] != 4} { error "$name: [llength $nets] nets" }
+        set fingers [expr {[dict exists $values nf] ? [dict get $values nf] : 1}]
+        lappend devices $name [dict create name $name model $model w [dict get $values w] \
+            l [dict get $values l] nf $fingers nets $nets]
+    }
+    if {$ports eq {}} { error "no subcircuit $cell in $file" }
+    return [dict size $devices]
+}
+
+proc draw::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} { error "no device $name in the netlist" }
+    return [dict get $devices $name]
+}
+
+proc draw::kind {model} {
+    if {[string match pfet* $model]} { return p }
+    if {[regexp {03v3|05v0|g5v0} $model]} { return mv }
+    return n
+}
+
+proc draw::bulk_of {kind} {
+    return [expr {$kind eq "p" ? "VDD" : "VSS"}]
+}
+
+# units
+# a unit is one finger as a record {name model w l nets}; the widths of a device's units add up to its W
+
+proc draw::units {name {count {}}} {
+    set record [device $name]
+    if {$count eq {}} { set count [dict get $record nf] }
+    lassign [dict get $record nets] drain gate source
+    set width [expr {[dict get $record w] / double($count)}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [dict create name ${name}_$index model [dict get $record model] \
+            w $width l [dict get $record l] nets [list $drain $gate $source]]
+    }
+    return $result
+}
+
+proc draw::unit {name {count {}}} {
+    return [lindex [units $name $count] 0]
+}
+
+# a dummy has every terminal on its bulk, so LVS drops it; its length may be shorter than the
+# device it flanks, to keep long arrays short
+proc draw::dummy {like {length {}}} {
+    variable dummy_count
+    incr dummy_count
+    if {$length eq {}} { set length [dict get $like l] }
+    set bulk [bulk_of [kind [dict get $like model]]]
+    return [dict create name DUMMY$dummy_count model [dict get $like model] w [dict get $like w] \
+        l $length nets [list $bulk $bulk $bulk]]
+}
+set draw::dummy_count 0
+
+proc draw::with_dummies {units {length {}}} {
+    return [concat [list [dummy [lindex $units 0] $length]] $units [list [dummy [lindex $units end] $length]]]
+}
+
+# common centroid: the halves of a and b in the order a b b a, repeated
+proc draw::abba {a b} {
+    set order {}
+    foreach {a1 a2} $a {b1 b2} $b {
+        lappend order $a1 $b1 $b2 $a2
+    }
+    return [lmap unit $order {expr {$unit eq {} ? [continue] : $unit}}]
+}
+
+# magic helpers
+
+proc draw::um {value} {
+    return [format %.3fum $value]
+}
+
+proc draw::on_grid {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um [on_grid $x1]] [um [on_grid $y1]] [um [on_grid $x2]] [um [on_grid $y2]]
+    paint $layer
+}
+
+proc draw::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 with the extra metal that the rules ask for on two opposite sides
+proc draw::via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+
+proc draw::via2 {x y} {
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    square via2 $x $y 0.32
+}
+
+proc draw::via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    square via3 $x $y 0.4
+}
+
+# li to metal2 on a tap
+proc draw::tap_via {x y} {
+    square viali $x $y 0.17
+    via1 $x $y
+}
+
+proc draw::strap {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {abs($y2 - $y1) < abs($x2 - $x1)} {
+        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+    } else {
+        rect $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    }
+}
+
+proc draw::port_label {net index x y layer} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.1}]] [um $y]
+    label $net c $layer
+    port $net make $index
+}
+
+# generated cells
+
+# shapes of a generated cell in um about its origin: diffusion contacts, gate contacts,
+# the extent without wells and the extent of every shape
+proc draw::read_geometry {cell} {
+    variable geometry
+    if {[info exists geometry($cell)]} { return $geometry($cell) }
+    writeall force $cell
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    set layer ""
+    set stripes {}
+    set gates {}
+    set body {1e9 1e9 -1e9 -1e9}
+    set extent {1e9 1e9 -1e9 -1e9}
+    set fixed {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set fixed [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
+            continue
+        }
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} { continue }
+        lassign [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}] x1 y1 x2 y2
+        if {$layer eq "checkpaint"} { continue }
+        set extent [grow $extent $x1 $y1 $x2 $y2]
+        if {$layer ni {nwell pwell dnwell}} { set body [grow $body $x1 $y1 $x2 $y2] }
+        switch -- $layer {
+            ndiffc - pdiffc - mvndiffc - mvpdiffc {
+                lappend stripes [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+            }
+            polycont {
+                lappend gates [list $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+    if {$fixed eq {}} { set fixed $extent }
+    set result [dict create stripes [lsort -real -index 0 $stripes] gates [lsort -real -index 0 $gates] \
+        body $body extent $extent fixed $fixed]
+    set geometry($cell) $result
+    return $result
+}
+
+proc draw::grow {box x1 y1 x2 y2} {
+    lassign $box bx1 by1 bx2 by2
+    return [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+}
+
+# the gate contacts face the channel the unit is wired to: up (top) or down (bottom)
+proc draw::unit_parameters {record facing} {
+    set contacts [expr {$facing eq "up" ? {topc 1 botc 0 viagt 100 viagb 0} : {topc 0 botc 1 viagt 0 viagb 100}}]
+    return [list w [dict get $record w] l [dict get $record l] nf 1 guard 0 {*}$contacts]
+}
+
+proc draw::device_cell {model parameters} {
+    variable generated
+    set key [list $model $parameters]
+    if {![info exists generated($key)]} {
+        box [um 0] [um 0] [um 0] [um 0]
+        magic::gencell sky130::sky130_fd_pr__$model probe {*}$parameters
+        set cell [instance list celldef probe]
+        select cell probe
+        delete
+        set generated($key) $cell
+    }
+    return $generated($key)
+}
+
+proc draw::unit_shape {record facing} {
+    set parameters [unit_parameters $record $facing]
+    return [read_geometry [device_cell [dict get $record model] $parameters]]
+}
+
+proc draw::unit_size {record facing} {
+    lassign [dict get [unit_shape $record $facing] body] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# place a generated cell with its body's lower left corner at x y; return its origin
+proc draw::generate {name model parameters x y} {
+    set shape [read_geometry [device_cell $model $parameters]]
+    lassign [dict get $shape body] bx1 by1
+    lassign [dict get $shape extent] ex1 ey1
+    lassign [dict get $shape fixed] fx1 fy1
+    set origin_x [on_grid [expr {$x - $bx1}]]
+    set origin_y [on_grid [expr {$y - $by1}]]
+    box [um [expr {$origin_x + $fx1}]] [um [expr {$origin_y + $fy1}]] [um [expr {$origin_x + $fx1}]] [um [expr {$origin_y + $fy1}]]
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
+    select cell $name
+    lassign [lmap value [box values] {expr {$value * 0.005}}] sx1 sy1
+    select clear
+    if {abs($sx1 - $origin_x - $ex1) > 0.003 || abs($sy1 - $origin_y - $ey1) > 0.003} {
+        error "$name placed at $sx1 $sy1, not at [expr {$origin_x + $ex1}] [expr {$origin_y + $ey1}]"
+    }
+    return [list $shape $origin_x $origin_y]
+}
+
+# terminals
+# each terminal is {net x y facing}: a via1 on the unit's metal1 that a metal2 riser joins
+# to the net's track in the channel that the unit faces
+
+proc draw::add_terminal {net x y facing} {
+    variable terminals
+    lappend terminals [list $net $x $y $facing]
+}
+
+# one unit with its body's lower left corner at x y; the left stripe is the source unless flipped
+proc draw::place_unit {record facing x y {flip 0}} {
+    set parameters [unit_parameters $record $facing]
+    lassign [generate [dict get $record name] [dict get $record model] $parameters $x $y] shape ox oy
+    lassign [dict get $record nets] drain gate source
+    set stripes [dict get $shape stripes]
+    set gates [dict get $shape gates]
+    if {[llength $stripes] != 2 || [llength $gates] != 1} {
+        error "[dict get $record name]: [llength $stripes] stripes and [llength $gates] gate contacts"
+    }
+    set nets [expr {$flip ? [list $drain $source] : [list $source $drain]}]
+    foreach stripe $stripes net $nets {
+        lassign $stripe sx sy1 sy2
+        set px [expr {$ox + $sx}]
+        set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
+        via1 $px $py
+        add_terminal $net $px $py $facing
+    }
+    lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+    set px [expr {$ox + ($gx1 + $gx2) / 2.0}]
+    set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
+    via1 $px $py
+    add_terminal $gate $px $py $facing
+    lassign [dict get $shape body] bx1 by1 bx2 by2
+    return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
+}
+
+proc draw::row_width {records facing} {
+    variable unit_gap
+    set total 0
+    foreach record $records {
+        set total [expr {$total + [lindex [unit_size $record $facing] 0] + $unit_gap}]
+    }
+    return [expr {max(0, $total - $unit_gap)}]
+}
+
+proc draw::row_height {records facing} {
+    set height 0
+    foreach record $records {
+        set height [expr {max($height, [lindex [unit_size $record $facing] 1])}]
+    }
+    return $height
+}
+
+# an abutted row from x, with the units' backs on the line back: below it for a row facing down,
+# above it for one facing up; neighbours that share a net share a side
+proc draw::place_row {records facing x back} {
+    variable unit_gap
+    set box {1e9 1e9 -1e9 -1e9}
+    set previous {}
+    foreach record $records {
+        lassign [unit_size $record $facing] width height
+        set y [expr {$facing eq "up" ? $back : $back - $height}]
+        lassign [dict get $record nets] drain gate source
+        set flip [expr {$previous ne {} && $previous eq $drain && $drain ne $source}]
+        lassign [place_unit $record $facing $x $y $flip] x1 y1 x2 y2
+        set previous [expr {$flip ? $source : $drain}]
+        set box [grow $box $x1 $y1 $x2 $y2]
+        set x [expr {$x2 + $unit_gap}]
+    }
+    return $box
+}
+
+# tap rings
+# contact lines on the four sides, diffusion and li at the corners; the corners facing the
+# channels carry the taps to the bulk's tracks
+
+proc draw::tap_ring {kind x1 y1 x2 y2} {
+    variable ring_width
+    variable well_margin
+    set contact [dict get {n psubdiffcont mv mvpsubdiffcont p nsubdiffcont} $kind]
+    set diffusion [dict get {n psubdiff mv mvpsubdiff p nsubdiff} $kind]
+    set w $ring_width
+    rect $contact [expr {$x1 + 0.40}] $y1 [expr {$x2 - 0.40}] [expr {$y1 + $w}]
+    rect $contact [expr {$x1 + 0.40}] [expr {$y2 - $w}] [expr {$x2 - 0.40}] $y2
+    rect $contact $x1 [expr {$y1 + 0.40}] [expr {$x1 + $w}] [expr {$y2 - 0.40}]
+    rect $contact [expr {$x2 - $w}] [expr {$y1 + 0.40}] $x2 [expr {$y2 - 0.40}]
+    foreach {cx cy} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        set sx [expr {$cx == $x1 ? 1 : -1}]
+        set sy [expr {$cy == $y1 ? 1 : -1}]
+        foreach layer [list $diffusion locali] {
+            rect $layer $cx $cy [expr {$cx + $sx * 0.40}] [expr {$cy + $sy * $w}]
+            rect $layer $cx $cy [expr {$cx + $sx * $w}] [expr {$cy + $sy * 0.40}]
+        }
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]
+    }
+    set bulk [bulk_of $kind]
+    set tx [expr {$x2 - $w / 2.0}]
+    foreach {ty facing} [list [expr {$y1 + $w / 2.0}] down [expr {$y2 - $w / 2.0}] up] {
+        tap_via $tx $ty
+        add_terminal $bulk $tx $ty $facing
+    }
+}
+
+# groups and bands
+# a group is one kind of device in a row facing down under a row facing up, back to back, in one
+# tap ring (and one n-well); a band is groups side by side, with a channel of tracks above and below
+
+proc draw::group_kind {group} {
+    set kinds [lsort -unique [lmap record [concat [dict get $group down] [dict get $group up]] {kind [dict get $record model]}]]
+    if {[llength $kinds] != 1} { error "a group of more than one kind: $kinds" }
+    return [lindex $kinds 0]
+}
+
+proc draw::group {down up} {
+    return [dict create down $down up $up]
+}
+
+proc draw::group_margin {kind} {
+    variable ring_margin
+    variable thick_margin
+    return [expr {$kind eq "mv" ? $thick_margin : $ring_margin}]
+}
+
+# extent of a group's ring about its backs' line
+proc draw::group_size {group} {
+    variable row_gap
+    variable ring_width
+    set kind [group_kind $group]
+    set edge [expr {[group_margin $kind] + $ring_width}]
+    set width [expr {max([row_width [dict get $group down] down], [row_width [dict get $group up] up]) + 2 * $edge}]
+    set below [expr {[row_height [dict get $group down] down] + $row_gap / 2.0 + $edge}]
+    set above [expr {[row_height [dict get $group up] up] + $row_gap / 2.0 + $edge}]
+    return [list $width $below $above]
+}
+
+proc draw::band_gap {left right} {
+    set kinds [lsort [list $left $right]]
+    if {"mv" in $kinds && $left ne $right} { return 2.0 }
+    if {"p" in $kinds && $left ne $right} { return 1.2 }
+    return 0.4
+}
+
+# the extent of a band whose backs' line is at y = 0
+proc draw::band_size {groups} {
+    set width 0
+    set below 0
+    set above 0
+    set previous {}
+    foreach group $groups {
+        lassign [group_size $group] gw gb ga
+        set kind [group_kind $group]
+        if {$previous ne {}} { set width [expr {$width + [band_gap $previous $kind]}] }
+        set width [expr {$width + $gw}]
+        set below [expr {max($below, $gb)}]
+        set above [expr {max($above, $ga)}]
+        set previous $kind
+    }
+    return [list $width $below $above]
+}
+
+proc draw::place_band {groups x middle} {
+    variable row_gap
+    variable ring_width
+    set previous {}
+    set bottom 1e9
+    set top -1e9
+    foreach group $groups {
+        set kind [group_kind $group]
+        if {$previous ne {}} { set x [expr {$x + [band_gap $previous $kind]}] }
+        lassign [group_size $group] gw gb ga
+        set edge [expr {[group_margin $kind] + $ring_width}]
+        set inner [expr {$x + $edge}]
+        place_row [dict get $group down] down $inner [expr {$middle - $row_gap / 2.0}]
+        place_row [dict get $group up] up $inner [expr {$middle + $row_gap / 2.0}]
+        tap_ring $kind $x [expr {$middle - $gb}] [expr {$x + $gw}] [expr {$middle + $ga}]
+        set bottom [expr {min($bottom, $middle - $gb)}]
+        set top [expr {max($top, $middle + $ga)}]
+        set x [expr {$x + $gw}]
+        set previous $kind
+    }
+    return [list $x $bottom $top]
+}
+
+# channels
+# a channel holds the tracks of the band below in its lower half and those of the band above in
+# its upper half, so risers from the two sides never meet; a net with tracks in both halves, in
+# more than one channel or at a port is joined on a metal2 spine right of the bands
+
+# nets of the terminals between y1 and y2 that face into a channel, in order from the left,
+# with the first nets of order ahead of them
+proc draw::channel_nets {y1 y2 facing order} {
+    variable terminals
+    set nets {}
+    foreach terminal [lsort -real -index 1 $terminals] {
+        lassign $terminal net x y side
+        if {$side eq $facing && $y > $y1 && $y < $y2 && $net ni $nets} { lappend nets $net }
+    }
+    set first [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
+    return [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+}
+
+proc draw::channel_height {lower upper} {
+    variable track_pitch
+    variable channel_margin
+    set count [expr {[llength $lower] + [llength $upper]}]
+    return [expr {2 * $channel_margin + max(0, $count - 1) * $track_pitch + 0.2}]
+}
+
+# tracks {net y x1 x2 terminals} for the terminals of one half; risers and their vias are drawn here
+proc draw::channel_tracks {nets facing edge region_low region_high} {
+    variable terminals
+    variable track_pitch
+    variable channel_margin
+    variable riser_width
+    set step [expr {$facing eq "up" ? $track_pitch : -$track_pitch}]
+    set start [expr {$facing eq "up" ? $edge + $channel_margin : $edge - $channel_margin}]
+    set tracks {}
+    set index 0
+    foreach net $nets {
+        set ty [expr {$start + $index * $step}]
+        set xs {}
+        foreach terminal $terminals {
+            lassign $terminal tnet tx tyy side
+            if {$tnet ne $net || $side ne $facing || $tyy <= $region_low || $tyy >= $region_high} { continue }
+            set half [expr {$riser_width / 2.0}]
+            rect metal2 [expr {$tx - $half}] $tyy [expr {$tx + $half}] $ty
+            via1 $tx $ty
+            lappend xs $tx
+        }
+        set xs [lsort -real $xs]
+        foreach left [lrange $xs 0 end-1] next [lrange $xs 1 end] {
+            if {$next - $left < 0.7} { rect metal2 $left [expr {$ty - 0.16}] $next [expr {$ty + 0.16}] }
+        }
+        lappend tracks [list $net $ty [lindex $xs 0] [lindex $xs end]]
+        incr index
+    }
+    return $tracks
+}
+
+# spines
+# slots left to right; a net in fixed gets its slots in that order, the others share slots where
+# their spans do not overlap
+
+proc draw::spine_width {widths net} {
+    variable spine_width
+    return [expr {[dict exists $widths $net] ? [dict get $widths $net] : $spine_width}]
+}
+
+proc draw::spine_slots {spans fixed x0 {trailing {}} {widths {}}} {
+    variable spine_space
+    set lanes {}
+    foreach net $fixed {
+        lappend lanes [list 0 [list $net]]
+    }
+    set free {}
+    foreach net [lsort [dict keys $spans]] {
+        if {$net in $fixed || $net in $trailing} { continue }
+        lappend free [list $net {*}[dict get $spans $net]]
+    }
+    set shared {}
+    foreach span [lsort -real -index 1 $free] {
+        lassign $span net low high
+        set placed 0
+        for {set index 0} {$index < [llength $shared]} {incr index} {
+            lassign [lindex $shared $index] reach names
+            if {$low > $reach + 1.0} {
+                lset shared $index [list $high [concat $names [list $net]]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend shared [list $high [list $net]] }
+    }
+    lappend lanes {*}$shared
+    foreach net $trailing {
+        lappend lanes [list 0 [list $net]]
+    }
+    set slots {}
+    set x $x0
+    set previous 0
+    foreach lane $lanes {
+        set names [lindex $lane 1]
+        set width [tcl::mathfunc::max {*}[lmap net $names {spine_width $widths $net}]]
+        if {$slots ne {}} { set x [expr {$x + $previous / 2.0 + $spine_space + $width / 2.0}] }
+        lappend slots [list $x $names]
+        set previous $width
+    }
+    return [list $slots [expr {$x + $previous / 2.0}]]
+}
+
+# x of the spines of a net
+proc draw::spine_places {slots net} {
+    set places {}
+    foreach slot $slots {
+        if {$net in [lindex $slot 1]} { lappend places [lindex $slot 0] }
+    }
+    return $places
+}
+
+# stack of bands
+# bands from the bottom up, each a list of groups, with a channel under the first band, between
+# every two and over the last; order puts nets first in a half, to shield a quiet net with ground
+
+proc draw::row_nets {group side} {
+    set nets {}
+    foreach record [dict get $group $side] {
+        foreach net [dict get $record nets] {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    set bulk [bulk_of [group_kind $group]]
+    if {$bulk ni $nets} { lappend nets $bulk }
+    return $nets
+}
+
+proc draw::side_nets {groups side order} {
+    set nets {}
+    foreach group $groups {
+        foreach net [row_nets $group $side] {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    set first [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
+    return [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+}
+
+# returns the tracks and the extent {x1 y1 x2 y2} of the bands and channels
+proc draw::stack {bands x y {order {}}} {
+    set count [llength $bands]
+    set halves {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set lower [expr {$index > 0 ? [side_nets [lindex $bands $index-1] up $order] : {}}]
+        set upper [expr {$index < $count ? [side_nets [lindex $bands $index] down $order] : {}}]
+        lappend halves [list $lower $upper]
+    }
+
+    # bands, each over its channel
+    set bottom $y
+    set right $x
+    set extents {}
+    set channel_edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $halves $index] lower upper
+        set channel_top [expr {$y + [channel_height $lower $upper]}]
+        lassign [band_size [lindex $bands $index]] width below above
+        set middle [expr {$channel_top + $below}]
+        lassign [place_band [lindex $bands $index] $x $middle] band_right band_bottom band_top
+        lappend channel_edges [list $y $band_bottom]
+        lappend extents [list $band_bottom $band_top]
+        set right [expr {max($right, $band_right)}]
+        set y $band_top
+    }
+    lassign [lindex $halves $count] lower upper
+    set top [expr {$y + [channel_height $lower $upper]}]
+    lappend channel_edges [list $y $top]
+
+    # tracks of each channel
+    set tracks {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lassign [lindex $halves $index] lower upper
+        lassign [lindex $channel_edges $index] low high
+        if {$index > 0} {
+            lassign [lindex $extents $index-1] band_low band_high
+            lappend tracks {*}[channel_tracks $lower up $low $band_low $band_high]
+        }
+        if {$index < $count} {
+            lassign [lindex $extents $index] band_low band_high
+            lappend tracks {*}[channel_tracks $upper down $high $band_low $band_high]
+        }
+    }
+    return [list $tracks [list $x $bottom $right $top]]
+}
+
+# spans of the nets that need a spine
+proc draw::spine_spans {tracks always} {
+    set count {}
+    set spans {}
+    foreach track $tracks {
+        lassign $track net ty
+        dict incr count $net
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+        } else {
+            dict set spans $net [list $ty $ty]
+        }
+    }
+    dict for {net number} $count {
+        if {$number < 2 && $net ni $always} { dict unset spans $net }
+    }
+    return $spans
+}
+
+# extend a net's span to a point that is joined to its spine outside the tracks
+proc draw::reach {spans net y} {
+    if {![dict exists $spans $net]} { return [dict set spans $net [list $y $y]] }
+    lassign [dict get $spans $net] low high
+    return [dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]]
+}
+
+# metal1 tracks out to their spines, and the spines with a via1 at every track
+proc draw::draw_spines {tracks slots spans {widths {}}} {
+    variable track_width
+    variable spine_width
+    foreach track $tracks {
+        lassign $track net ty x1 x2
+        set places [spine_places $slots $net]
+        if {$places ne {}} { set x2 [tcl::mathfunc::max {*}$places] }
+        if {$x1 eq {}} { error "track of $net with no terminal" }
+        if {$x1 == $x2 && $places eq {}} { error "net $net has one terminal" }
+        rect metal1 [expr {$x1 - 0.13}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.13}] [expr {$ty + $track_width / 2}]
+        foreach place $places { via1 $place $ty }
+    }
+    foreach slot $slots {
+        lassign $slot x nets
+        foreach net $nets {
+            if {![dict exists $spans $net]} { continue }
+            lassign [dict get $spans $net] low high
+            set width [spine_width $widths $net]
+            rect metal2 [expr {$x - $width / 2}] [expr {$low - 0.16}] [expr {$x + $width / 2}] [expr {$high + 0.16}]
+        }
+    }
+}
+
+# MIM arrays
+# one generated array of equal capacitors; the bottom plates are merged on metal3 and the top
+# plates joined on a metal4 bar over the array, clear of the bottom plates' metal4 stubs
+
+proc draw::mim_array {name width length columns rows x y} {
+    set parameters [list w $width l $length nx $columns ny $rows]
+    set cell [device_cell cap_mim_m3_1 $parameters]
+    read_geometry $cell
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    lassign [generate $name cap_mim_m3_1 $parameters $x $y] shape ox oy
+    set layer ""
+    set sheet {1e9 1e9 -1e9 -1e9}
+    set plates {}
+    set stub_top -1e9
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} { continue }
+        lassign [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}] x1 y1 x2 y2
+        set x1 [expr {$ox + $x1}]; set x2 [expr {$ox + $x2}]
+        set y1 [expr {$oy + $y1}]; set y2 [expr {$oy + $y2}]
+        switch -- $layer {
+            metal3 { set sheet [grow $sheet $x1 $y1 $x2 $y2] }
+            mimcapcontact { lappend plates [list $x1 $y1 $x2 $y2] }
+            metal4 { set stub_top [expr {max($stub_top, $y2)}] }
+        }
+    }
+    lassign $sheet sx1 sy1 sx2 sy2
+    rect metal3 $sx1 $sy1 $sx2 $sy2
+    # the top plates' via3 and via2 go on this bar, so it keeps the capacitors' distance to metal3
+    set bar_low [expr {$stub_top + 1.0}]
+    set bar_high [expr {$bar_low + 0.5}]
+    set plate_top [tcl::mathfunc::max {*}[lmap plate $plates {lindex $plate 3}]]
+    set bar_left 1e9
+    set bar_right -1e9
+    foreach plate $plates {
+        lassign $plate x1 y1 x2 y2
+        if {$y2 < $plate_top - 0.01} { continue }
+        set cx [expr {($x1 + $x2) / 2.0}]
+        rect metal4 [expr {$cx - 0.5}] [expr {$y2 - 1.0}] [expr {$cx + 0.5}] $bar_high
+        set bar_left [expr {min($bar_left, $cx - 0.5)}]
+        set bar_right [expr {max($bar_right, $cx + 0.5)}]
+    }
+    rect metal4 $bar_left $bar_low $bar_right $bar_high
+    return [dict create sheet $sheet bar [list $bar_left $bar_low $bar_right $bar_high]]
+}
+
+# top plates down to a metal2 spine at x
+proc draw::mim_top_to {array x} {
+    lassign [dict get $array bar] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect metal4 [expr {min($x1, $x - 0.25)}] $y1 [expr {max($x2, $x + 0.25)}] $y2
+    via3 $x $y
+    via2 $x $y
+    return $y
+}
+
+# bottom plates down to a metal2 spine at x, through a metal3 tongue under the array
+proc draw::mim_bottom_to {array x} {
+    lassign [dict get $array sheet] x1 y1 x2 y2
+    set y [expr {$y1 - 0.7}]
+    set join [expr {min(max($x, $x1 + 0.3), $x2 - 0.3)}]
+    rect metal3 [expr {$join - 0.3}] [expr {$y - 0.3}] [expr {$join + 0.3}] $y1
+    rect metal3 [expr {min($x, $join) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $join) + 0.3}] [expr {$y + 0.3}]
+    via2 $x $y
+    return $y
+}

@@ -1,0 +1,95 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vref_buffer.tcl
+# run from an empty folder, where the generated device cells are written; the GDS goes to build/layout
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout draw.tcl]
+
+draw::read_subckt [file join $root build netlist vref_buffer.spice] vref_buffer
+
+load vref_buffer -force
+tech unlock *
+drc off
+
+# nb mirror
+# XMQ2's 17 fingers around the four small copies, in four rows between short dummies
+set fingers [draw::units XMQ2]
+proc nb_row {units} {
+    return [draw::with_dummies $units 1]
+}
+set nb1 [nb_row [lrange $fingers 0 5]]
+set nb2 [nb_row [concat [lrange $fingers 6 7] [draw::units XMT1] [draw::units XB4] [lrange $fingers 8 9]]]
+set nb3 [nb_row [concat [lrange $fingers 10 11] [draw::units XMQ] [draw::units XMT2] [lrange $fingers 12 13]]]
+set nb4 [nb_row [lrange $fingers 14 16]]
+
+# logic and switches
+set switches {}
+foreach name {XE1 XE3 XE4 XE7 XB5 XMT3 XMV2 XMO XMG XMV} {
+    lappend switches {*}[draw::units $name]
+}
+
+# pmos, all in one n-well
+set mirror [draw::with_dummies [concat [draw::units XM3] [draw::units XM4]] 1]
+set pmos_down [concat $mirror [draw::units XM5] [draw::units XE2]]
+set pmos_up {}
+foreach name {XB1 XB2 XB6 XMH XE5 XE6 XE8 XB3 XB7} {
+    lappend pmos_up {*}[draw::units $name]
+}
+
+# cascodes, follower and the vc capacitor
+set cascodes [draw::with_dummies [concat [draw::units XMC1] [draw::units XMC2]]]
+set tall [concat [draw::units XCV] $cascodes [draw::units XMF 2]]
+
+# input pair, thick oxide
+set pair [draw::with_dummies [draw::abba [draw::units XM1 2] [draw::units XM2 2]]]
+
+# bands from the bottom up; the input pair faces the top channel, so VREF leaves the cell at once
+set bands [list \
+    [list [draw::group $nb1 $nb2]] \
+    [list [draw::group $nb3 [concat $nb4 $switches]]] \
+    [list [draw::group $pmos_down $pmos_up]] \
+    [list [draw::group $tall {}] [draw::group {} $pair]] \
+]
+lassign [draw::stack $bands 0.5 0.5 {VSS VREF}] tracks extent
+lassign $extent x1 y1 x2 y2
+
+# spines: ground on both sides of VREF, the supply last
+set ports $draw::ports
+set spans [draw::spine_spans $tracks [concat $ports g]]
+foreach net $ports {
+    set spans [draw::reach $spans $net $y2]
+}
+set widths {VDD 0.5 VSS 0.5 VREFBUF 0.5}
+lassign [draw::spine_slots $spans {VSS VREF VSS VREFBUF sense bufen_level restart pbias g} [expr {$x2 + 1.0}] {VDD} $widths] slots right
+
+# capacitors over the devices at the right edge
+set capacitor [lindex $draw::capacitors 0]
+set count [llength $draw::capacitors]
+foreach record $draw::capacitors {
+    if {[dict get $record w] != [dict get $capacitor w] || [dict get $record l] != [dict get $capacitor l]
+        || [dict get $record nets] ne [dict get $capacitor nets]} {
+        error "capacitors of more than one size or net"
+    }
+}
+if {$count != 4} { error "$count capacitors, drawn as a 2 x 2 array" }
+lassign [dict get $capacitor nets] top_net bottom_net
+set array [draw::mim_array XCG [dict get $capacitor w] [dict get $capacitor l] 2 2 [expr {$right - 43.5}] [expr {$y2 - 46.0}]]
+set top_y [draw::mim_top_to $array [lindex [draw::spine_places $slots $top_net] 0]]
+set bottom_y [draw::mim_bottom_to $array [lindex [draw::spine_places $slots $bottom_net] 0]]
+set spans [draw::reach $spans $top_net $top_y]
+set spans [draw::reach $spans $bottom_net $bottom_y]
+
+draw::draw_spines $tracks $slots $spans $widths
+
+# ports at the top edge, numbered in the netlist's order
+set index 0
+foreach net $ports {
+    incr index
+    set x [lindex [draw::spine_places $slots $net] 0]
+    draw::port_label $net $index $x $y2 metal2
+}
+
+select top cell
+puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
+writeall force
+gds write [file join $root build layout vref_buffer.gds]
+quit -noprompt
