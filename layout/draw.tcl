@@ -23,7 +23,7 @@ namespace eval draw {
     variable capacitors {}
     variable ports {}
     variable terminals {}
-    variable extra_points {}
+    variable dry 0
 }
 
 # netlist
@@ -166,6 +166,8 @@ proc draw::on_grid {value} {
 }
 
 proc draw::rect {layer x1 y1 x2 y2} {
+    variable dry
+    if {$dry} { return }
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box [um [on_grid $x1]] [um [on_grid $y1]] [um [on_grid $x2]] [um [on_grid $y2]]
@@ -211,9 +213,17 @@ proc draw::strap {layer x1 y1 x2 y2 width} {
     }
 }
 
-proc draw::port_label {net index x y layer} {
+# a label on metal2 at the top edge y, or at the left edge x of a track at y
+proc draw::port_label {net index x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.1}]] [um $y]
-    label $net c $layer
+    label $net c metal2
+    port $net make $index
+}
+
+proc draw::left_port {net index x y} {
+    via1 [expr {$x + 0.13}] $y
+    box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.26}]] [um [expr {$y + 0.1}]]
+    label $net c metal2
     port $net make $index
 }
 
@@ -304,6 +314,8 @@ proc draw::generate {name model parameters x y} {
     lassign [dict get $shape fixed] fx1 fy1
     set origin_x [on_grid [expr {$x - $bx1}]]
     set origin_y [on_grid [expr {$y - $by1}]]
+    variable dry
+    if {$dry} { return [list $shape $origin_x $origin_y] }
     box [um [expr {$origin_x + $fx1}]] [um [expr {$origin_y + $fy1}]] [um [expr {$origin_x + $fx1}]] [um [expr {$origin_y + $fy1}]]
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
     select cell $name
@@ -501,57 +513,112 @@ proc draw::place_band {groups x middle} {
 }
 
 # channels
-# a channel holds the tracks of the band below in its lower half and those of the band above in
-# its upper half, so risers from the two sides never meet; a net with tracks in both halves, in
-# more than one channel or at a port is joined on a metal2 spine right of the bands
+# one set of tracks for the terminals under and over a channel: a riser from below and one from
+# above that would meet put the lower net's track under the upper one's, and nets whose spans do
+# not overlap share a track; a net in more than one channel, or at a top port, runs out to a
+# metal2 spine right of the bands
 
-# nets of the terminals between y1 and y2 that face into a channel, in order from the left,
-# with the first nets of order ahead of them
-proc draw::channel_nets {y1 y2 facing order} {
-    variable terminals
-    set nets {}
-    foreach terminal [lsort -real -index 1 $terminals] {
-        lassign $terminal net x y side
-        if {$side eq $facing && $y > $y1 && $y < $y2 && $net ni $nets} { lappend nets $net }
+# terminals {net x y facing} of a channel: those facing up from the band below it and down from
+# the band above it
+proc draw::channel_terminals {below above} {
+    set result {}
+    foreach terminal $below {
+        if {[lindex $terminal 3] eq "up"} { lappend result $terminal }
     }
-    set first [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
-    return [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+    foreach terminal $above {
+        if {[lindex $terminal 3] eq "down"} { lappend result $terminal }
+    }
+    return $result
 }
 
-proc draw::channel_height {lower upper} {
+# track index of each net, bottom up; spans run to the right end for nets with spines and to the
+# left end for ports at the left edge
+proc draw::route_channel {terminals spined lefted} {
+    set spans {}
+    foreach terminal $terminals {
+        lassign $terminal net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    dict for {net span} $spans {
+        lassign $span low high
+        if {$net in $spined} { set high 1e6 }
+        if {$net in $lefted} { set low -1e6 }
+        dict set spans $net [list $low $high]
+    }
+
+    # a riser from below must end under a riser from above at nearly the same x
+    set below {}
+    dict for {net span} $spans { dict set below $net {} }
+    foreach lower $terminals {
+        lassign $lower lnet lx ly lside
+        if {$lside ne "up"} { continue }
+        foreach upper $terminals {
+            lassign $upper unet ux uy uside
+            if {$uside ne "down" || $unet eq $lnet || abs($ux - $lx) >= 0.45} { continue }
+            if {$lnet ni [dict get $below $unet]} { dict lappend below $unet $lnet }
+        }
+    }
+
+    # left edge, one track at a time
+    set track {}
+    set index 0
+    while {[dict size $track] < [dict size $spans]} {
+        set ready {}
+        dict for {net span} $spans {
+            if {[dict exists $track $net]} { continue }
+            set free 1
+            foreach other [dict get $below $net] {
+                if {![dict exists $track $other] || [dict get $track $other] >= $index} { set free 0 }
+            }
+            if {$free} { lappend ready [list $net {*}$span] }
+        }
+        if {$ready eq {}} { error "channel with a cycle of risers: [dict keys $spans]" }
+        set reach -1e9
+        foreach candidate [lsort -real -index 1 $ready] {
+            lassign $candidate net low high
+            if {$low > $reach + 0.7} {
+                dict set track $net $index
+                set reach $high
+            }
+        }
+        incr index
+    }
+    return [list $track $index]
+}
+
+proc draw::channel_height {count} {
     variable track_pitch
     variable channel_margin
-    set count [expr {[llength $lower] + [llength $upper]}]
-    return [expr {2 * $channel_margin + max(0, $count - 1) * $track_pitch + 0.2}]
+    return [expr {2 * $channel_margin + max(0, $count - 1) * $track_pitch}]
 }
 
-# tracks {net y x1 x2 terminals} for the terminals of one half; risers and their vias are drawn here
-proc draw::channel_tracks {nets facing edge region_low region_high} {
-    variable terminals
+# risers and their vias, and tracks {net y x1 x2} over the terminals' span
+proc draw::draw_channel {terminals track bottom} {
     variable track_pitch
     variable channel_margin
     variable riser_width
-    set step [expr {$facing eq "up" ? $track_pitch : -$track_pitch}]
-    set start [expr {$facing eq "up" ? $edge + $channel_margin : $edge - $channel_margin}]
+    set half [expr {$riser_width / 2.0}]
+    set reached {}
+    foreach terminal $terminals {
+        lassign $terminal net x y
+        set ty [expr {$bottom + $channel_margin + [dict get $track $net] * $track_pitch}]
+        rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
+        via1 $x $ty
+        dict lappend reached $net $x
+    }
     set tracks {}
-    set index 0
-    foreach net $nets {
-        set ty [expr {$start + $index * $step}]
-        set xs {}
-        foreach terminal $terminals {
-            lassign $terminal tnet tx tyy side
-            if {$tnet ne $net || $side ne $facing || $tyy <= $region_low || $tyy >= $region_high} { continue }
-            set half [expr {$riser_width / 2.0}]
-            rect metal2 [expr {$tx - $half}] $tyy [expr {$tx + $half}] $ty
-            via1 $tx $ty
-            lappend xs $tx
-        }
+    dict for {net xs} $reached {
+        set ty [expr {$bottom + $channel_margin + [dict get $track $net] * $track_pitch}]
         set xs [lsort -real $xs]
         foreach left [lrange $xs 0 end-1] next [lrange $xs 1 end] {
             if {$next - $left < 0.7} { rect metal2 $left [expr {$ty - 0.16}] $next [expr {$ty + 0.16}] }
         }
         lappend tracks [list $net $ty [lindex $xs 0] [lindex $xs end]]
-        incr index
     }
     return $tracks
 }
@@ -618,94 +685,91 @@ proc draw::spine_places {slots net} {
 
 # stack of bands
 # bands from the bottom up, each a list of groups, with a channel under the first band, between
-# every two and over the last; order puts nets first in a half, to shield a quiet net with ground
+# every two and over the last; the bands are laid out once without drawing to size the channels
 
-proc draw::row_nets {group side} {
-    set nets {}
-    foreach record [dict get $group $side] {
-        foreach net [dict get $record nets] {
-            if {$net ni $nets} { lappend nets $net }
-        }
-    }
-    set bulk [bulk_of [group_kind $group]]
-    if {$bulk ni $nets} { lappend nets $bulk }
-    return $nets
+proc draw::band_terminals {groups x} {
+    variable terminals
+    variable dry
+    set terminals {}
+    set dry 1
+    place_band $groups $x 0
+    set dry 0
+    set result $terminals
+    set terminals {}
+    return $result
 }
 
-proc draw::side_nets {groups side order} {
-    set nets {}
-    foreach group $groups {
-        foreach net [row_nets $group $side] {
-            if {$net ni $nets} { lappend nets $net }
+# nets that leave their channel: in more than one, or in always
+proc draw::spined_nets {channels always} {
+    set count {}
+    foreach channel $channels {
+        foreach net [lsort -unique [lmap terminal $channel {lindex $terminal 0}]] {
+            dict incr count $net
         }
     }
-    set first [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
-    return [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+    set result $always
+    dict for {net number} $count {
+        if {$number > 1 && $net ni $result} { lappend result $net }
+    }
+    return $result
 }
 
-# returns the tracks and the extent {x1 y1 x2 y2} of the bands and channels
-proc draw::stack {bands x y {order {}}} {
+# returns the tracks, the nets with spines and the extent {x1 y1 x2 y2} of the bands and channels
+proc draw::stack {bands x y always lefted} {
+    variable terminals
     set count [llength $bands]
-    set halves {}
+
+    # layout without drawing, for the channels' heights
+    set dry_bands [lmap band $bands {band_terminals $band $x}]
+    set dry_channels {}
     for {set index 0} {$index <= $count} {incr index} {
-        set lower [expr {$index > 0 ? [side_nets [lindex $bands $index-1] up $order] : {}}]
-        set upper [expr {$index < $count ? [side_nets [lindex $bands $index] down $order] : {}}]
-        lappend halves [list $lower $upper]
+        set below [expr {$index > 0 ? [lindex $dry_bands $index-1] : {}}]
+        set above [expr {$index < $count ? [lindex $dry_bands $index] : {}}]
+        lappend dry_channels [channel_terminals $below $above]
     }
+    set spined [spined_nets $dry_channels $always]
+    set heights [lmap channel $dry_channels {
+        channel_height [lindex [route_channel $channel $spined $lefted] 1]
+    }]
 
     # bands, each over its channel
     set bottom $y
     set right $x
-    set extents {}
-    set channel_edges {}
+    set placed {}
+    set channel_bottoms {}
     for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $halves $index] lower upper
-        set channel_top [expr {$y + [channel_height $lower $upper]}]
+        lappend channel_bottoms $y
+        set channel_top [expr {$y + [lindex $heights $index]}]
         lassign [band_size [lindex $bands $index]] width below above
-        set middle [expr {$channel_top + $below}]
-        lassign [place_band [lindex $bands $index] $x $middle] band_right band_bottom band_top
-        lappend channel_edges [list $y $band_bottom]
-        lappend extents [list $band_bottom $band_top]
+        set terminals {}
+        lassign [place_band [lindex $bands $index] $x [expr {$channel_top + $below}]] band_right band_bottom band_top
+        lappend placed $terminals
         set right [expr {max($right, $band_right)}]
         set y $band_top
     }
-    lassign [lindex $halves $count] lower upper
-    set top [expr {$y + [channel_height $lower $upper]}]
-    lappend channel_edges [list $y $top]
+    lappend channel_bottoms $y
+    set top [expr {$y + [lindex $heights end]}]
+    set terminals {}
 
-    # tracks of each channel
+    # risers and tracks
     set tracks {}
     for {set index 0} {$index <= $count} {incr index} {
-        lassign [lindex $halves $index] lower upper
-        lassign [lindex $channel_edges $index] low high
-        if {$index > 0} {
-            lassign [lindex $extents $index-1] band_low band_high
-            lappend tracks {*}[channel_tracks $lower up $low $band_low $band_high]
-        }
-        if {$index < $count} {
-            lassign [lindex $extents $index] band_low band_high
-            lappend tracks {*}[channel_tracks $upper down $high $band_low $band_high]
-        }
+        set below [expr {$index > 0 ? [lindex $placed $index-1] : {}}]
+        set above [expr {$index < $count ? [lindex $placed $index] : {}}]
+        set channel [channel_terminals $below $above]
+        lassign [route_channel $channel $spined $lefted] track
+        lappend tracks {*}[draw_channel $channel $track [lindex $channel_bottoms $index]]
     }
-    return [list $tracks [list $x $bottom $right $top]]
+    return [list $tracks $spined [list $x $bottom $right $top]]
 }
 
-# spans of the nets that need a spine
-proc draw::spine_spans {tracks always} {
-    set count {}
+# spans of the nets with spines
+proc draw::spine_spans {tracks spined} {
     set spans {}
     foreach track $tracks {
         lassign $track net ty
-        dict incr count $net
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
-        } else {
-            dict set spans $net [list $ty $ty]
-        }
-    }
-    dict for {net number} $count {
-        if {$number < 2 && $net ni $always} { dict unset spans $net }
+        if {$net ni $spined} { continue }
+        set spans [reach $spans $net $ty]
     }
     return $spans
 }
@@ -717,15 +781,14 @@ proc draw::reach {spans net y} {
     return [dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]]
 }
 
-# metal1 tracks out to their spines, and the spines with a via1 at every track
-proc draw::draw_spines {tracks slots spans {widths {}}} {
+# metal1 tracks out to their spines or to the left edge, and the spines with a via1 at every track
+proc draw::draw_spines {tracks slots spans {widths {}} {left_edge 0} {lefted {}}} {
     variable track_width
-    variable spine_width
     foreach track $tracks {
         lassign $track net ty x1 x2
         set places [spine_places $slots $net]
         if {$places ne {}} { set x2 [tcl::mathfunc::max {*}$places] }
-        if {$x1 eq {}} { error "track of $net with no terminal" }
+        if {$net in $lefted} { set x1 [expr {$left_edge + 0.13}] }
         if {$x1 == $x2 && $places eq {}} { error "net $net has one terminal" }
         rect metal1 [expr {$x1 - 0.13}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.13}] [expr {$ty + $track_width / 2}]
         foreach place $places { via1 $place $ty }

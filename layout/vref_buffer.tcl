@@ -21,45 +21,55 @@ set nb2 [nb_row [concat [lrange $fingers 6 7] [draw::units XMT1] [draw::units XB
 set nb3 [nb_row [concat [lrange $fingers 10 11] [draw::units XMQ] [draw::units XMT2] [lrange $fingers 12 13]]]
 set nb4 [nb_row [lrange $fingers 14 16]]
 
-# logic and switches
+# switches
 set switches {}
-foreach name {XE1 XE3 XE4 XE7 XB5 XMT3 XMV2 XMO XMG XMV} {
+foreach name {XMG XMV XMV2 XMT3 XMO XB5} {
     lappend switches {*}[draw::units $name]
 }
+set logic {}
+foreach name {XE1 XE3 XE4 XE7} {
+    lappend logic {*}[draw::units $name]
+}
 
-# pmos, all in one n-well
+# pmos, all in one n-well; the logic that meets the nmos logic faces it
 set mirror [draw::with_dummies [concat [draw::units XM3] [draw::units XM4]] 1]
-set pmos_down [concat $mirror [draw::units XM5] [draw::units XE2]]
+set pmos_down [concat $mirror [draw::units XM5] [draw::units XE2] [draw::units XE6] [draw::units XE5]]
 set pmos_up {}
-foreach name {XB1 XB2 XB6 XMH XE5 XE6 XE8 XB3 XB7} {
+foreach name {XB1 XB2 XB6 XMH XE8 XB3 XB7} {
     lappend pmos_up {*}[draw::units $name]
 }
 
 # cascodes, follower and the vc capacitor
-set cascodes [draw::with_dummies [concat [draw::units XMC1] [draw::units XMC2]]]
-set tall [concat [draw::units XCV] $cascodes [draw::units XMF 2]]
+set cascodes [draw::with_dummies [draw::abba [draw::units XMC1 2] [draw::units XMC2 2]]]
+set tall [concat [draw::units XCV 2] [draw::units XMF 4]]
 
 # input pair, thick oxide
 set pair [draw::with_dummies [draw::abba [draw::units XM1 2] [draw::units XM2 2]]]
 
-# bands from the bottom up; the input pair faces the top channel, so VREF leaves the cell at once
+# bands from the bottom up; the input pair faces the top channel at the left edge, so VREF is short
 set bands [list \
     [list [draw::group $nb1 $nb2]] \
-    [list [draw::group $nb3 [concat $nb4 $switches]]] \
+    [list [draw::group $nb3 [concat $nb4 $cascodes]]] \
+    [list [draw::group $tall $logic]] \
     [list [draw::group $pmos_down $pmos_up]] \
-    [list [draw::group $tall {}] [draw::group {} $pair]] \
+    [list [draw::group {} $pair] [draw::group {} $switches]] \
 ]
-lassign [draw::stack $bands 0.5 0.5 {VSS VREF}] tracks extent
-lassign $extent x1 y1 x2 y2
-
-# spines: ground on both sides of VREF, the supply last
 set ports $draw::ports
-set spans [draw::spine_spans $tracks [concat $ports g]]
-foreach net $ports {
+set top_ports {VDD VSS VREFBUF}
+set left_ports [lmap net $ports {expr {$net in $top_ports ? [continue] : $net}}]
+lassign [draw::stack $bands 0.5 0.5 [concat $top_ports g] $left_ports] tracks spined extent
+lassign $extent x1 y1 x2 y2
+foreach net $left_ports {
+    if {$net in $spined} { error "port $net reaches more than one channel" }
+}
+
+# spines: ground on both sides of VREFBUF, the supply last
+set spans [draw::spine_spans $tracks $spined]
+foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
 set widths {VDD 0.5 VSS 0.5 VREFBUF 0.5}
-lassign [draw::spine_slots $spans {VSS VREF VSS VREFBUF sense bufen_level restart pbias g} [expr {$x2 + 1.0}] {VDD} $widths] slots right
+lassign [draw::spine_slots $spans {VSS VREFBUF VSS g} [expr {$x2 + 1.0}] {VDD} $widths] slots right
 
 # capacitors over the devices at the right edge
 set capacitor [lindex $draw::capacitors 0]
@@ -78,14 +88,17 @@ set bottom_y [draw::mim_bottom_to $array [lindex [draw::spine_places $slots $bot
 set spans [draw::reach $spans $top_net $top_y]
 set spans [draw::reach $spans $bottom_net $bottom_y]
 
-draw::draw_spines $tracks $slots $spans $widths
+draw::draw_spines $tracks $slots $spans $widths 0 $left_ports
 
-# ports at the top edge, numbered in the netlist's order
+# ports at the top and left edges, numbered in the netlist's order
 set index 0
 foreach net $ports {
     incr index
-    set x [lindex [draw::spine_places $slots $net] 0]
-    draw::port_label $net $index $x $y2 metal2
+    if {$net in $top_ports} {
+        draw::port_label $net $index [lindex [draw::spine_places $slots $net] 0] $y2
+    } else {
+        draw::left_port $net $index 0 [lindex [lsearch -inline -index 0 $tracks $net] 1]
+    }
 }
 
 select top cell
