@@ -6,7 +6,7 @@ namespace eval draw {
     variable unit_gap 0.34
     variable row_gap 0.5
     variable ring_margin 0.35
-    variable thick_margin 0.5
+    variable thick_margin 0.4
     variable ring_width 0.17
     variable well_margin 0.18
     variable track_pitch 0.5
@@ -608,15 +608,22 @@ proc draw::draw_channel {terminals track bottom} {
         lassign $terminal net x y
         set ty [expr {$bottom + $channel_margin + [dict get $track $net] * $track_pitch}]
         rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
-        via1 $x $ty
         dict lappend reached $net $x
     }
     set tracks {}
     dict for {net xs} $reached {
         set ty [expr {$bottom + $channel_margin + [dict get $track $net] * $track_pitch}]
         set xs [lsort -real $xs]
+        # risers closer than a via pitch share one via
+        set last -1e9
+        foreach x $xs {
+            if {$x - $last >= 0.45} {
+                via1 $x $ty
+                set last $x
+            }
+        }
         foreach left [lrange $xs 0 end-1] next [lrange $xs 1 end] {
-            if {$next - $left < 0.7} { rect metal2 $left [expr {$ty - 0.16}] $next [expr {$ty + 0.16}] }
+            if {$next - $left < 0.7} { rect metal2 [expr {$left - 0.13}] [expr {$ty - 0.16}] [expr {$next + 0.13}] [expr {$ty + 0.16}] }
         }
         lappend tracks [list $net $ty [lindex $xs 0] [lindex $xs end]]
     }

@@ -46,19 +46,19 @@ set tall [concat [draw::units XCV 2] [draw::units XMF 4]]
 # input pair, thick oxide
 set pair [draw::with_dummies [draw::abba [draw::units XM1 2] [draw::units XM2 2]]]
 
-# bands from the bottom up; the input pair faces the top channel at the left edge, so VREF is short
+# bands from the bottom up; the input pair sits at the left edge over the cascodes, so VREF is short
 set bands [list \
     [list [draw::group $nb1 $nb2]] \
     [list [draw::group $nb3 [concat $nb4 $cascodes]]] \
-    [list [draw::group $tall $logic]] \
+    [list [draw::group $pair {}] [draw::group $tall [concat $logic $switches]]] \
     [list [draw::group $pmos_down $pmos_up]] \
-    [list [draw::group {} $pair] [draw::group {} $switches]] \
 ]
 set ports $draw::ports
 set top_ports {VDD VSS VREFBUF}
 set left_ports [lmap net $ports {expr {$net in $top_ports ? [continue] : $net}}]
 lassign [draw::stack $bands 0.5 0.5 [concat $top_ports g] $left_ports] tracks spined extent
 lassign $extent x1 y1 x2 y2
+puts "spines $spined"
 foreach net $left_ports {
     if {$net in $spined} { error "port $net reaches more than one channel" }
 }
