@@ -4,15 +4,15 @@
 namespace eval draw {
     variable grid 0.005
     variable unit_gap 0.34
-    variable row_gap 0.5
-    variable ring_margin 0.35
+    variable row_gap 0.4
+    variable ring_margin 0.3
     variable thick_margin 0.4
     variable ring_width 0.17
     variable well_margin 0.18
     variable track_pitch 0.5
     variable track_width 0.26
     variable riser_width 0.14
-    variable channel_margin 0.55
+    variable channel_margin 0.45
     variable spine_width 0.3
     variable spine_space 0.3
     variable geometry

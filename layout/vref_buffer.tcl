@@ -33,11 +33,11 @@ foreach name {XE1 XE3 XE4 XE7} {
 
 # pmos, all in one n-well; the logic that meets the nmos logic faces it
 set mirror [draw::with_dummies [concat [draw::units XM3] [draw::units XM4]] 1]
-set pmos_down [concat $mirror [draw::units XM5] [draw::units XE2] [draw::units XE6] [draw::units XE5]]
-set pmos_up {}
-foreach name {XB1 XB2 XB6 XMH XE8 XB3 XB7} {
-    lappend pmos_up {*}[draw::units $name]
+set pmos_down $mirror
+foreach name {XM5 XE2 XE6 XE5 XE8 XMH} {
+    lappend pmos_down {*}[draw::units $name]
 }
+set pmos_up [concat [draw::units XB1 2] [draw::units XB2 2] [draw::units XB6 2] [draw::units XB3] [draw::units XB7]]
 
 # cascodes, follower and the vc capacitor
 set cascodes [draw::with_dummies [draw::abba [draw::units XMC1 2] [draw::units XMC2 2]]]
@@ -58,18 +58,17 @@ set top_ports {VDD VSS VREFBUF}
 set left_ports [lmap net $ports {expr {$net in $top_ports ? [continue] : $net}}]
 lassign [draw::stack $bands 0.5 0.5 [concat $top_ports g] $left_ports] tracks spined extent
 lassign $extent x1 y1 x2 y2
-puts "spines $spined"
 foreach net $left_ports {
     if {$net in $spined} { error "port $net reaches more than one channel" }
 }
 
-# spines: ground on both sides of VREFBUF, the supply last
+# spines: the supply last
 set spans [draw::spine_spans $tracks $spined]
 foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
 set widths {VDD 0.5 VSS 0.5 VREFBUF 0.5}
-lassign [draw::spine_slots $spans {VSS VREFBUF VSS g} [expr {$x2 + 1.0}] {VDD} $widths] slots right
+lassign [draw::spine_slots $spans {VSS VREFBUF g} [expr {$x2 + 0.6}] {VDD} $widths] slots right
 
 # capacitors over the devices at the right edge
 set capacitor [lindex $draw::capacitors 0]
