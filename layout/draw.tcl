@@ -532,8 +532,8 @@ proc draw::channel_terminals {below above} {
 }
 
 # track index of each net, bottom up; spans run to the right end for nets with spines and to the
-# left end for ports at the left edge
-proc draw::route_channel {terminals spined lefted} {
+# left end for ports at the left edge; a quiet net has a track of its own
+proc draw::route_channel {terminals spined lefted {quiet {}}} {
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x
@@ -564,6 +564,16 @@ proc draw::route_channel {terminals spined lefted} {
         }
     }
 
+    # a quiet net that only the band above reaches takes the top track, next to that band's ring
+    set last {}
+    foreach net $quiet {
+        if {![dict exists $spans $net]} { continue }
+        if {[lsearch -index 0 -exact [lsearch -all -inline -index 3 -exact $terminals up] $net] < 0} {
+            lappend last $net
+            dict unset spans $net
+        }
+    }
+
     # left edge, one track at a time
     set track {}
     set index 0
@@ -579,13 +589,19 @@ proc draw::route_channel {terminals spined lefted} {
         }
         if {$ready eq {}} { error "channel with a cycle of risers: [dict keys $spans]" }
         set reach -1e9
+        set members {}
         foreach candidate [lsort -real -index 1 $ready] {
             lassign $candidate net low high
-            if {$low > $reach + 0.7} {
-                dict set track $net $index
-                set reach $high
-            }
+            if {$low <= $reach + 0.7} { continue }
+            if {$members ne {} && ($net in $quiet || [lindex $members 0] in $quiet)} { continue }
+            dict set track $net $index
+            lappend members $net
+            set reach $high
         }
+        incr index
+    }
+    foreach net $last {
+        dict set track $net $index
         incr index
     }
     return [list $track $index]
@@ -722,7 +738,7 @@ proc draw::spined_nets {channels always} {
 }
 
 # returns the tracks, the nets with spines and the extent {x1 y1 x2 y2} of the bands and channels
-proc draw::stack {bands x y always lefted} {
+proc draw::stack {bands x y always lefted {quiet {}}} {
     variable terminals
     set count [llength $bands]
 
@@ -736,7 +752,7 @@ proc draw::stack {bands x y always lefted} {
     }
     set spined [spined_nets $dry_channels $always]
     set heights [lmap channel $dry_channels {
-        channel_height [lindex [route_channel $channel $spined $lefted] 1]
+        channel_height [lindex [route_channel $channel $spined $lefted $quiet] 1]
     }]
 
     # bands, each over its channel
@@ -764,7 +780,7 @@ proc draw::stack {bands x y always lefted} {
         set below [expr {$index > 0 ? [lindex $placed $index-1] : {}}]
         set above [expr {$index < $count ? [lindex $placed $index] : {}}]
         set channel [channel_terminals $below $above]
-        lassign [route_channel $channel $spined $lefted] track
+        lassign [route_channel $channel $spined $lefted $quiet] track
         lappend tracks {*}[draw_channel $channel $track [lindex $channel_bottoms $index]]
     }
     return [list $tracks $spined [list $x $bottom $right $top]]

@@ -56,7 +56,7 @@ set bands [list \
 set ports $draw::ports
 set top_ports {VDD VSS VREFBUF}
 set left_ports [lmap net $ports {expr {$net in $top_ports ? [continue] : $net}}]
-lassign [draw::stack $bands 0.5 0.5 [concat $top_ports g] $left_ports] tracks spined extent
+lassign [draw::stack $bands 0.5 0.5 [concat $top_ports g] $left_ports VREF] tracks spined extent
 lassign $extent x1 y1 x2 y2
 foreach net $left_ports {
     if {$net in $spined} { error "port $net reaches more than one channel" }
