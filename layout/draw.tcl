@@ -1,5 +1,4 @@
-# drawing procedures for the blocks of bight-vref, sourced by a floorplan script that magic runs
-# from build/layout; lengths are in um
+# drawing procedures for the blocks, sourced by each block's floorplan; lengths in um
 
 namespace eval draw {
     variable grid 0.005
@@ -105,39 +104,31 @@ proc draw::kind {model} {
     return n
 }
 
-proc draw::bulk_of {kind} {
-    return [expr {$kind eq "p" ? "VDD" : "VSS"}]
-}
-
 # units
-# a unit is one finger as a record {name model w l nets}; the widths of a device's units add up to its W
+# a unit is one finger as a record {name model w l nets}, nets being {drain gate source bulk};
+# the widths of a device's units add up to its W, one unit a finger unless count says otherwise
 
 proc draw::units {name {count {}}} {
     set record [device $name]
     if {$count eq {}} { set count [dict get $record nf] }
-    lassign [dict get $record nets] drain gate source
     set width [expr {[dict get $record w] / double($count)}]
     set result {}
     for {set index 0} {$index < $count} {incr index} {
         lappend result [dict create name ${name}_$index model [dict get $record model] \
-            w $width l [dict get $record l] nets [list $drain $gate $source]]
+            w $width l [dict get $record l] nets [dict get $record nets]]
     }
     return $result
 }
 
-proc draw::unit {name {count {}}} {
-    return [lindex [units $name $count] 0]
-}
-
-# a dummy has every terminal on its bulk, so LVS drops it; its length may be shorter than the
-# device it flanks, to keep long arrays short
+# a dummy has every terminal on the bulk of the unit it flanks, so LVS drops it; its length
+# may be shorter than that unit's, to keep long arrays short
 proc draw::dummy {like {length {}}} {
     variable dummy_count
     incr dummy_count
     if {$length eq {}} { set length [dict get $like l] }
-    set bulk [bulk_of [kind [dict get $like model]]]
+    set bulk [lindex [dict get $like nets] 3]
     return [dict create name DUMMY$dummy_count model [dict get $like model] w [dict get $like w] \
-        l $length nets [list $bulk $bulk $bulk]]
+        l $length nets [list $bulk $bulk $bulk $bulk]]
 }
 set draw::dummy_count 0
 
@@ -204,13 +195,15 @@ proc draw::tap_via {x y} {
     via1 $x $y
 }
 
-proc draw::strap {layer x1 y1 x2 y2 width} {
+# a wire of the given width along x from x1 to x2 at y, or along y at x
+proc draw::strap_x {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
-    if {abs($y2 - $y1) < abs($x2 - $x1)} {
-        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
-    } else {
-        rect $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
-    }
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc draw::strap_y {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # a label on metal2 at the top edge y, or at the left edge x of a track at y
@@ -381,7 +374,8 @@ proc draw::row_height {records facing} {
 }
 
 # an abutted row from x, with the units' backs on the line back: below it for a row facing down,
-# above it for one facing up; neighbours that share a net share a side
+# above it for one facing up; a unit is flipped to put a stripe next to its neighbour's stripe on
+# the same net
 proc draw::place_row {records facing x back} {
     variable unit_gap
     set box {1e9 1e9 -1e9 -1e9}
@@ -403,7 +397,7 @@ proc draw::place_row {records facing x back} {
 # contact lines on the four sides, diffusion and li at the corners; the corners facing the
 # channels carry the taps to the bulk's tracks
 
-proc draw::tap_ring {kind x1 y1 x2 y2} {
+proc draw::tap_ring {kind bulk x1 y1 x2 y2} {
     variable ring_width
     variable well_margin
     set contact [dict get {n psubdiffcont mv mvpsubdiffcont p nsubdiffcont} $kind]
@@ -424,7 +418,6 @@ proc draw::tap_ring {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {
         rect nwell [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]
     }
-    set bulk [bulk_of $kind]
     set tx [expr {$x2 - $w / 2.0}]
     foreach {ty facing} [list [expr {$y1 + $w / 2.0}] down [expr {$y2 - $w / 2.0}] up] {
         tap_via $tx $ty
@@ -444,6 +437,13 @@ proc draw::group_kind {group} {
 
 proc draw::group {down up} {
     return [dict create down $down up $up]
+}
+
+# the net of the group's well or substrate, which its ring taps
+proc draw::group_bulk {group} {
+    set bulks [lsort -unique [lmap record [concat [dict get $group down] [dict get $group up]] {lindex [dict get $record nets] 3}]]
+    if {[llength $bulks] != 1} { error "a group on more than one bulk: $bulks" }
+    return [lindex $bulks 0]
 }
 
 proc draw::group_margin {kind} {
@@ -503,7 +503,7 @@ proc draw::place_band {groups x middle} {
         set inner [expr {$x + $edge}]
         place_row [dict get $group down] down $inner [expr {$middle - $row_gap / 2.0}]
         place_row [dict get $group up] up $inner [expr {$middle + $row_gap / 2.0}]
-        tap_ring $kind $x [expr {$middle - $gb}] [expr {$x + $gw}] [expr {$middle + $ga}]
+        tap_ring $kind [group_bulk $group] $x [expr {$middle - $gb}] [expr {$x + $gw}] [expr {$middle + $ga}]
         set bottom [expr {min($bottom, $middle - $gb)}]
         set top [expr {max($top, $middle + $ga)}]
         set x [expr {$x + $gw}]
@@ -618,12 +618,11 @@ proc draw::draw_channel {terminals track bottom} {
     variable track_pitch
     variable channel_margin
     variable riser_width
-    set half [expr {$riser_width / 2.0}]
     set reached {}
     foreach terminal $terminals {
         lassign $terminal net x y
         set ty [expr {$bottom + $channel_margin + [dict get $track $net] * $track_pitch}]
-        rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
+        strap_y metal2 $x $y $ty $riser_width
         dict lappend reached $net $x
     }
     set tracks {}
@@ -813,7 +812,7 @@ proc draw::draw_spines {tracks slots spans {widths {}} {left_edge 0} {lefted {}}
         if {$places ne {}} { set x2 [tcl::mathfunc::max {*}$places] }
         if {$net in $lefted} { set x1 [expr {$left_edge + 0.13}] }
         if {$x1 == $x2 && $places eq {}} { error "net $net has one terminal" }
-        rect metal1 [expr {$x1 - 0.13}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.13}] [expr {$ty + $track_width / 2}]
+        strap_x metal1 [expr {$x1 - 0.13}] [expr {$x2 + 0.13}] $ty $track_width
         foreach place $places { via1 $place $ty }
     }
     foreach slot $slots {
@@ -821,8 +820,7 @@ proc draw::draw_spines {tracks slots spans {widths {}} {left_edge 0} {lefted {}}
         foreach net $nets {
             if {![dict exists $spans $net]} { continue }
             lassign [dict get $spans $net] low high
-            set width [spine_width $widths $net]
-            rect metal2 [expr {$x - $width / 2}] [expr {$low - 0.16}] [expr {$x + $width / 2}] [expr {$high + 0.16}]
+            strap_y metal2 $x [expr {$low - 0.16}] [expr {$high + 0.16}] [spine_width $widths $net]
         }
     }
 }
@@ -831,8 +829,19 @@ proc draw::draw_spines {tracks slots spans {widths {}} {left_edge 0} {lefted {}}
 # one generated array of equal capacitors; the bottom plates are merged on metal3 and the top
 # plates joined on a metal4 bar over the array, clear of the bottom plates' metal4 stubs
 
+proc draw::mim_parameters {width length columns rows} {
+    return [list w $width l $length nx $columns ny $rows]
+}
+
+# width and height of an array with its bar
+proc draw::mim_size {width length columns rows} {
+    set cell [device_cell cap_mim_m3_1 [mim_parameters $width $length $columns $rows]]
+    lassign [dict get [read_geometry $cell] body] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1 + 1.5}]]
+}
+
 proc draw::mim_array {name width length columns rows x y} {
-    set parameters [list w $width l $length nx $columns ny $rows]
+    set parameters [mim_parameters $width $length $columns $rows]
     set cell [device_cell cap_mim_m3_1 $parameters]
     read_geometry $cell
     set handle [open $cell.mag]

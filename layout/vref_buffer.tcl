@@ -21,7 +21,7 @@ set nb2 [nb_row [concat [lrange $fingers 6 7] [draw::units XMT1] [draw::units XB
 set nb3 [nb_row [concat [lrange $fingers 10 11] [draw::units XMQ] [draw::units XMT2] [lrange $fingers 12 13]]]
 set nb4 [nb_row [lrange $fingers 14 16]]
 
-# switches
+# enable switches and logic
 set switches {}
 foreach name {XMG XMV XMV2 XMT3 XMO XB5} {
     lappend switches {*}[draw::units $name]
@@ -31,7 +31,7 @@ foreach name {XE1 XE3 XE4 XE7} {
     lappend logic {*}[draw::units $name]
 }
 
-# pmos, all in one n-well; the logic that meets the nmos logic faces it
+# pmos in one n-well, the enable logic facing the nmos logic
 set mirror [draw::with_dummies [concat [draw::units XM3] [draw::units XM4]] 1]
 set pmos_down $mirror
 foreach name {XM5 XE2 XE6 XE5 XE8 XMH} {
@@ -53,10 +53,21 @@ set bands [list \
     [list [draw::group $pair {}] [draw::group $tall [concat $logic $switches]]] \
     [list [draw::group $pmos_down $pmos_up]] \
 ]
+
+# capacitors, all alike, as one 2 x 2 array
+set capacitors $draw::capacitors
+set capacitor [lindex $capacitors 0]
+foreach record $capacitors {
+    if {[dict remove $record name] ne [dict remove $capacitor name]} { error "the capacitors differ" }
+}
+if {[llength $capacitors] != 4} { error "[llength $capacitors] capacitors for a 2 x 2 array" }
+lassign [dict get $capacitor nets] top_net bottom_net
+
+# the supply, ground and output leave at the top, the others at the left edge of their channel
 set ports $draw::ports
 set top_ports {VDD VSS VREFBUF}
 set left_ports [lmap net $ports {expr {$net in $top_ports ? [continue] : $net}}]
-lassign [draw::stack $bands 0.5 0.5 [concat $top_ports g] $left_ports VREF] tracks spined extent
+lassign [draw::stack $bands 0.5 0.5 [concat $top_ports $top_net] $left_ports VREF] tracks spined extent
 lassign $extent x1 y1 x2 y2
 foreach net $left_ports {
     if {$net in $spined} { error "port $net reaches more than one channel" }
@@ -68,20 +79,12 @@ foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
 set widths {VDD 0.5 VSS 0.5 VREFBUF 0.5}
-lassign [draw::spine_slots $spans {VSS VREFBUF g} [expr {$x2 + 0.6}] {VDD} $widths] slots right
+lassign [draw::spine_slots $spans [list VSS VREFBUF $top_net] [expr {$x2 + 0.6}] {VDD} $widths] slots right
 
-# capacitors over the devices at the right edge
-set capacitor [lindex $draw::capacitors 0]
-set count [llength $draw::capacitors]
-foreach record $draw::capacitors {
-    if {[dict get $record w] != [dict get $capacitor w] || [dict get $record l] != [dict get $capacitor l]
-        || [dict get $record nets] ne [dict get $capacitor nets]} {
-        error "capacitors of more than one size or net"
-    }
-}
-if {$count != 4} { error "$count capacitors, drawn as a 2 x 2 array" }
-lassign [dict get $capacitor nets] top_net bottom_net
-set array [draw::mim_array XCG [dict get $capacitor w] [dict get $capacitor l] 2 2 [expr {$right - 43.5}] [expr {$y2 - 46.0}]]
+# capacitors over the devices at the top right corner
+set size [list [dict get $capacitor w] [dict get $capacitor l] 2 2]
+lassign [draw::mim_size {*}$size] width height
+set array [draw::mim_array XCG {*}$size [expr {$right - $width - 0.3}] [expr {$y2 - $height - 0.3}]]
 set top_y [draw::mim_top_to $array [lindex [draw::spine_places $slots $top_net] 0]]
 set bottom_y [draw::mim_bottom_to $array [lindex [draw::spine_places $slots $bottom_net] 0]]
 set spans [draw::reach $spans $top_net $top_y]
