@@ -249,6 +249,25 @@ Area
 Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
 
+Buffer layout
+   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF has a track of its own at the top of its channel, next to the pair's ring on VSS, and runs 9 um from the left edge to the pair's gates. The cell covers 3,895 um2 (64.5 x 60.4 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 691 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml with --only drc,lvs,pex). The benches do not use this extraction yet.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Arrangement
+      * - XM1 and XM2, the input pair
+        - halves of W = 2.5 um in the order A B B A between dummies
+      * - XM3 and XM4, the mirror
+        - side by side between dummies of L = 1 um
+      * - XMC1 and XMC2, the cascodes
+        - halves of W = 4 um in the order A B B A between dummies
+      * - XB4, XMT1, XMT2, XMQ and the 17 fingers of XMQ2
+        - 21 units of L = 8 um in four rows of 6, 6, 6 and 3 between dummies of L = 1 um, with the four copies of W = 2 um in the middle of the two inner rows
+
+   The dummies beside the L = 8 um and L = 20 um units are 1 um long, which keeps the edge of each array alike for its units at a tenth of the area.
+
 Probes on the extracted netlist
    Extraction renames the inner nets of the blocks and numbers the devices anew. The latch output hold became a port of vref_startup, so the events and ripple benches read it as a net of the core. The dc bench saves every device current and writes the operating point at code 11111 in its run's range. scripts/halver_share.tcl then finds the halver's top device (VR to nu1) and the four MP6 devices (VR to refgen's mid, and the three copies gated by gfast) by their nets in the netlist that the run simulated, so the schematic and the extraction give halver_pct alike. The script fails when it finds a device too many or too few. At ff_hot the halver carries 0.71 % of the MP6 current in the low-power range and 0.18 % in the fast range on the extracted core (`signoff sim`, dc bench), as the schematic with estimated wire loads gave before the layout (0.71 %, signoff run in CI).
 
@@ -282,7 +301,7 @@ Coupling from the supply
 Estimated wire loads
    `make schematic` simulates the core's schematic with the wiring between its blocks as the extraction has it. scripts/wire_loads.tcl reads Magic's extraction of the core and writes spice/bight_vref_core_wires.spice (`make wires`), which the Makefile copies into the core's subcircuit for that run only. LVS and the extracted runs take the bare schematic, and `make test` fails when the committed loads differ from those of a fresh extraction. Every net of the core level keeps its capacitance to VDD, and the quiet nets (VREF, VH, VR and node 2) keep each coupling of 0.1 fF or more to another net of the core level. The rest of a net's capacitance goes to VSS. The wiring inside the blocks is left out, because the core level has no name for those nets. The largest loads are 1.44 pF from VR to VSS, 0.71 pF from VH and from vptat to VSS, 0.41 pF from pbias to VDD and 0.15 pF from VR to VH. A first run with the loads, the dc bench at tt (`signoff sim --schematic` with core_schematic set as `make schematic` sets it), gave VREF 0.52412 / 0.52414 V, VR 1.0482 / 1.0483 V and a line regulation of 0.92 / 0.83 %/V (low-power / fast), as in the last run without them.
 
-   The buffer is not drawn yet, so every run simulates its schematic with hand-estimated loads (spice/vref_buffer_wires.spice), from the route length of each net in a block of about 4000 um2 at 0.1 fF/um. They range from 0.5 fF on the nodes inside the input stacks to 6 fF on enb, which reaches seven gates.
+   The buffer's extraction is not used by the benches yet, so every run simulates its schematic with hand-estimated loads (spice/vref_buffer_wires.spice), from the route length of each net in a block of about 4000 um2 at 0.1 fF/um. They range from 0.5 fF on the nodes inside the input stacks to 6 fF on enb, which reaches seven gates.
 
 Matching
    Each matched group's arrangement is written beside its placement in its block file.
