@@ -250,7 +250,7 @@ Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
 
 Buffer layout
-   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF has a track of its own at the top of its channel, next to the pair's ring on VSS, and runs 9 um from the left edge to the pair's gates. The cell covers 3,895 um2 (64.5 x 60.4 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 691 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml with --only drc,lvs,pex). The benches do not use this extraction yet.
+   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF has a track of its own at the top of its channel, between the pair's ring and a piece of VSS track, and runs 9 um from the left edge to the pair's gates. The cell covers 3,927 um2 (64.5 x 60.9 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 693 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml with --only drc,lvs,pex). The benches do not use this extraction yet.
 
    .. list-table::
       :header-rows: 1

@@ -531,9 +531,10 @@ proc draw::channel_terminals {below above} {
     return $result
 }
 
-# track index of each net, bottom up; spans run to the right end for nets with spines and to the
-# left end for ports at the left edge; a quiet net has a track of its own
-proc draw::route_channel {terminals spined lefted {quiet {}}} {
+# track index of each net, bottom up, the count of tracks and the shields {net index x1 x2 via};
+# spans run to the right end for nets with spines and to the left end for ports at the left edge,
+# and a quiet net has a track of its own
+proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x
@@ -600,11 +601,26 @@ proc draw::route_channel {terminals spined lefted {quiet {}}} {
         }
         incr index
     }
+    # under it, a piece of a track on the shield net, joined where the shield's riser from above
+    # passes nearest to the quiet net's terminals
+    set shields {}
+    set ground [lsearch -all -inline -index 3 -exact [lsearch -all -inline -index 0 -exact $terminals $shield] down]
     foreach net $last {
+        set xs [lmap terminal [lsearch -all -inline -index 0 -exact $terminals $net] {lindex $terminal 1}]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        if {$ground ne {}} {
+            set nearest [lindex [lsort -real -index 0 [lmap terminal $ground {
+                set x [lindex $terminal 1]
+                list [expr {max($low - $x, $x - $high, 0)}] $x
+            }]] 0 1]
+            lappend shields [list $shield $index [expr {min($low, $nearest)}] [expr {max($high, $nearest)}] $nearest]
+            incr index
+        }
         dict set track $net $index
         incr index
     }
-    return [list $track $index]
+    return [list $track $index $shields]
 }
 
 proc draw::channel_height {count} {
@@ -613,9 +629,10 @@ proc draw::channel_height {count} {
     return [expr {2 * $channel_margin + max(0, $count - 1) * $track_pitch}]
 }
 
-# risers and their vias, and tracks {net y x1 x2} over the terminals' span
-proc draw::draw_channel {terminals track bottom} {
+# risers and their vias, shields, and tracks {net y x1 x2} over the terminals' span
+proc draw::draw_channel {terminals track shields bottom} {
     variable track_pitch
+    variable track_width
     variable channel_margin
     variable riser_width
     set reached {}
@@ -641,6 +658,12 @@ proc draw::draw_channel {terminals track bottom} {
             if {$next - $left < 0.7} { rect metal2 [expr {$left - 0.13}] [expr {$ty - 0.16}] [expr {$next + 0.13}] [expr {$ty + 0.16}] }
         }
         lappend tracks [list $net $ty [lindex $xs 0] [lindex $xs end]]
+    }
+    foreach shield $shields {
+        lassign $shield net index x1 x2 via
+        set ty [expr {$bottom + $channel_margin + $index * $track_pitch}]
+        strap_x metal1 [expr {$x1 - 0.13}] [expr {$x2 + 0.13}] $ty $track_width
+        via1 $via $ty
     }
     return $tracks
 }
@@ -779,8 +802,8 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
         set below [expr {$index > 0 ? [lindex $placed $index-1] : {}}]
         set above [expr {$index < $count ? [lindex $placed $index] : {}}]
         set channel [channel_terminals $below $above]
-        lassign [route_channel $channel $spined $lefted $quiet] track
-        lappend tracks {*}[draw_channel $channel $track [lindex $channel_bottoms $index]]
+        lassign [route_channel $channel $spined $lefted $quiet] track count shields
+        lappend tracks {*}[draw_channel $channel $track $shields [lindex $channel_bottoms $index]]
     }
     return [list $tracks $spined [list $x $bottom $right $top]]
 }
