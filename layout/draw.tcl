@@ -105,8 +105,7 @@ proc draw::kind {model} {
 }
 
 # units
-# a unit is one finger as a record {name model w l nets}, nets being {drain gate source bulk};
-# the widths of a device's units add up to its W, one unit a finger unless count says otherwise
+# a unit is one finger {name model w l nets}; a device's units add up to its W
 
 proc draw::units {name {count {}}} {
     set record [device $name]
@@ -136,7 +135,7 @@ proc draw::with_dummies {units {length {}}} {
     return [concat [list [dummy [lindex $units 0] $length]] $units [list [dummy [lindex $units end] $length]]]
 }
 
-# common centroid: the halves of a and b in the order a b b a, repeated
+# common centroid, a b b a
 proc draw::abba {a b} {
     set order {}
     foreach {a1 a2} $a {b1 b2} $b {
@@ -189,13 +188,13 @@ proc draw::via3 {x y} {
     square via3 $x $y 0.4
 }
 
-# li to metal2 on a tap
+# tap up to metal2
 proc draw::tap_via {x y} {
     square viali $x $y 0.17
     via1 $x $y
 }
 
-# a wire of the given width along x from x1 to x2 at y, or along y at x
+# straps
 proc draw::strap_x {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -206,7 +205,7 @@ proc draw::strap_y {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# a label on metal2 at the top edge y, or at the left edge x of a track at y
+# port labels
 proc draw::port_label {net index x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.1}]] [um $y]
     label $net c metal2
@@ -222,8 +221,7 @@ proc draw::left_port {net index x y} {
 
 # generated cells
 
-# shapes of a generated cell in um about its origin: diffusion contacts, gate contacts,
-# the extent without wells and the extent of every shape
+# contacts and extents of a generated cell, about its origin
 proc draw::read_geometry {cell} {
     variable geometry
     if {[info exists geometry($cell)]} { return $geometry($cell) }
@@ -269,7 +267,7 @@ proc draw::grow {box x1 y1 x2 y2} {
     return [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
 }
 
-# the gate contacts face the channel the unit is wired to: up (top) or down (bottom)
+# gate contacts toward the unit's channel
 proc draw::unit_parameters {record facing} {
     set contacts [expr {$facing eq "up" ? {topc 1 botc 0 viagt 100 viagb 0} : {topc 0 botc 1 viagt 0 viagb 100}}]
     return [list w [dict get $record w] l [dict get $record l] nf 1 guard 0 {*}$contacts]
@@ -299,7 +297,7 @@ proc draw::unit_size {record facing} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# place a generated cell with its body's lower left corner at x y; return its origin
+# placed by its body's lower left corner
 proc draw::generate {name model parameters x y} {
     set shape [read_geometry [device_cell $model $parameters]]
     lassign [dict get $shape body] bx1 by1
@@ -321,15 +319,14 @@ proc draw::generate {name model parameters x y} {
 }
 
 # terminals
-# each terminal is {net x y facing}: a via1 on the unit's metal1 that a metal2 riser joins
-# to the net's track in the channel that the unit faces
+# {net x y facing}, a via1 that a metal2 riser joins to its track
 
 proc draw::add_terminal {net x y facing} {
     variable terminals
     lappend terminals [list $net $x $y $facing]
 }
 
-# one unit with its body's lower left corner at x y; the left stripe is the source unless flipped
+# one unit; the left stripe is the source unless flipped
 proc draw::place_unit {record facing x y {flip 0}} {
     set parameters [unit_parameters $record $facing]
     lassign [generate [dict get $record name] [dict get $record model] $parameters $x $y] shape ox oy
@@ -373,9 +370,7 @@ proc draw::row_height {records facing} {
     return $height
 }
 
-# an abutted row from x, with the units' backs on the line back: below it for a row facing down,
-# above it for one facing up; a unit is flipped to put a stripe next to its neighbour's stripe on
-# the same net
+# a row with the units' backs on one line; a unit flips to meet its neighbour's stripe on one net
 proc draw::place_row {records facing x back} {
     variable unit_gap
     set box {1e9 1e9 -1e9 -1e9}
@@ -394,8 +389,7 @@ proc draw::place_row {records facing x back} {
 }
 
 # tap rings
-# contact lines on the four sides, diffusion and li at the corners; the corners facing the
-# channels carry the taps to the bulk's tracks
+# the corners facing the channels carry the taps
 
 proc draw::tap_ring {kind bulk x1 y1 x2 y2} {
     variable ring_width
@@ -426,8 +420,8 @@ proc draw::tap_ring {kind bulk x1 y1 x2 y2} {
 }
 
 # groups and bands
-# a group is one kind of device in a row facing down under a row facing up, back to back, in one
-# tap ring (and one n-well); a band is groups side by side, with a channel of tracks above and below
+# a group is a row facing down under a row facing up, of one kind in one tap ring;
+# a band is groups side by side between two channels
 
 proc draw::group_kind {group} {
     set kinds [lsort -unique [lmap record [concat [dict get $group down] [dict get $group up]] {kind [dict get $record model]}]]
@@ -439,7 +433,7 @@ proc draw::group {down up} {
     return [dict create down $down up $up]
 }
 
-# the net of the group's well or substrate, which its ring taps
+# net tapped by the ring
 proc draw::group_bulk {group} {
     set bulks [lsort -unique [lmap record [concat [dict get $group down] [dict get $group up]] {lindex [dict get $record nets] 3}]]
     if {[llength $bulks] != 1} { error "a group on more than one bulk: $bulks" }
@@ -452,7 +446,7 @@ proc draw::group_margin {kind} {
     return [expr {$kind eq "mv" ? $thick_margin : $ring_margin}]
 }
 
-# extent of a group's ring about its backs' line
+# ring extent about the backs' line
 proc draw::group_size {group} {
     variable row_gap
     variable ring_width
@@ -471,7 +465,7 @@ proc draw::band_gap {left right} {
     return 0.4
 }
 
-# the extent of a band whose backs' line is at y = 0
+# band extent about y = 0
 proc draw::band_size {groups} {
     set width 0
     set below 0
@@ -518,8 +512,7 @@ proc draw::place_band {groups x middle} {
 # not overlap share a track; a net in more than one channel, or at a top port, runs out to a
 # metal2 spine right of the bands
 
-# terminals {net x y facing} of a channel: those facing up from the band below it and down from
-# the band above it
+# terminals facing into a channel
 proc draw::channel_terminals {below above} {
     set result {}
     foreach terminal $below {
@@ -531,9 +524,7 @@ proc draw::channel_terminals {below above} {
     return $result
 }
 
-# track index of each net, bottom up, the count of tracks and the shields {net index x1 x2 via};
-# spans run to the right end for nets with spines and to the left end for ports at the left edge,
-# and a quiet net has a track of its own
+# track of each net, track count and shields {net index x1 x2 via}
 proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
     set spans {}
     foreach terminal $terminals {
@@ -575,7 +566,7 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
         }
     }
 
-    # left edge, one track at a time
+    # left edge
     set track {}
     set index 0
     while {[dict size $track] < [dict size $spans]} {
@@ -629,7 +620,7 @@ proc draw::channel_height {count} {
     return [expr {2 * $channel_margin + max(0, $count - 1) * $track_pitch}]
 }
 
-# risers and their vias, shields, and tracks {net y x1 x2} over the terminals' span
+# risers, shields and tracks {net y x1 x2}
 proc draw::draw_channel {terminals track shields bottom} {
     variable track_pitch
     variable track_width
@@ -719,7 +710,7 @@ proc draw::spine_slots {spans fixed x0 {trailing {}} {widths {}}} {
     return [list $slots [expr {$x + $previous / 2.0}]]
 }
 
-# x of the spines of a net
+# x of a net's spines
 proc draw::spine_places {slots net} {
     set places {}
     foreach slot $slots {
@@ -744,7 +735,7 @@ proc draw::band_terminals {groups x} {
     return $result
 }
 
-# nets that leave their channel: in more than one, or in always
+# nets that leave their channel
 proc draw::spined_nets {channels always} {
     set count {}
     foreach channel $channels {
@@ -759,7 +750,7 @@ proc draw::spined_nets {channels always} {
     return $result
 }
 
-# returns the tracks, the nets with spines and the extent {x1 y1 x2 y2} of the bands and channels
+# tracks, spined nets and extent {x1 y1 x2 y2}
 proc draw::stack {bands x y always lefted {quiet {}}} {
     variable terminals
     set count [llength $bands]
@@ -808,7 +799,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
     return [list $tracks $spined [list $x $bottom $right $top]]
 }
 
-# spans of the nets with spines
+# spans of spined nets
 proc draw::spine_spans {tracks spined} {
     set spans {}
     foreach track $tracks {
@@ -819,14 +810,14 @@ proc draw::spine_spans {tracks spined} {
     return $spans
 }
 
-# extend a net's span to a point that is joined to its spine outside the tracks
+# extend a net's span
 proc draw::reach {spans net y} {
     if {![dict exists $spans $net]} { return [dict set spans $net [list $y $y]] }
     lassign [dict get $spans $net] low high
     return [dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]]
 }
 
-# metal1 tracks out to their spines or to the left edge, and the spines with a via1 at every track
+# tracks and spines
 proc draw::draw_spines {tracks slots spans {widths {}} {left_edge 0} {lefted {}}} {
     variable track_width
     foreach track $tracks {
@@ -856,7 +847,7 @@ proc draw::mim_parameters {width length columns rows} {
     return [list w $width l $length nx $columns ny $rows]
 }
 
-# width and height of an array with its bar
+# size with the bar
 proc draw::mim_size {width length columns rows} {
     set cell [device_cell cap_mim_m3_1 [mim_parameters $width $length $columns $rows]]
     lassign [dict get [read_geometry $cell] body] x1 y1 x2 y2
@@ -907,7 +898,7 @@ proc draw::mim_array {name width length columns rows x y} {
     return [dict create sheet $sheet bar [list $bar_left $bar_low $bar_right $bar_high]]
 }
 
-# top plates down to a metal2 spine at x
+# top plates to a spine
 proc draw::mim_top_to {array x} {
     lassign [dict get $array bar] x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0}]
@@ -917,7 +908,7 @@ proc draw::mim_top_to {array x} {
     return $y
 }
 
-# bottom plates down to a metal2 spine at x, through a metal3 tongue under the array
+# bottom plates to a spine, under the array
 proc draw::mim_bottom_to {array x} {
     lassign [dict get $array sheet] x1 y1 x2 y2
     set y [expr {$y1 - 0.7}]
