@@ -20,7 +20,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual f
 
 The IP has no synthesised logic. RANGE, TRIM4 to TRIM0 and BUFEN are static levels decoded by transistor switches, and the pin-edge and bias-loss detectors are transistor-level, so no logic bench, synthesis flow or logic fault applies.
 
-The leaf cells of the core are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The core that joins them (`spice/bight_vref_core.spice`) and the top cell (`spice/bight_vref.spice`), which straps nbias to the mirror gates, are hand-written SPICE. The output buffer is drawn by hand, and its sheet `xschem/vref_buffer.sch` is the source of the cell, with the reason for each size written beside the device. `doc/vref_buffer_schematic.png` is rendered from that sheet by `make doc/vref_buffer_schematic.png`. The core is drawn by the Magic Tcl scripts in `layout/`, one a block and `bight_vref_core.tcl` for the floorplan, and every bench runs on its extraction. The trim procedure is `scripts/trim.py`.
+The leaf cells of the core are xschem schematics in `xschem/`, typed out by `scripts/draw_schematic.tcl` from the device lists in `cells/`, where each device carries the reason for its size. The core that joins them (`spice/bight_vref_core.spice`) and the top cell (`spice/bight_vref.spice`), which straps nbias to the mirror gates, are hand-written SPICE. The output buffer is drawn by hand, and its sheet `xschem/vref_buffer.sch` is the source of the cell, with the reason for each size written beside the device. `doc/vref_buffer_schematic.png` is rendered from that sheet by `make doc/vref_buffer_schematic.png`. The core is drawn by the Magic Tcl scripts in `layout/`, one a block and `bight_vref_core.tcl` for the floorplan, and every bench runs on its extraction. The buffer is drawn by `layout/vref_buffer.tcl` with the procedures of `layout/draw.tcl`. The trim procedure is `scripts/trim.py`.
 
 ## Results at tt
 
