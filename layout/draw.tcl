@@ -22,6 +22,7 @@ namespace eval draw {
     variable capacitors {}
     variable ports {}
     variable terminals {}
+    variable dummy_count 0
     variable dry 0
 }
 
@@ -129,7 +130,6 @@ proc draw::dummy {like {length {}}} {
     return [dict create name DUMMY$dummy_count model [dict get $like model] w [dict get $like w] \
         l $length nets [list $bulk $bulk $bulk $bulk]]
 }
-set draw::dummy_count 0
 
 proc draw::with_dummies {units {length {}}} {
     return [concat [list [dummy [lindex $units 0] $length]] $units [list [dummy [lindex $units end] $length]]]
