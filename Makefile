@@ -39,28 +39,40 @@ build/netlist/%_wired.spice: build/netlist/%.spice spice/%_wires.spice
 
 layout: $(LAYOUT) $(BUFFER_LAYOUT)
 
-# Magic's extraction of the core, with the fingers of each transistor merged for the benches
-extracted: build/extracted/bight_vref_core_merged.spice
+# Magic's extraction of the core and the buffer, with the fingers of each transistor merged for the benches
+extracted: build/extracted/bight_vref_core_merged.spice build/extracted/vref_buffer_merged.spice
 
-build/extracted/bight_vref_core_merged.spice: $(LAYOUT) build/netlist/bight_vref_core.spice scripts/merge_fingers.tcl
+build/extracted/bight_vref_core.spice build/extracted/vref_buffer.spice &: $(LAYOUT) $(BUFFER_LAYOUT) build/netlist/bight_vref_core.spice build/netlist/vref_buffer.spice
 	signoff extract signoff/vref_layout.toml
-	tclsh scripts/merge_fingers.tcl build/extracted/bight_vref_core.spice $@
+
+build/extracted/bight_vref_core_merged.spice: build/extracted/bight_vref_core.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl $< $@
+
+# the buffer's devices keep their schematic names where they can, for the probes of the buffer bench
+build/extracted/vref_buffer_merged.spice: build/extracted/vref_buffer.spice build/netlist/vref_buffer.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl $< $@ build/netlist/vref_buffer.spice
 
 # extracted capacitance from the supply to the quiet nets
 coupling: extracted
 	tclsh scripts/coupling.tcl build/extracted/bight_vref_core.spice
 
-# the core's estimated wire loads for the schematic, typed from the extraction and committed
-WIRES_COMMAND := tclsh scripts/wire_loads.tcl build/extracted/bight_vref_core.spice spice/bight_vref_core.spice
+# estimated wire loads of the core and the buffer for the schematic, typed from the extraction and committed
+WIRES_COMMAND = tclsh scripts/wire_loads.tcl build/extracted/$(1).spice $(2) $(3) $(1)
+CORE_WIRES = $(call WIRES_COMMAND,bight_vref_core,spice/bight_vref_core.spice,$(1))
+BUFFER_WIRES = $(call WIRES_COMMAND,vref_buffer,build/netlist/vref_buffer.spice,$(1))
 
 wires: extracted
-	$(WIRES_COMMAND) spice/bight_vref_core_wires.spice
+	$(call CORE_WIRES,spice/bight_vref_core_wires.spice)
+	$(call BUFFER_WIRES,spice/vref_buffer_wires.spice)
 
 check-wires: extracted
 	@mkdir -p build/wires
-	@$(WIRES_COMMAND) build/wires/bight_vref_core_wires.spice > /dev/null
-	@cmp -s build/wires/bight_vref_core_wires.spice spice/bight_vref_core_wires.spice \
-	    || { echo "spice/bight_vref_core_wires.spice is not what the extraction gives; run make wires" >&2; exit 1; }
+	@$(call CORE_WIRES,build/wires/bight_vref_core_wires.spice) > /dev/null
+	@$(call BUFFER_WIRES,build/wires/vref_buffer_wires.spice) > /dev/null
+	@for cell in bight_vref_core vref_buffer; do \
+	    cmp -s build/wires/$${cell}_wires.spice spice/$${cell}_wires.spice \
+	        || { echo "spice/$${cell}_wires.spice is not what the extraction gives; run make wires" >&2; exit 1; }; \
+	done
 
 # the Verilog-A model, compiled for ngspice
 model: build/bight_vref.osdi
@@ -70,7 +82,7 @@ build/bight_vref.osdi: model/bight_vref.va
 	openvaf $< -o $@
 
 # LEF abstract of each drawn cell for placement with OpenROAD: pins on their own metal, the rest obstructions
-DRAWN_CELLS := bight_vref_core
+DRAWN_CELLS := bight_vref_core vref_buffer
 lef: $(DRAWN_CELLS:%=build/lef/%.lef)
 
 build/lef/%.lef: build/layout/%.gds build/netlist/%.spice scripts/lef.tcl
@@ -123,12 +135,13 @@ tt: netlist layout coupling model
 	@tclsh scripts/tt_table.tcl $(BENCHES)
 
 # every bench on the schematic with its estimated wire loads at the three corners, for the comparison with the extraction, outside CI
-schematic: netlist model build/netlist/bight_vref_core_wired.spice
+schematic: netlist model build/netlist/bight_vref_core_wired.spice build/netlist/vref_buffer_wired.spice
 	@status=0; for bench in $(BENCHES); do \
 	    for corner in tt ss_cold ff_hot; do \
 	        samples=$$([ $$corner = tt ] && echo 30 || echo 0); \
 	        signoff sim signoff/vref.toml $$bench --corner $$corner --schematic --samples $$samples \
-	            -D core_schematic=build/netlist/bight_vref_core_wired.spice || status=1; \
+	            -D core_schematic=build/netlist/bight_vref_core_wired.spice \
+	            -D buffer_schematic=build/netlist/vref_buffer_wired.spice || status=1; \
 	    done; \
 	done; exit $$status
 

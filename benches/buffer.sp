@@ -11,6 +11,12 @@ iprobe 0 VREFBUF dc 0 ac 0
 iload VREFBUF 0 dc 0
 ivref 0 VREF dc 0 ac 0
 
+* the input stack's nodes, held through 1 F for the coupling measurement and free at 1e-30 F
+cforce_n1 xbuffer.n1 force_n1 1e-30
+vforce_n1 force_n1 0 dc 0 ac 0
+cforce_tail xbuffer.tail force_tail 1e-30
+vforce_tail force_tail 0 dc 0 ac 0
+
 * mismatch samples need the offsets alone
 vscope scope 0 dc {offset_only}
 rscope scope 0 1g
@@ -51,15 +57,6 @@ end
 let offset_none = (v(VREFBUF) - v(VREF)) * 1e3
 set offset_none_text = "$&offset_none"
 echo "offset_no_load_mv = $&offset_none"
-* capacitance from VREF to the nodes of the input stack, overlap included
-let cap_n1 = abs(@m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgd]) + @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgdo]
-let cap_tail = abs(@m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgs]) + @m.xbuffer.xm1.msky130_fd_pr__nfet_03v3_nvt[cgso]
-let cap_ff = cap_n1 * 1e15
-echo "vref_cap_n1_ff = $&cap_ff"
-set cap_n1_text = "$&cap_n1"
-let cap_ff = cap_tail * 1e15
-echo "vref_cap_tail_ff = $&cap_ff"
-set cap_tail_text = "$&cap_tail"
 let vref_now = v(VREF)
 set vref_text = "$&vref_now"
 
@@ -93,6 +90,27 @@ let vref_cap_pf = vref_cap * 1e12
 echo "vref_cap_pf = $&vref_cap_pf"
 set vref_cap_text = "$&vref_cap"
 alter ivref acmag = 0
+
+* share of each input-stack node in VREF's capacitance, wiring included: the node driven at
+* 100 Hz through 1 F with the other held, and VREF free behind the filter's teraohms
+alter cforce_n1 = 1
+alter cforce_tail = 1
+alter vforce_n1 acmag = 1
+ac lin 1 100 100
+let share_n1 = real(v(VREF) / v(xbuffer.n1))
+set share_n1_text = "$&share_n1"
+alter vforce_n1 acmag = 0
+alter vforce_tail acmag = 1
+ac lin 1 100 100
+let share_tail = real(v(VREF) / v(xbuffer.tail))
+set share_tail_text = "$&share_tail"
+alter vforce_tail acmag = 0
+alter cforce_n1 = 1e-30
+alter cforce_tail = 1e-30
+let cap_ff = $share_n1_text * $vref_cap_text * 1e15
+echo "vref_cap_n1_ff = $&cap_ff"
+let cap_ff = $share_tail_text * $vref_cap_text * 1e15
+echo "vref_cap_tail_ff = $&cap_ff"
 alter vvdd acmag = 1
 
 ac dec 20 10 80e6
@@ -174,9 +192,9 @@ if i(vibias) < bias_floor
   echo "core at zero current at 85 C, no drift figure"
   quit 1
 end
-let shift_n1 = $cap_n1_text * (v(xbuffer.n1) - $cold_n1_text) / $vref_cap_text / $vref_text * 100
+let shift_n1 = $share_n1_text * (v(xbuffer.n1) - $cold_n1_text) / $vref_text * 100
 echo "vref_drift_n1_pct = $&shift_n1"
-let shift_tail = $cap_tail_text * (v(xbuffer.tail) - $cold_tail_text) / $vref_cap_text / $vref_text * 100
+let shift_tail = $share_tail_text * (v(xbuffer.tail) - $cold_tail_text) / $vref_text * 100
 echo "vref_drift_tail_pct = $&shift_tail"
 let total_shift = shift_n1 + shift_tail
 

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/merge_fingers.tcl EXTRACTED MERGED
+# usage: tclsh scripts/merge_fingers.tcl EXTRACTED MERGED [SCHEMATIC]
 # Magic extracts every finger of a transistor as a device of its own, which makes the transient
 # benches several times slower. Fingers in parallel (same model, width, length, gate, bulk and
 # channel nets) become one instance of one finger with m and mult set to their count: the kit's
 # corner shift of the threshold depends on the width given, so the width must stay that of one
 # finger, and mult scales the mismatch of the one draw to that of the whole group.
-# Every other line, the capacitors among them, is copied unchanged.
+# Every other line, the capacitors among them, is copied unchanged. Given the cell's flat schematic,
+# a merged device takes the name of the one schematic device with its model, length, gate, bulk and
+# channel nets, so that benches can probe it on either view.
 
 proc fail {message} {
     puts stderr "merge_fingers: $message"
@@ -21,8 +23,8 @@ proc value {text} {
     return [expr {$number * [dict get $scale [string tolower $unit]]}]
 }
 
-if {[llength $argv] != 2} { fail "give the extracted netlist and the file to write" }
-lassign $argv source target
+if {[llength $argv] ni {2 3}} { fail "give the extracted netlist, the file to write and the schematic" }
+lassign $argv source target schematic
 if {![file isfile $source]} { fail "$source does not exist" }
 set file [open $source]
 set lines [split [read $file] \n]
@@ -63,15 +65,61 @@ foreach line $lines {
 }
 if {$devices == 0} { fail "$source holds no transistor" }
 
+# schematic devices by model, length, gate, bulk and channel nets
+set named {}
+if {$schematic ne ""} {
+    if {![file isfile $schematic]} { fail "$schematic does not exist" }
+    set file [open $schematic]
+    set text [read $file]
+    close $file
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        regsub -all {'[^']*'} $line {} line
+        set fields [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} $line] || ![string match -nocase sky130_fd_pr__?fet* [lindex $fields 5]]} { continue }
+        lassign $fields name drain gate source bulk model
+        set length ""
+        foreach pair [lrange $fields 6 end] {
+            if {[regexp -nocase {^l=(\S+)$} $pair -> text]} { set length [value $text] }
+        }
+        if {$length eq ""} { fail "$name in $schematic has no L" }
+        dict lappend named [list [string tolower $model] [format %.6g $length] $gate $bulk [lsort [list $drain $source]]] $name
+    }
+    if {[dict size $named] == 0} { fail "$schematic holds no transistor" }
+}
+
+# a name is given where one merged device and one schematic device share the key
+set keyed {}
+foreach group [array names merged] {
+    lassign $group model width length gate bulk channel
+    dict lappend keyed [list [string tolower $model] [format %.6g $length] $gate $bulk $channel] $group
+}
+set names {}
+set taken {}
+dict for {key groups} $keyed {
+    if {[llength $groups] == 1 && [dict exists $named $key] && [llength [dict get $named $key]] == 1} {
+        dict set names [lindex $groups 0] [dict get $named $key]
+        lappend taken [string tolower [dict get $named $key]]
+    }
+}
+
 set out {}
 set index 0
+set number 0
 foreach line $kept {
     if {[regexp -nocase {^\.ends} $line]} {
         foreach group $order {
             lassign $group model width length gate bulk
             set device $merged($group)
             set count [dict get $device count]
-            set text [format "XM%d %s %s %s %s %s w=%.6g l=%.6g" $index [dict get $device drain] $gate \
+            if {[dict exists $names $group]} {
+                set name [dict get $names $group]
+            } else {
+                while {"xm$number" in $taken} { incr number }
+                set name XM$number
+                incr number
+            }
+            set text [format "%s %s %s %s %s %s w=%.6g l=%.6g" $name [dict get $device drain] $gate \
                 [dict get $device source] $bulk $model $width $length]
             foreach key {ad as pd ps} {
                 append text [format " %s=%.6g" $key [expr {[dict get $device $key] / $count}]]

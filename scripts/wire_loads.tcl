@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/wire_loads.tcl EXTRACTED CORE OUTPUT
+# usage: tclsh scripts/wire_loads.tcl EXTRACTED SCHEMATIC OUTPUT [CELL]
 # e.g.   tclsh scripts/wire_loads.tcl build/extracted/bight_vref_core.spice spice/bight_vref_core.spice spice/bight_vref_core_wires.spice
+#        tclsh scripts/wire_loads.tcl build/extracted/vref_buffer.spice build/netlist/vref_buffer.spice spice/vref_buffer_wires.spice vref_buffer
 
 # a core net keeps its coupling to VDD, and a quiet net its coupling of 0.1 fF or more to
 # another core net; every other capacitance of a core net goes to VSS
@@ -34,27 +35,30 @@ proc cards {path} {
     return $cards
 }
 
-if {[llength $argv] != 3} { fail "give the extracted netlist, the core's schematic and the output file" }
-lassign $argv extracted_path core_path output_path
+if {[llength $argv] ni {3 4}} { fail "give the extracted netlist, the schematic, the output file and the cell" }
+lassign $argv extracted_path core_path output_path cell
+if {$cell eq ""} { set cell bight_vref_core }
 
-# nets of the hand-written core level
+# nets of the cell's own level; an instance line ends in its subcircuit and its parameters
 set core_nets {}
 set inside 0
 foreach card [cards $core_path] {
+    regsub -all {'[^']*'} $card {} card
     set fields [regexp -all -inline {\S+} $card]
     set keyword [string tolower [lindex $fields 0]]
-    if {$keyword eq ".subckt" && [string tolower [lindex $fields 1]] eq "bight_vref_core"} {
+    if {$keyword eq ".subckt" && [string tolower [lindex $fields 1]] eq $cell} {
         set inside 1
         foreach net [lrange $fields 2 end] { dict set core_nets [string tolower $net] $net }
     } elseif {$keyword eq ".ends"} {
         set inside 0
     } elseif {$inside && [string match x* $keyword]} {
-        foreach net [lrange $fields 1 end-1] {
+        set terminals [lmap field [lrange $fields 1 end] {expr {[string match *=* $field] ? [continue] : $field}}]
+        foreach net [lrange $terminals 0 end-1] {
             if {![dict exists $core_nets [string tolower $net]]} { dict set core_nets [string tolower $net] $net }
         }
     }
 }
-if {[dict size $core_nets] == 0} { fail "$core_path holds no subcircuit bight_vref_core" }
+if {[dict size $core_nets] == 0} { fail "$core_path holds no subcircuit $cell" }
 foreach supply {vdd vss} {
     if {![dict exists $core_nets $supply]} { fail "$core_path has no net [string toupper $supply]" }
 }
@@ -66,7 +70,7 @@ set capacitors 0
 set found_subckt 0
 foreach card [cards $extracted_path] {
     set fields [regexp -all -inline {\S+} $card]
-    if {[string tolower [lindex $fields 0]] eq ".subckt" && [string tolower [lindex $fields 1]] eq "bight_vref_core"} {
+    if {[string tolower [lindex $fields 0]] eq ".subckt" && [string tolower [lindex $fields 1]] eq $cell} {
         set found_subckt 1
     }
     foreach field [lrange $fields 1 end] { dict set seen [string tolower $field] 1 }
@@ -94,7 +98,7 @@ foreach card [cards $extracted_path] {
         dict set loads $net $reference [expr {$sum + $value}]
     }
 }
-if {!$found_subckt} { fail "$extracted_path holds no subcircuit bight_vref_core" }
+if {!$found_subckt} { fail "$extracted_path holds no subcircuit $cell" }
 if {$capacitors == 0} { fail "$extracted_path holds no capacitor" }
 foreach net [dict keys $core_nets] {
     if {![dict exists $seen $net]} { fail "$extracted_path has no net [dict get $core_nets $net]" }

@@ -57,6 +57,29 @@ class MergeFingersTest(unittest.TestCase):
         self.assertEqual(lines[-1], ".ends core")
         self.assertTrue(lines[-2].startswith("XM2 "))
 
+    def test_schematic_names_the_unique_matches(self):
+        status, _, err = merge(CASES / "merge_known.spice", self.target, CASES / "merge_schematic.spice")
+        self.assertEqual(status, 0, err)
+        names = {line.split()[0]: line.split() for line in self.target.read_text().splitlines() if line.startswith("X")}
+        self.assertEqual(sorted(names), ["X4", "XM0", "XM1", "XM2"])
+
+    def test_schematic_name_needs_one_device_on_each_side(self):
+        shorter = Path(self.folder.name) / "one_width.spice"
+        shorter.write_text("\n".join(line for line in (CASES / "merge_known.spice").read_text().splitlines()
+                                     if not line.startswith("X2 ")) + "\n")
+        status, _, err = merge(shorter, self.target, CASES / "merge_schematic.spice")
+        self.assertEqual(status, 0, err)
+        names = {line.split()[0]: line.split() for line in self.target.read_text().splitlines() if line.startswith("X")}
+        self.assertEqual(sorted(names), ["X4", "XM0", "XMA"])
+        self.assertEqual(names["XMA"][1:4], ["out", "in", "VSS"])
+        self.assertIn("w=2", names["XMA"])
+        self.assertIn("l=8", names["XM0"])
+
+    def test_missing_schematic_fails(self):
+        status, _, err = merge(CASES / "merge_known.spice", self.target, CASES / "missing.spice")
+        self.assertEqual(status, 1)
+        self.assertIn("does not exist", err)
+
     def test_bad_inputs_fail(self):
         for case in ("merge_garbled.spice", "merge_no_width.spice", "merge_no_ends.spice", "merge_fingers_nf.spice",
                      "coupling_no_capacitor.spice", "missing.spice"):
