@@ -250,7 +250,7 @@ Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
 
 Buffer layout
-   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF has a track of its own at the top of its channel, between the pair's ring and a piece of VSS track, and runs 9 um from the left edge to the pair's gates. The cell covers 3,927 um2 (64.5 x 60.9 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 693 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml with --only drc,lvs,pex). The benches do not use this extraction yet.
+   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF has a track of its own at the top of its channel, between the pair's ring and a piece of VSS track, and runs 9 um from the left edge to the pair's gates. The cell covers 3,927 um2 (64.5 x 60.9 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 693 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml with --only drc,lvs,pex). Every bench of signoff/vref.toml runs this extraction, with the parallel units merged by scripts/merge_fingers.tcl. Given the buffer's schematic, that script names each merged device after the one schematic device with its model, length, gate, bulk and channel nets, so the buffer bench reads the input device XM1 on either view.
 
    .. list-table::
       :header-rows: 1
@@ -301,7 +301,7 @@ Coupling from the supply
 Estimated wire loads
    `make schematic` simulates the core's schematic with the wiring between its blocks as the extraction has it. scripts/wire_loads.tcl reads Magic's extraction of the core and writes spice/bight_vref_core_wires.spice (`make wires`), which the Makefile copies into the core's subcircuit for that run only. LVS and the extracted runs take the bare schematic, and `make test` fails when the committed loads differ from those of a fresh extraction. Every net of the core level keeps its capacitance to VDD, and the quiet nets (VREF, VH, VR and node 2) keep each coupling of 0.1 fF or more to another net of the core level. The rest of a net's capacitance goes to VSS. The wiring inside the blocks is left out, because the core level has no name for those nets. The largest loads are 1.44 pF from VR to VSS, 0.71 pF from VH and from vptat to VSS, 0.41 pF from pbias to VDD and 0.15 pF from VR to VH. A first run with the loads, the dc bench at tt (`signoff sim --schematic` with core_schematic set as `make schematic` sets it), gave VREF 0.52412 / 0.52414 V, VR 1.0482 / 1.0483 V and a line regulation of 0.92 / 0.83 %/V (low-power / fast), as in the last run without them.
 
-   The buffer's extraction is not used by the benches yet, so every run simulates its schematic with hand-estimated loads (spice/vref_buffer_wires.spice), from the route length of each net in a block of about 4000 um2 at 0.1 fF/um. They range from 0.5 fF on the nodes inside the input stacks to 6 fF on enb, which reaches seven gates.
+   The drawn buffer is a flat cell, so the same script types a load for every net of the buffer from its own extraction (spice/vref_buffer_wires.spice, `make wires`), with VREF as its quiet net. Before the buffer was drawn, hand-estimated loads stood in, from the route length of each net in a block of about 4000 um2 at 0.1 fF/um, from 0.5 fF on the nodes inside the input stacks to 6 fF on enb. The extraction gives far more on the nets under the MIM array and on the long mirror gates (178 fF on g, 124 fF on nb, 76 fF on VREFBUF), and 1.2 fF from VREF to n1 and 1.3 fF from VREF to tail, which the estimate left out (see Buffer layout).
 
 Matching
    Each matched group's arrangement is written beside its placement in its block file.
@@ -533,7 +533,7 @@ Verification time
 
 Every transient bench runs the extracted core at steps of 2 us or less, so each millisecond of transient is 500 time points, and each point takes two Newton iterations between events. One iteration costs about 1 ms of one core on an idle machine: the first 20 ms after power-up at tt took 20.8 s for 10,080 points and 22,615 iterations, 60 % of it in the device models and 23 % in the factorisation (scratch copy of the events deck, outside CI). With the other cores busy the same point costs up to 40 % more. An event read 120 ms after it is therefore at least 60,000 points, and the 36 events and 12 BUFEN edges of the events bench cost about 100 CPU-minutes on an idle machine however they are split into runs. The plan's budget (bight-vref architecture, Verification cost) assumed runs of 250 ms in under 90 s, three to four times faster than the extracted core runs.
 
-The table gives the CPU time of each bench against that budget. The column before the buffer is the last `signoff run signoff/vref.toml` before the buffer (1947 s in all). The column now is the last CI run on a clean clone with the buffer (`.ci/run` with the shared folder beside it, 42 min 53 s in all, of which 2301 s in the spec check of `signoff run signoff/vref.toml` and 191 s in its faults), taken from each run folder's times on 8 busy cores. Each ngspice process has one thread, so its time is its CPU time.
+The table gives the CPU time of each bench against that budget. The column before the buffer is the last `signoff run signoff/vref.toml` before the buffer (1947 s in all). The next column is the first CI run with the buffer (`.ci/run` on a clean clone with the shared folder beside it, 42 min 53 s in all, 2301 s of it in the spec check). The last column is the CI run after the changes listed below (`.ci/run` on a clean clone with nothing beside it, 39 min 19 s in all, 2080 s of it in the spec check and 202 s in its faults). Each figure comes from the run folders' times on 8 busy cores. Each ngspice process has one thread, so its time is its CPU time. The buffer's schematic stood in both CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -542,49 +542,60 @@ The table gives the CPU time of each bench against that budget. The column befor
      - Runs now
      - Plan's budget (CPU-min)
      - Before the buffer (CPU-min)
+     - First with the buffer (CPU-min)
      - Now (CPU-min)
    * - events
      - 6 of 1.07 s (36 of 220 ms before)
      - 54, and 13 for the buffer's rows
      - 159
      - 126
+     - 139
    * - trim
      - 12 corner runs (6 of them reading VREFBUF) and 60 mismatch samples
      - not budgeted apart
      - not recorded
      - 54
+     - 43
    * - settle
      - 6, three transients of 110 ms each
      - 6
      - 36
      - 40
+     - 38
    * - dc
      - 6
      - 6
      - 11
-     - 16, with every device current saved for the halver's share
+     - 16
+     - 6
    * - buffer
      - 6, and 30 mismatch samples of the offset alone
      - in the 13 above
      - none
      - 10
+     - 11
    * - ripple
      - 6 of 118 ms, with triangle bursts
      - 6
      - 12
      - 21
+     - 23
    * - model
      - 6
      - not budgeted apart
      - not recorded
      - 6
+     - 6
    * - startup, psr, loop, noise
      - 6 each
      - 6 each
      - not recorded
-     - 2 together
+     - 2
+     - 3
 
-The whole comes to about 275 CPU-minutes, so CI cannot finish in 30 minutes on 8 cores, and the events bench alone stays above the 90 CPU-minutes that such a run would leave it, because the cost above does not allow that at 2 us steps with every event read 120 ms after it. By the same cost, appending the BUFEN edges and the kick to six of the former runs would have come to about 190 CPU-minutes, and a fourth transient of 110 ms with BUFEN high in the settle bench about 12 more. Each of the six runs takes 23 to 27 minutes, so it is also the longest run of `signoff run`. The following were measured and not kept (event 2 at ss_cold in the low-power range, one event a run of 220 ms, scratch copies of the former deck):
+Three changes came between the two CI runs with the buffer. Every operating point of the trim search now gets 300 iterations of plain Newton (itl1) before ngspice falls back to gmin stepping. Newton reaches the low-power operating point in about 150 iterations, while the fallback takes about 1300, so a mismatch sample takes about 24 s instead of 40 s. The codes were the same, the TC after trim within 0.02 ppm/C and the untrimmed VREF within 0.05 mV (eight runs of the last CI run's decks, among them the corner runs at tt, ss_cold and ff_hot and two mismatch samples, scratch copies). The dc bench keeps the default itl2 for its supply sweep. With the kit's HSPICE compatibility mode, which signoff sets, Newton does not converge from one supply point to the next even in 1000 iterations, so each point falls back to a fresh solution, and the former itl2 of 500 only added 500 iterations to each point (ss_cold, 285 s against 87 s, the same figures). The events rows now come first among the project rows, because signoff starts the runs in the order of the rows, with the specification's rows first.
+
+The whole still comes to about 270 CPU-minutes, so CI cannot finish in 30 minutes on 8 cores. Most of it is set by the 2 us step: the events bench needs about 2.9 million time points at two Newton iterations each, and one iteration of the extracted core costs about 1 ms of one core, 0.6 ms of it in the device models. The runs of the specification's rows (dc, trim, psr, startup, settle, loop and model, about 90 CPU-minutes) start first, so the six events runs start 8 to 11 minutes into the spec check and end with it. A list schedule of the measured runs on 8 cores gives 33.5 minutes for the spec check as the runs stand, and 35.8, 36.4 and 38.7 minutes with each events run split into two, three or four runs, because each part repeats the power-up of 110 ms. Putting the ripple bursts after the first transient of the settle bench would save its own power-up (13 CPU-minutes), but it would lengthen the settle runs, which start ahead of the events runs, so it was not kept. By the same cost, appending the BUFEN edges and the kick to six of the former runs would have come to about 190 CPU-minutes, and a fourth transient of 110 ms with BUFEN high in the settle bench about 12 more. The following were measured and not kept (event 2 at ss_cold in the low-power range, one event a run of 220 ms, scratch copies of the former deck):
 
 - Device bypass (option bypass=1) took 276 s against 295 s, but VREF read 0.977 % off against 0.053 %, and IBIAS 86.4 nA against 80.4 nA. With gear integration as well, 248 s and 0.504 %.
 - Gear integration (option method=gear) took 298 s and read 0.057 %. Between events trapezoidal and gear integration both take 2.0 iterations a point, and gear saves iterations only around the power-up.

@@ -111,7 +111,7 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - The buffer's rows need about 27 CPU-minutes when each BUFEN edge and the kick start from their own power-up.
      - high
      - BUFEN edges and the kick are appended to an events run that has already settled.
-     - events bench, one run a corner and range: power-up with BUFEN high, the kick, BUFEN falling, the six events and BUFEN rising, each read 120 ms after it. Rows vref_bufen_fall, vrefbuf_bufen_fall, vref_bufen_rise, vrefbuf_bufen_rise, kick_low_power and kick_fast. Run: signoff run, met, 0.017 % or less after the BUFEN edges and the kick back in 38.2 us (low-power) and 11.1 us (fast) at worst (extracted core, buffer schematic). The events bench still takes about 126 CPU-minutes, and CI took 43 minutes (design notes, Verification time).
+     - events bench, one run a corner and range: power-up with BUFEN high, the kick, BUFEN falling, the six events and BUFEN rising, each read 120 ms after it. Rows vref_bufen_fall, vrefbuf_bufen_fall, vref_bufen_rise, vrefbuf_bufen_rise, kick_low_power and kick_fast. Run: signoff run, met, 0.017 % or less after the BUFEN edges and the kick back in 38.2 us (low-power) and 11.1 us (fast) at worst (extracted core, buffer schematic). The events bench still takes 126 to 139 CPU-minutes, and CI took 43 minutes, then 39 minutes after the trim and dc benches were made faster, against the aim of 30 (design notes, Verification time).
    * - 15
      - Power-up with BUFEN high loads the start-up path, and no bench ran start-up with BUFEN high.
      - high

@@ -76,7 +76,7 @@ Over the three corners every row of the specification is met on the extracted co
 
 ![layout](doc/layout.png)
 
-The core is one drawn cell, `bight_vref_core`, built by `make layout` from the Magic Tcl scripts in `layout/` into `build/layout/bight_vref_core.gds`. Its devices come from the kit's generators, its pins are labelled on metal3 at the top edge, and a substrate ring on VSS surrounds it. The pins nbias and ngate are the two ends of the bias loop, which the level above joins with a short strap, as `spice/bight_vref.spice` does. `signoff run signoff/vref_layout.toml` checks the drawn core with the kit's KLayout deck and Magic's full rules, matches it against the schematic with Netgen and runs its least PSR on the extraction. `signoff run signoff/vref.toml` runs every bench on Magic's extraction of the core, with its parallel fingers merged by `scripts/merge_fingers.tcl`. `make coupling` prints the extracted capacitance from VDD to the quiet nets, and `make wires` types the extracted wiring between the blocks into `spice/bight_vref_core_wires.spice`, the estimated wire loads of the schematic runs. The buffer (`vref_buffer`) is drawn as a cell of its own by `layout/vref_buffer.tcl`, with the procedures of `layout/draw.tcl`, into `build/layout/vref_buffer.gds`, and `signoff run signoff/vref_buffer.toml` checks its DRC, LVS and area. Its extraction is not used by the benches yet, so every run simulates its schematic with the hand-estimated loads of `spice/vref_buffer_wires.spice`. The floorplan, the arrangement of each matched group and the coupling figures are in the design notes.
+The core is one drawn cell, `bight_vref_core`, built by `make layout` from the Magic Tcl scripts in `layout/` into `build/layout/bight_vref_core.gds`. Its devices come from the kit's generators, its pins are labelled on metal3 at the top edge, and a substrate ring on VSS surrounds it. The pins nbias and ngate are the two ends of the bias loop, which the level above joins with a short strap, as `spice/bight_vref.spice` does. `signoff run signoff/vref_layout.toml` checks the drawn core with the kit's KLayout deck and Magic's full rules, matches it against the schematic with Netgen and runs its least PSR on the extraction. `signoff run signoff/vref.toml` runs every bench on Magic's extraction of the core, with its parallel fingers merged by `scripts/merge_fingers.tcl`. `make coupling` prints the extracted capacitance from VDD to the quiet nets, and `make wires` types the extracted wiring between the blocks into `spice/bight_vref_core_wires.spice`, the estimated wire loads of the schematic runs. The buffer (`vref_buffer`) is drawn as a cell of its own by `layout/vref_buffer.tcl`, with the procedures of `layout/draw.tcl`, into `build/layout/vref_buffer.gds`, and `signoff run signoff/vref_buffer.toml` checks its DRC, LVS and area. Every bench of `signoff/vref.toml` runs its extraction, and `make wires` types its estimated wire loads for the schematic runs from it (`spice/vref_buffer_wires.spice`). Its own configuration also holds the buffer's phase margin alone, fed by stand-ins for the core (`benches/buffer_block.sp`). `make lef` writes a LEF abstract of each drawn cell into `build/lef/`, which signoff checks. The floorplan, the arrangement of each matched group and the coupling figures are in the design notes.
 
 | Figure | Value | Run |
 |---|---|---|
