@@ -14,6 +14,7 @@ namespace eval draw {
     variable channel_margin 0.45
     variable spine_width 0.3
     variable spine_space 0.3
+    variable well_space 1.7
     variable geometry
     array set geometry {}
     variable generated
@@ -458,6 +459,21 @@ proc draw::group_size {group} {
     return [list $width $below $above]
 }
 
+# n-wells of two nets keep their spacing, and those of one net overlap
+proc draw::group_gap {left right} {
+    variable well_space
+    variable well_margin
+    set gap [band_gap [group_kind $left] [group_kind $right]]
+    if {[group_kind $left] eq "p" && [group_kind $right] eq "p"} {
+        if {[group_bulk $left] ne [group_bulk $right]} {
+            set gap [expr {max($gap, $well_space)}]
+        } else {
+            set gap [expr {min($gap, 2 * $well_margin - 0.06)}]
+        }
+    }
+    return $gap
+}
+
 proc draw::band_gap {left right} {
     set kinds [lsort [list $left $right]]
     if {"mv" in $kinds && $left ne $right} { return 2.0 }
@@ -473,12 +489,11 @@ proc draw::band_size {groups} {
     set previous {}
     foreach group $groups {
         lassign [group_size $group] gw gb ga
-        set kind [group_kind $group]
-        if {$previous ne {}} { set width [expr {$width + [band_gap $previous $kind]}] }
+        if {$previous ne {}} { set width [expr {$width + [group_gap $previous $group]}] }
         set width [expr {$width + $gw}]
         set below [expr {max($below, $gb)}]
         set above [expr {max($above, $ga)}]
-        set previous $kind
+        set previous $group
     }
     return [list $width $below $above]
 }
@@ -491,7 +506,7 @@ proc draw::place_band {groups x middle} {
     set top -1e9
     foreach group $groups {
         set kind [group_kind $group]
-        if {$previous ne {}} { set x [expr {$x + [band_gap $previous $kind]}] }
+        if {$previous ne {}} { set x [expr {$x + [group_gap $previous $group]}] }
         lassign [group_size $group] gw gb ga
         set edge [expr {[group_margin $kind] + $ring_width}]
         set inner [expr {$x + $edge}]
@@ -501,7 +516,7 @@ proc draw::place_band {groups x middle} {
         set bottom [expr {min($bottom, $middle - $gb)}]
         set top [expr {max($top, $middle + $ga)}]
         set x [expr {$x + $gw}]
-        set previous $kind
+        set previous $group
     }
     return [list $x $bottom $top]
 }
@@ -917,4 +932,43 @@ proc draw::mim_bottom_to {array x} {
     rect metal3 [expr {min($x, $join) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $join) + 0.3}] [expr {$y + 0.3}]
     via2 $x $y
     return $y
+}
+
+# port edges
+# a port that reaches one channel and needs no spine leaves at the left edge of its track, the
+# others at the top of their spines; returns {top left}
+
+proc draw::split_ports {bands x always} {
+    variable ports
+    set count [llength $bands]
+    set dry_bands [lmap band $bands {band_terminals $band $x}]
+    set channels {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set below [expr {$index > 0 ? [lindex $dry_bands $index-1] : {}}]
+        set above [expr {$index < $count ? [lindex $dry_bands $index] : {}}]
+        lappend channels [channel_terminals $below $above]
+    }
+    set spined [spined_nets $channels $always]
+    set top {}
+    set left {}
+    foreach net $ports {
+        if {$net in $spined} { lappend top $net } else { lappend left $net }
+    }
+    return [list $top $left]
+}
+
+# labels in the netlist's port order, and the extent
+proc draw::label_ports {top left slots tracks y2} {
+    variable ports
+    set index 0
+    foreach net $ports {
+        incr index
+        if {$net in $top} {
+            port_label $net $index [lindex [spine_places $slots $net] 0] $y2
+        } else {
+            set track [lsearch -inline -index 0 $tracks $net]
+            if {$track eq {}} { error "port $net has no track" }
+            left_port $net $index 0 [lindex $track 1]
+        }
+    }
 }
