@@ -14,7 +14,7 @@ namespace eval draw {
     variable channel_margin 0.45
     variable spine_width 0.3
     variable spine_space 0.3
-    variable well_space 1.7
+    variable well_space 1.63
     variable geometry
     array set geometry {}
     variable generated
@@ -430,8 +430,13 @@ proc draw::group_kind {group} {
     return [lindex $kinds 0]
 }
 
-proc draw::group {down up} {
-    return [dict create down $down up $up]
+# a group apart keeps its n-well to itself, even beside a group on the same bulk
+proc draw::group {down up {apart 0}} {
+    return [dict create down $down up $up apart $apart]
+}
+
+proc draw::group_apart {group} {
+    return [expr {[dict exists $group apart] && [dict get $group apart]}]
 }
 
 # net tapped by the ring
@@ -465,7 +470,7 @@ proc draw::group_gap {left right} {
     variable well_margin
     set gap [band_gap [group_kind $left] [group_kind $right]]
     if {[group_kind $left] eq "p" && [group_kind $right] eq "p"} {
-        if {[group_bulk $left] ne [group_bulk $right]} {
+        if {[group_bulk $left] ne [group_bulk $right] || [group_apart $left] || [group_apart $right]} {
             set gap [expr {max($gap, $well_space)}]
         } else {
             set gap [expr {min($gap, 2 * $well_margin - 0.06)}]
@@ -808,7 +813,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
         set below [expr {$index > 0 ? [lindex $placed $index-1] : {}}]
         set above [expr {$index < $count ? [lindex $placed $index] : {}}]
         set channel [channel_terminals $below $above]
-        lassign [route_channel $channel $spined $lefted $quiet] track count shields
+        lassign [route_channel $channel $spined $lefted $quiet] track tracks_used shields
         lappend tracks {*}[draw_channel $channel $track $shields [lindex $channel_bottoms $index]]
     }
     return [list $tracks $spined [list $x $bottom $right $top]]
