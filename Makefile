@@ -12,7 +12,7 @@ BUFFER_LAYOUT := build/layout/vref_buffer.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-BLOCK_CELLS := vref_cgbc vref_ptat
+BLOCK_CELLS := vref_cgbc vref_ptat vref_halver vref_refgen
 
 .PHONY: all schematics netlist layout blocks lef extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
 

@@ -15,6 +15,7 @@ namespace eval draw {
     variable spine_width 0.3
     variable spine_space 0.3
     variable well_space 1.63
+    variable tapped_gap 1.0
     variable geometry
     array set geometry {}
     variable generated
@@ -439,6 +440,18 @@ proc draw::group_apart {group} {
     return [expr {[dict exists $group apart] && [dict get $group apart]}]
 }
 
+# a group with a tap strip between its rows, for units too wide to reach the ring within the
+# latch-up distance
+proc draw::tapped_group {down up} {
+    return [dict create down $down up $up apart 0 tapped 1]
+}
+
+proc draw::group_row_gap {group} {
+    variable row_gap
+    variable tapped_gap
+    return [expr {[dict exists $group tapped] && [dict get $group tapped] ? $tapped_gap : $row_gap}]
+}
+
 # net tapped by the ring
 proc draw::group_bulk {group} {
     set bulks [lsort -unique [lmap record [concat [dict get $group down] [dict get $group up]] {lindex [dict get $record nets] 3}]]
@@ -454,8 +467,8 @@ proc draw::group_margin {kind} {
 
 # ring extent about the backs' line
 proc draw::group_size {group} {
-    variable row_gap
     variable ring_width
+    set row_gap [group_row_gap $group]
     set kind [group_kind $group]
     set edge [expr {[group_margin $kind] + $ring_width}]
     set width [expr {max([row_width [dict get $group down] down], [row_width [dict get $group up] up]) + 2 * $edge}]
@@ -515,9 +528,15 @@ proc draw::place_band {groups x middle} {
         lassign [group_size $group] gw gb ga
         set edge [expr {[group_margin $kind] + $ring_width}]
         set inner [expr {$x + $edge}]
-        place_row [dict get $group down] down $inner [expr {$middle - $row_gap / 2.0}]
-        place_row [dict get $group up] up $inner [expr {$middle + $row_gap / 2.0}]
+        set between [group_row_gap $group]
+        place_row [dict get $group down] down $inner [expr {$middle - $between / 2.0}]
+        place_row [dict get $group up] up $inner [expr {$middle + $between / 2.0}]
         tap_ring $kind [group_bulk $group] $x [expr {$middle - $gb}] [expr {$x + $gw}] [expr {$middle + $ga}]
+        if {$between != $row_gap} {
+            variable dry
+            set contact [dict get {n psubdiffcont mv mvpsubdiffcont p nsubdiffcont} $kind]
+            if {!$dry} { rect $contact $x [expr {$middle - $ring_width / 2.0}] [expr {$x + $gw}] [expr {$middle + $ring_width / 2.0}] }
+        }
         set bottom [expr {min($bottom, $middle - $gb)}]
         set top [expr {max($top, $middle + $ga)}]
         set x [expr {$x + $gw}]
