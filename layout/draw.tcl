@@ -270,8 +270,10 @@ proc draw::grow {box x1 y1 x2 y2} {
 }
 
 # gate contacts toward the unit's channel
+# a unit may carry polycov, the share of its gate's length that the gate contact covers
 proc draw::unit_parameters {record facing} {
     set contacts [expr {$facing eq "up" ? {topc 1 botc 0 viagt 100 viagb 0} : {topc 0 botc 1 viagt 0 viagb 100}}]
+    if {[dict exists $record polycov]} { lappend contacts polycov [dict get $record polycov] }
     return [list w [dict get $record w] l [dict get $record l] nf 1 guard 0 {*}$contacts]
 }
 

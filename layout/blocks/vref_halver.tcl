@@ -10,6 +10,12 @@ load vref_halver -force
 tech unlock *
 drc off
 
+# a gate contact along the whole 20 um gate puts VH's poly and local interconnect over VR's well,
+# so the contacts cover a tenth of the gate
+proc short_contacts {units} {
+    return [lmap unit $units {dict set unit polycov 10}]
+}
+
 # two stacks of 20 series units
 # the upper stack sits on VR and the lower on VH, so each column is one stack in a well of its own,
 # alternating U L U L across the band; a row holds five consecutive segments of each stack, so
@@ -18,8 +24,8 @@ proc stack_columns {first second} {
     set columns {}
     for {set step 0} {$step < 5} {incr step} {
         foreach stack {U L} {
-            set down [draw::units XM$stack[expr {$first + $step}]]
-            set up [draw::units XM$stack[expr {$second + $step}]]
+            set down [short_contacts [draw::units XM$stack[expr {$first + $step}]]]
+            set up [short_contacts [draw::units XM$stack[expr {$second + $step}]]]
             lappend columns [list $down $up]
         }
     }
