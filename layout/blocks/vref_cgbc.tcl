@@ -35,7 +35,8 @@ set nmos_rest [units_of {XMN0 XMN4C XMS7 XMS1 XMS4 XMI1}]
 # v-to-i pair and gate regulation, 2 x 8
 # the MP2 units on vptat and the VDD units need wells of their own, so each column is one bulk,
 # as D v D v v D v D; the low-power set is in the middle and each copy is mirrored about it,
-# except that the odd third copies of MP1 and MP0 share a column
+# except that the odd third copies of MP1 and MP0 share a column; the end dummies are short, because
+# two more 20 um columns would set the cell's width
 set columns {
     {XMP1A XMP0B} {XMP2B1 XMP2C1} {XMP1 XMP0} {XMP2U1 XMP2A1}
     {XMP2A2 XMP2U2} {XMP1C XMP0C} {XMP2C2 XMP2B2} {XMP0A XMP1B}
@@ -48,12 +49,12 @@ foreach column $columns {
     set down [draw::units $lower]
     set up [draw::units $upper]
     if {$index == 0} {
-        set down [concat [list [draw::dummy [lindex $down 0]]] $down]
-        set up [concat [list [draw::dummy [lindex $up 0]]] $up]
+        set down [concat [list [draw::dummy [lindex $down 0] 1]] $down]
+        set up [concat [list [draw::dummy [lindex $up 0] 1]] $up]
     }
     if {$index == $last} {
-        lappend down [draw::dummy [lindex $down end]]
-        lappend up [draw::dummy [lindex $up end]]
+        lappend down [draw::dummy [lindex $down end] 1]
+        lappend up [draw::dummy [lindex $up end] 1]
     }
     lappend array [draw::group $down $up]
     incr index
@@ -71,8 +72,8 @@ set switches_lvt [units_of {XMS9 XMP4L}]
 
 set bands [list \
     [list [draw::group $mirror_down [concat $mirror_up $nmos_rest]]] \
-    [concat $array [list [draw::group $switches $switches_lvt]]] \
-    [list [draw::group $output_down $output_up]] \
+    $array \
+    [list [draw::group $output_down $output_up] [draw::group $switches $switches_lvt]] \
 ]
 
 # capacitors: node2's four squares as one array, and the fast-range one

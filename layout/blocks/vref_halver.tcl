@@ -19,7 +19,8 @@ proc short_contacts {units} {
 # two stacks of 20 series units
 # the upper stack sits on VR and the lower on VH, so each column is one stack in a well of its own,
 # alternating U L U L across the band; a row holds five consecutive segments of each stack, so
-# a stack only leaves its channel twice
+# a stack only leaves its channel twice; the end dummies are short, because two more 20 um units
+# would add a sixth to the cell's width
 proc stack_columns {first second} {
     set columns {}
     for {set step 0} {$step < 5} {incr step} {
@@ -35,12 +36,12 @@ proc stack_columns {first second} {
     foreach column $columns {
         lassign $column down up
         if {$index == 0} {
-            set down [concat [list [draw::dummy [lindex $down 0]]] $down]
-            set up [concat [list [draw::dummy [lindex $up 0]]] $up]
+            set down [concat [list [draw::dummy [lindex $down 0] 1]] $down]
+            set up [concat [list [draw::dummy [lindex $up 0] 1]] $up]
         }
         if {$index == $last} {
-            lappend down [draw::dummy [lindex $down end]]
-            lappend up [draw::dummy [lindex $up end]]
+            lappend down [draw::dummy [lindex $down end] 1]
+            lappend up [draw::dummy [lindex $up end] 1]
         }
         lappend groups [draw::group $down $up]
         incr index
