@@ -16,6 +16,8 @@ namespace eval draw {
     variable spine_space 0.3
     variable well_space 1.63
     variable tapped_gap 1.0
+    variable guard_quiet 0
+    variable noisy {VDD}
     variable geometry
     array set geometry {}
     variable generated
@@ -652,7 +654,54 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
         dict set track $net $index
         incr index
     }
-    return [list $track $index $shields]
+    lassign [guard_tracks $terminals $spans $track $quiet] track shields guards added
+    return [list $track [expr {$index + $added}] $shields $guards]
+}
+
+# with guard_quiet set, a quiet net and a noisy one on neighbouring tracks get a track of the shield
+# net between them, {index x1 x2}, which the spines join like any other track
+proc draw::guard_tracks {terminals spans track quiet} {
+    variable guard_quiet
+    variable noisy
+    upvar shields shields
+    set guards {}
+    if {!$guard_quiet} { return [list $track $shields $guards 0] }
+    set raw {}
+    foreach terminal $terminals {
+        lassign $terminal net x
+        set raw [reach $raw $net $x]
+    }
+    foreach net $quiet {
+        if {![dict exists $spans $net] || ![dict exists $track $net]} { continue }
+        foreach other $noisy {
+            if {![dict exists $spans $other] || ![dict exists $track $other]} { continue }
+            set lower [dict get $track $net]
+            set upper [dict get $track $other]
+            if {abs($lower - $upper) != 1} { continue }
+            lassign [dict get $spans $net] low_a high_a
+            lassign [dict get $spans $other] low_b high_b
+            set x1 [expr {max($low_a, $low_b)}]
+            set x2 [expr {min($high_a, $high_b)}]
+            if {$x1 > $x2} { continue }
+            set both [concat [dict get $raw $net] [dict get $raw $other]]
+            if {$x1 < -1e5} { set x1 [tcl::mathfunc::min {*}$both] }
+            if {$x2 > 1e5} { set x2 [tcl::mathfunc::max {*}$both] }
+            set at [expr {max($lower, $upper)}]
+            dict for {name index} $track {
+                if {$index >= $at} { dict set track $name [expr {$index + 1}] }
+            }
+            set shields [lmap shield $shields {
+                if {[lindex $shield 1] >= $at} { lset shield 1 [expr {[lindex $shield 1] + 1}] }
+                set shield
+            }]
+            set guards [lmap guard $guards {
+                if {[lindex $guard 0] >= $at} { lset guard 0 [expr {[lindex $guard 0] + 1}] }
+                set guard
+            }]
+            lappend guards [list $at $x1 $x2]
+        }
+    }
+    return [list $track $shields $guards [llength $guards]]
 }
 
 proc draw::channel_height {count} {
@@ -794,6 +843,8 @@ proc draw::spined_nets {channels always} {
 # tracks, spined nets and extent {x1 y1 x2 y2}
 proc draw::stack {bands x y always lefted {quiet {}}} {
     variable terminals
+    variable channel_margin
+    variable track_pitch
     set count [llength $bands]
 
     # layout without drawing, for the channels' heights
@@ -834,8 +885,13 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
         set below [expr {$index > 0 ? [lindex $placed $index-1] : {}}]
         set above [expr {$index < $count ? [lindex $placed $index] : {}}]
         set channel [channel_terminals $below $above]
-        lassign [route_channel $channel $spined $lefted $quiet] track tracks_used shields
+        lassign [route_channel $channel $spined $lefted $quiet] track tracks_used shields guards
         lappend tracks {*}[draw_channel $channel $track $shields [lindex $channel_bottoms $index]]
+        foreach guard $guards {
+            lassign $guard at gx1 gx2
+            set gy [expr {[lindex $channel_bottoms $index] + $channel_margin + $at * $track_pitch}]
+            lappend tracks [list VSS $gy $gx1 $gx2]
+        }
     }
     return [list $tracks $spined [list $x $bottom $right $top]]
 }

@@ -9,6 +9,7 @@ draw::read_subckt [file join $root build netlist vref_refgen.spice] vref_refgen
 load vref_refgen -force
 tech unlock *
 drc off
+set draw::guard_quiet 1
 
 proc units_of {names} {
     set result {}
