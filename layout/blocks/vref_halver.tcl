@@ -10,6 +10,10 @@ load vref_halver -force
 tech unlock *
 drc off
 
+# VH's rejection needs little coupling from VR, so VR's tracks keep a VSS track between them and VH's
+set draw::guard_quiet 1
+set draw::noisy {VH}
+
 # a gate contact along the whole 20 um gate puts VH's poly and local interconnect over VR's well,
 # so the contacts cover a tenth of the gate
 proc short_contacts {units} {
@@ -17,39 +21,48 @@ proc short_contacts {units} {
 }
 
 # two stacks of 20 series units
-# the upper stack sits on VR and the lower on VH, so each column is one stack in a well of its own,
-# alternating U L U L across the band; a row holds five consecutive segments of each stack, so
-# a stack only leaves its channel twice; the end dummies are short, because two more 20 um units
-# would add a sixth to the cell's width
-proc stack_columns {first second} {
+# the upper stack sits on VR and the lower on VH, so each column is one stack in a well of its own;
+# the bands alternate U L L U and L U U L, four consecutive segments of each stack a band, and the
+# end dummies are short, because 20 um ones would add a fifth to the cell's width
+proc stack_band {index} {
+    set first [expr {4 * $index + 1}]
+    set pattern [expr {$index % 2 ? {L U U L} : {U L L U}}]
     set columns {}
-    for {set step 0} {$step < 5} {incr step} {
-        foreach stack {U L} {
-            set down [short_contacts [draw::units XM$stack[expr {$first + $step}]]]
-            set up [short_contacts [draw::units XM$stack[expr {$second + $step}]]]
-            lappend columns [list $down $up]
-        }
+    foreach stack $pattern {
+        set place [expr {[llength [lsearch -all $columns $stack*]]}]
+        set lower [expr {$first + $place}]
+        set upper [expr {$first + 3 - $place}]
+        lappend columns $stack$place [list $lower $upper]
     }
+    # a longer first dummy in every other band keeps the stripes of two bands apart, which would
+    # otherwise face each other across the channel on different nets
+    set lead [expr {$index % 2 ? 5 : 1}]
     set groups {}
-    set last [expr {[llength $columns] - 1}]
-    set index 0
-    foreach column $columns {
-        lassign $column down up
-        if {$index == 0} {
-            set down [concat [list [draw::dummy [lindex $down 0] 1]] $down]
-            set up [concat [list [draw::dummy [lindex $up 0] 1]] $up]
+    set last [expr {[llength $pattern] - 1}]
+    set position 0
+    foreach {key segments} $columns {
+        set stack [string index $key 0]
+        lassign $segments lower upper
+        set down [short_contacts [draw::units XM$stack$lower]]
+        set up [short_contacts [draw::units XM$stack$upper]]
+        if {$position == 0} {
+            set down [concat [list [draw::dummy [lindex $down 0] $lead]] $down]
+            set up [concat [list [draw::dummy [lindex $up 0] $lead]] $up]
         }
-        if {$index == $last} {
+        if {$position == $last} {
             lappend down [draw::dummy [lindex $down end] 1]
             lappend up [draw::dummy [lindex $up end] 1]
         }
         lappend groups [draw::group $down $up]
-        incr index
+        incr position
     }
     return $groups
 }
 
-set bands [list [stack_columns 1 6] [stack_columns 11 16]]
+set bands {}
+for {set index 0} {$index < 5} {incr index} {
+    lappend bands [stack_band $index]
+}
 
 set always {VR VH VSS}
 set quiet {VR VH}
