@@ -177,7 +177,7 @@ plots: netlist layout extracted model
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist layout lef extracted model
+signoff: netlist layout blocks lef extracted model
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
