@@ -35,12 +35,12 @@ set nmos_rest [units_of {XMN0 XMN4C XMS7 XMS1 XMS4 XMI1}]
 
 # v-to-i pair and gate regulation, 2 x 8
 # the MP2 units on vptat and the VDD units need wells of their own, so each column is one bulk,
-# as D v D v v D v D; the low-power set is in the middle and each copy is mirrored about it,
-# except that the odd third copies of MP1 and MP0 share a column; the end dummies are short, because
-# two more 20 um columns would set the cell's width
+# as v D v D D v D v; MP1 and MP0 take the middle pair with the odd third copies, the low-power MP2
+# units the columns either side, and every other copy is mirrored about the middle. The end dummies
+# are short, because two more 20 um columns would set the cell's width
 set columns {
-    {XMP1A XMP0B} {XMP2B1 XMP2C1} {XMP1 XMP0} {XMP2U1 XMP2A1}
-    {XMP2A2 XMP2U2} {XMP1C XMP0C} {XMP2C2 XMP2B2} {XMP0A XMP1B}
+    {XMP2B1 XMP2C1} {XMP1A XMP0B} {XMP2U1 XMP2A1} {XMP1 XMP0C}
+    {XMP1C XMP0} {XMP2A2 XMP2U2} {XMP0A XMP1B} {XMP2C2 XMP2B2}
 }
 set array {}
 set last [expr {[llength $columns] - 1}]
@@ -78,11 +78,16 @@ set bands [list \
 ]
 
 # capacitors: node2's four squares as one array, and the fast-range one
-set slow [lmap record $draw::capacitors {expr {[dict get $record name] in {XCV1 XCV2 XCV3 XCV4} ? $record : [continue]}}]
-set fast [lsearch -inline -index 1 [lmap record $draw::capacitors {list $record [dict get $record name]}] XCVA]
-set fast [lindex $fast 0]
-if {[llength $slow] != 4 || $fast eq {}} { error "capacitors are not XCV1 to XCV4 and XCVA" }
+set slow {}
+set fast {}
+foreach record $draw::capacitors {
+    if {[dict get $record name] eq "XCVA"} { set fast $record } else { lappend slow $record }
+}
+if {[llength $slow] != 4 || $fast eq {}} { error "capacitors are not four squares and XCVA" }
 set capacitor [lindex $slow 0]
+foreach record $slow {
+    if {[dict remove $record name] ne [dict remove $capacitor name]} { error "node2's capacitors differ" }
+}
 lassign [dict get $capacitor nets] slow_top supply
 lassign [dict get $fast nets] fast_top fast_bottom
 if {$fast_bottom ne $supply} { error "the capacitors have different bottom plates" }
