@@ -18,6 +18,7 @@ namespace eval draw {
     variable tapped_gap 1.0
     variable guard_quiet 0
     variable noisy {VDD}
+    variable guard_net VSS
     variable geometry
     array set geometry {}
     variable generated
@@ -537,9 +538,8 @@ proc draw::place_band {groups x middle} {
         place_row [dict get $group up] up $inner [expr {$middle + $between / 2.0}]
         tap_ring $kind [group_bulk $group] $x [expr {$middle - $gb}] [expr {$x + $gw}] [expr {$middle + $ga}]
         if {$between != $row_gap} {
-            variable dry
             set contact [dict get {n psubdiffcont mv mvpsubdiffcont p nsubdiffcont} $kind]
-            if {!$dry} { rect $contact $x [expr {$middle - $ring_width / 2.0}] [expr {$x + $gw}] [expr {$middle + $ring_width / 2.0}] }
+            rect $contact $x [expr {$middle - $ring_width / 2.0}] [expr {$x + $gw}] [expr {$middle + $ring_width / 2.0}]
         }
         set bottom [expr {min($bottom, $middle - $gb)}]
         set top [expr {max($top, $middle + $ga)}]
@@ -654,16 +654,15 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
         dict set track $net $index
         incr index
     }
-    lassign [guard_tracks $terminals $spans $track $quiet] track shields guards added
+    lassign [guard_tracks $terminals $spans $track $shields $quiet] track shields guards added
     return [list $track [expr {$index + $added}] $shields $guards]
 }
 
-# with guard_quiet set, a quiet net and a noisy one on neighbouring tracks get a track of the shield
-# net between them, {index x1 x2}, which the spines join like any other track
-proc draw::guard_tracks {terminals spans track quiet} {
+# with guard_quiet set, a quiet net and a noisy one on neighbouring tracks get a track of guard_net
+# between them, {index x1 x2}, which the spines join like any other track
+proc draw::guard_tracks {terminals spans track shields quiet} {
     variable guard_quiet
     variable noisy
-    upvar shields shields
     set guards {}
     if {!$guard_quiet} { return [list $track $shields $guards 0] }
     set raw {}
@@ -845,6 +844,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
     variable terminals
     variable channel_margin
     variable track_pitch
+    variable guard_net
     set count [llength $bands]
 
     # layout without drawing, for the channels' heights
@@ -890,7 +890,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
         foreach guard $guards {
             lassign $guard at gx1 gx2
             set gy [expr {[lindex $channel_bottoms $index] + $channel_margin + $at * $track_pitch}]
-            lappend tracks [list VSS $gy $gx1 $gx2]
+            lappend tracks [list $guard_net $gy $gx1 $gx2]
         }
     }
     return [list $tracks $spined [list $x $bottom $right $top]]
@@ -1039,7 +1039,7 @@ proc draw::split_ports {bands x always} {
     return [list $top $left]
 }
 
-# labels in the netlist's port order, and the extent
+# labels in the netlist's port order
 proc draw::label_ports {top left slots tracks y2} {
     variable ports
     set index 0
