@@ -32,8 +32,8 @@ set diode_up [concat [draw::with_dummies [units_of {XMP6CL XMP6AL XMP6L XMP6BL}]
 set switch [units_of {XMS1}]
 
 set bands [list \
-    [list [draw::tapped_group $source_down $source_up]] \
-    [list [draw::group $diode_down $diode_up] [draw::group $switch {}]] \
+    [list [draw::tapped_group $source_down $source_up] [draw::group $switch {}]] \
+    [list [draw::group $diode_down $diode_up]] \
 ]
 
 # ripple shunt, four equal squares as one array

@@ -94,7 +94,7 @@ The core is being redrawn compactly as leaf cells, one a block, with the procedu
 | vref_cgbc | 211.3 x 56.6 | 11,955 | 5,500 | VR | VDD, VSS, RANGE, vptat, nbias, ngate, node2, pbias, IBIAS |
 | vref_ptat | 100.3 x 63.6 | 6,375 | 2,000 | | VDD, VSS, RANGE, nbias, vptat |
 | vref_halver | 101.6 x 49.6 | 5,042 | 2,000 | | VR, VH, VSS |
-| vref_refgen | 75.7 x 61.8 | 4,678 | 3,500 | | VDD, VSS, RANGE, pbias, VR |
+| vref_refgen | 72.0 x 63.3 | 4,556 | 3,500 | | VDD, VSS, RANGE, pbias, VR |
 
 The drawn core and its benches do not use these cells yet.
 
