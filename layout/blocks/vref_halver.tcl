@@ -23,16 +23,16 @@ proc short_contacts {units} {
 # two stacks of 20 series units
 # the upper stack sits on VR and the lower on VH, so each column is one stack in a well of its own;
 # the bands alternate U L L U and L U U L, four consecutive segments of each stack a band, and the
-# end dummies are short, because 20 um ones would add a fifth to the cell's width
+# end dummies are short, because 20 um ones would widen the cell by two fifths
 proc stack_band {index} {
     set first [expr {4 * $index + 1}]
     set pattern [expr {$index % 2 ? {L U U L} : {U L L U}}]
     set columns {}
+    set seen {U 0 L 0}
     foreach stack $pattern {
-        set place [expr {[llength [lsearch -all $columns $stack*]]}]
-        set lower [expr {$first + $place}]
-        set upper [expr {$first + 3 - $place}]
-        lappend columns $stack$place [list $lower $upper]
+        set place [dict get $seen $stack]
+        dict incr seen $stack
+        lappend columns [list $stack [expr {$first + $place}] [expr {$first + 3 - $place}]]
     }
     # a longer first dummy in every other band keeps the stripes of two bands apart, which would
     # otherwise face each other across the channel on different nets
@@ -40,9 +40,8 @@ proc stack_band {index} {
     set groups {}
     set last [expr {[llength $pattern] - 1}]
     set position 0
-    foreach {key segments} $columns {
-        set stack [string index $key 0]
-        lassign $segments lower upper
+    foreach column $columns {
+        lassign $column stack lower upper
         set down [short_contacts [draw::units XM$stack$lower]]
         set up [short_contacts [draw::units XM$stack$upper]]
         if {$position == 0} {

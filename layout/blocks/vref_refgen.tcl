@@ -26,7 +26,7 @@ set source_up [concat [lrange $source 5 8] [list [draw::dummy [lindex $source en
 
 # reference diode and its fast-range copies, upper halves in one row and lower halves in the other,
 # interdigitated C A 6 B with the low-power stack at an inner place; the dummies are short, because
-# full-length ones would widen the cell past the capacitors
+# full-length ones would add 25 um to the rows that set the cell's width
 set diode_down [draw::with_dummies [units_of {XMP6C XMP6A XMP6 XMP6B}] 1]
 set diode_up [concat [draw::with_dummies [units_of {XMP6CL XMP6AL XMP6L XMP6BL}] 1] [units_of {XMS2}]]
 set switch [units_of {XMS1}]
