@@ -135,6 +135,15 @@ proc draw::with_dummies {units {length {}}} {
     return [concat [list [dummy [lindex $units 0] $length]] $units [list [dummy [lindex $units end] $length]]]
 }
 
+# units of several devices in a row
+proc draw::units_of {names} {
+    set result {}
+    foreach name $names {
+        lappend result {*}[units $name]
+    }
+    return $result
+}
+
 # common centroid, a b b a
 proc draw::abba {a b} {
     set order {}
@@ -217,6 +226,19 @@ proc draw::left_port {net index x y} {
     box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.26}]] [um [expr {$y + 0.1}]]
     label $net c metal2
     port $net make $index
+}
+
+# every port numbered in the netlist's order, on its spine at the top edge or at the left end of its track
+proc draw::edge_ports {ports top_ports slots tracks top} {
+    set index 0
+    foreach net $ports {
+        incr index
+        if {$net in $top_ports} {
+            port_label $net $index [lindex [spine_places $slots $net] 0] $top
+        } else {
+            left_port $net $index 0 [lindex [lsearch -inline -index 0 $tracks $net] 1]
+        }
+    }
 }
 
 # generated cells
