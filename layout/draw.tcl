@@ -547,7 +547,7 @@ proc draw::channel_terminals {below above} {
 }
 
 # track of each net, track count and shields {net index x1 x2 via}
-proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
+proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS} {guarded {}}} {
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x
@@ -607,16 +607,36 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
         foreach candidate [lsort -real -index 1 $ready] {
             lassign $candidate net low high
             if {$low <= $reach + 0.7} { continue }
-            if {$members ne {} && ($net in $quiet || [lindex $members 0] in $quiet)} { continue }
+            set alone [concat $quiet $guarded]
+            if {$members ne {} && ($net in $alone || [lindex $members 0] in $alone)} { continue }
             dict set track $net $index
             lappend members $net
             set reach $high
         }
         incr index
     }
+    # a guarded net gets a track of the shield net on each side, led to the shield's spine
+    set shields {}
+    foreach net $guarded {
+        if {![dict exists $track $net]} { continue }
+        set place [dict get $track $net]
+        dict for {other at} $track {
+            if {$at > $place} { dict set track $other [expr {$at + 2}] }
+        }
+        set shields [lmap entry $shields {
+            if {[lindex $entry 1] > $place} { lset entry 1 [expr {[lindex $entry 1] + 2}] }
+            set entry
+        }]
+        dict set track $net [expr {$place + 1}]
+        set xs [lmap terminal [lsearch -all -inline -index 0 -exact $terminals $net] {lindex $terminal 1}]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        lappend shields [list $shield $place $low $high {}] [list $shield [expr {$place + 2}] $low $high {}]
+        incr index 2
+    }
+
     # under it, a piece of a track on the shield net, joined where the shield's riser from above
     # passes nearest to the quiet net's terminals
-    set shields {}
     set ground [lsearch -all -inline -index 3 -exact [lsearch -all -inline -index 0 -exact $terminals $shield] down]
     foreach net $last {
         set xs [lmap terminal [lsearch -all -inline -index 0 -exact $terminals $net] {lindex $terminal 1}]
@@ -675,6 +695,10 @@ proc draw::draw_channel {terminals track shields bottom} {
     foreach shield $shields {
         lassign $shield net index x1 x2 via
         set ty [expr {$bottom + $channel_margin + $index * $track_pitch}]
+        if {$via eq {}} {
+            lappend tracks [list $net $ty $x1 $x2]
+            continue
+        }
         strap_x metal1 [expr {$x1 - 0.13}] [expr {$x2 + 0.13}] $ty $track_width
         via1 $via $ty
     }
@@ -773,7 +797,7 @@ proc draw::spined_nets {channels always} {
 }
 
 # tracks, spined nets and extent {x1 y1 x2 y2}
-proc draw::stack {bands x y always lefted {quiet {}}} {
+proc draw::stack {bands x y always lefted {quiet {}} {guarded {}}} {
     variable terminals
     set count [llength $bands]
 
@@ -787,7 +811,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
     }
     set spined [spined_nets $dry_channels $always]
     set heights [lmap channel $dry_channels {
-        channel_height [lindex [route_channel $channel $spined $lefted $quiet] 1]
+        channel_height [lindex [route_channel $channel $spined $lefted $quiet VSS $guarded] 1]
     }]
 
     # bands, each over its channel
@@ -815,7 +839,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
         set below [expr {$index > 0 ? [lindex $placed $index-1] : {}}]
         set above [expr {$index < $count ? [lindex $placed $index] : {}}]
         set channel [channel_terminals $below $above]
-        lassign [route_channel $channel $spined $lefted $quiet] track count shields
+        lassign [route_channel $channel $spined $lefted $quiet VSS $guarded] track count shields
         lappend tracks {*}[draw_channel $channel $track $shields [lindex $channel_bottoms $index]]
     }
     return [list $tracks $spined [list $x $bottom $right $top]]

@@ -1,0 +1,81 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/blocks/vref_trimdac.tcl
+# run from an empty folder, where the generated device cells are written; the GDS goes to build/layout/blocks
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root layout draw.tcl]
+
+set cell vref_trimdac
+draw::read_subckt [file join $root build netlist $cell.spice] $cell
+
+load $cell -force
+tech unlock *
+drc off
+
+# dac units
+# 31 units and a dummy in 4 x 8, point-symmetric by bit; bit 0 and the dummy share the centre pair
+set map {
+    {4 3 4 2 4 3 4 1}
+    {3 4 4 0 4 2 3 4}
+    {4 3 2 4 d 4 4 3}
+    {1 4 3 4 2 4 3 4}
+}
+foreach bit {4 3 2 1 0} {
+    set pool($bit) [draw::units XML$bit]
+}
+set like [lindex $pool(0) 0]
+set rows {}
+foreach places $map {
+    set row {}
+    foreach place $places {
+        if {$place eq "d"} {
+            lappend row [draw::dummy $like]
+        } else {
+            lappend row [lindex $pool($place) 0]
+            set pool($place) [lrange $pool($place) 1 end]
+        }
+    }
+    # short dummies keep the array narrow; the upper pair of rows has them 2.2 um longer, so that
+    # no riser from below meets one from above in the middle channel
+    set length [expr {[llength $rows] < 2 ? 1 : 3.2}]
+    lappend rows [draw::with_dummies $row $length]
+}
+foreach bit {4 3 2 1 0} {
+    if {$pool($bit) ne {}} { error "bit $bit: [llength $pool($bit)] units left over" }
+}
+
+# bit switches in one row of each kind, over the array
+set n_switches {}
+set p_switches {}
+foreach bit {4 3 2 1 0} {
+    lappend n_switches {*}[draw::units_of [list XMI${bit}N XMS${bit}N]]
+    lappend p_switches {*}[draw::units_of [list XMI${bit}P XMS${bit}P XMS${bit}U]]
+}
+
+set bands [list \
+    [list [draw::group [lindex $rows 0] [lindex $rows 1]]] \
+    [list [draw::group [lindex $rows 2] [lindex $rows 3]]] \
+    [list [draw::group {} $n_switches] [draw::group {} $p_switches]] \
+]
+
+lassign [draw::stack $bands 0.5 0.5 {VDD VSS} {} {} {VR}] tracks spined extent
+lassign $extent x1 y1 x2 y2
+set ports $draw::ports
+set top_ports [lmap net $ports {expr {$net in $spined ? $net : [continue]}}]
+set left_ports [lmap net $ports {expr {$net in $spined ? [continue] : $net}}]
+
+# VR's spine between VSS and the bit gates, the supply last
+set spans [draw::spine_spans $tracks $spined]
+foreach net $top_ports {
+    set spans [draw::reach $spans $net $y2]
+}
+lassign [draw::spine_slots $spans {VSS VR} [expr {$x2 + 0.6}] {VDD}] slots right
+
+draw::draw_spines $tracks $slots $spans {} 0 $left_ports
+draw::edge_ports $ports $top_ports $slots $tracks $y2
+
+select top cell
+puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
+writeall force
+file mkdir [file join $root build layout blocks]
+gds write [file join $root build layout blocks $cell.gds]
+quit -noprompt
