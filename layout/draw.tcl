@@ -359,18 +359,25 @@ proc draw::place_unit {record facing x y {flip 0}} {
         error "[dict get $record name]: [llength $stripes] stripes and [llength $gates] gate contacts"
     }
     set nets [expr {$flip ? [list $drain $source] : [list $source $drain]}]
+    lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+    set gate_x [expr {$ox + ($gx1 + $gx2) / 2.0}]
     foreach stripe $stripes net $nets {
         lassign $stripe sx sy1 sy2
         set px [expr {$ox + $sx}]
         set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
+        # on a gate shorter than about 0.4 um the stripe's riser moves out on a metal1 jog,
+        # clear of the gate's via
+        if {abs($px - $gate_x) < 0.42} {
+            set moved [expr {$gate_x + ($px < $gate_x ? -0.42 : 0.42)}]
+            strap_x metal1 [expr {min($px, $moved) - 0.13}] [expr {max($px, $moved) + 0.13}] $py 0.32
+            set px $moved
+        }
         via1 $px $py
         add_terminal $net $px $py $facing
     }
-    lassign [lindex $gates 0] gx1 gy1 gx2 gy2
-    set px [expr {$ox + ($gx1 + $gx2) / 2.0}]
     set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
-    via1 $px $py
-    add_terminal $gate $px $py $facing
+    via1 $gate_x $py
+    add_terminal $gate $gate_x $py $facing
     lassign [dict get $shape body] bx1 by1 bx2 by2
     return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
 }
@@ -794,6 +801,19 @@ proc draw::spined_nets {channels always} {
         if {$number > 1 && $net ni $result} { lappend result $net }
     }
     return $result
+}
+
+# nets that a stack of bands would lead to spines, found without drawing
+proc draw::stack_spined {bands x always} {
+    set count [llength $bands]
+    set dry_bands [lmap band $bands {band_terminals $band $x}]
+    set channels {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set below [expr {$index > 0 ? [lindex $dry_bands $index-1] : {}}]
+        set above [expr {$index < $count ? [lindex $dry_bands $index] : {}}]
+        lappend channels [channel_terminals $below $above]
+    }
+    return [spined_nets $channels $always]
 }
 
 # tracks, spined nets and extent {x1 y1 x2 y2}

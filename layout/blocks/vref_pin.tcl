@@ -23,11 +23,13 @@ set capacitors $draw::capacitors
 set top_nets [lmap record $capacitors {lindex [dict get $record nets] 0}]
 set bottom_net [lindex [dict get [lindex $capacitors 0] nets] 1]
 
-lassign [draw::stack $bands 0.5 0.5 [concat VDD VSS $top_nets] {}] tracks spined extent
-lassign $extent x1 y1 x2 y2
 set ports $draw::ports
+set always [concat VDD VSS $top_nets]
+set spined [draw::stack_spined $bands 0.5 $always]
 set top_ports [lmap net $ports {expr {$net in $spined ? $net : [continue]}}]
 set left_ports [lmap net $ports {expr {$net in $spined ? [continue] : $net}}]
+lassign [draw::stack $bands 0.5 0.5 $always $left_ports] tracks spined extent
+lassign $extent x1 y1 x2 y2
 
 set spans [draw::spine_spans $tracks $spined]
 foreach net $top_ports {

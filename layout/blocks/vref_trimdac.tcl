@@ -57,11 +57,13 @@ set bands [list \
     [list [draw::group {} $n_switches] [draw::group {} $p_switches]] \
 ]
 
-lassign [draw::stack $bands 0.5 0.5 {VDD VSS} {} {} {VR}] tracks spined extent
-lassign $extent x1 y1 x2 y2
 set ports $draw::ports
+set always {VDD VSS}
+set spined [draw::stack_spined $bands 0.5 $always]
 set top_ports [lmap net $ports {expr {$net in $spined ? $net : [continue]}}]
 set left_ports [lmap net $ports {expr {$net in $spined ? [continue] : $net}}]
+lassign [draw::stack $bands 0.5 0.5 $always $left_ports {} {VR}] tracks spined extent
+lassign $extent x1 y1 x2 y2
 
 # VR's spine between VSS and the bit gates, the supply last
 set spans [draw::spine_spans $tracks $spined]

@@ -1,0 +1,95 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/blocks/vref_startup.tcl
+# run from an empty folder, where the generated device cells are written; the GDS goes to build/layout/blocks
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root layout draw.tcl]
+
+set cell vref_startup
+draw::read_subckt [file join $root build netlist $cell.spice] $cell
+
+load $cell -force
+tech unlock *
+drc off
+
+# timer current, nmos series
+set timer_n [draw::group [draw::units_of {XMT2 XMT3}] [draw::units_of {XMT4 XMT5}]]
+
+# kick sense, kick drivers, reset, latch and switch driver; the switch and its driver sit in wells
+# of their own, on VH and VR, with the nmos between them
+set sense [draw::group [draw::units_of {XMK5 XMK6 XMK8}] \
+    [draw::units_of {XMK7 XMI1 XMT1 XMT6 XMR1 XMR3 XMRS XML2 XMD2}]]
+set driver [draw::group [draw::units XMD1] {}]
+set switch [draw::group {} [draw::units XMS]]
+
+# end of the timer chain over the latch, so the timer node stays short, with the pmos logic and the mirror input
+set logic_p [draw::group [draw::units_of {XMT15 XMT14}] [draw::units_of {XMT7 XMI2 XMR4 XMR2 XML1 XML3}]]
+set chain_p [draw::group [draw::units_of {XMT13 XMT12}] [draw::units_of {XMT11 XMT10}]]
+set chain_k [draw::group [draw::units_of {XMT9 XMT8}] [draw::units_of {XMK1 XMK2}]]
+set kick_p [draw::group [draw::units_of {XMK3 XMK4}] {}]
+
+set bands [list \
+    [list $timer_n] \
+    [list $driver $sense $switch] \
+    [list $logic_p] \
+    [list $chain_p] \
+    [list $chain_k] \
+    [list $kick_p] \
+]
+
+# capacitors: the timing squares as one 2 x 2 array and the kick capacitor beside it
+set timing [lmap record $draw::capacitors {expr {[string match XC1* [dict get $record name]] ? $record : [continue]}}]
+set kick [lsearch -inline -index 1 $draw::capacitors XCK]
+foreach record $timing {
+    if {[dict remove $record name] ne [dict remove [lindex $timing 0] name]} { error "the timing capacitors differ" }
+}
+if {[llength $timing] != 4} { error "[llength $timing] timing capacitors for a 2 x 2 array" }
+lassign [dict get [lindex $timing 0] nets] timer_net ground_net
+lassign [dict get $kick nets] kick_net supply_net
+
+set quiet {VR VH VREF node2 timer}
+set ports $draw::ports
+set always [list VDD VSS $timer_net $kick_net]
+set spined [draw::stack_spined $bands 0.5 $always]
+set top_ports [lmap net $ports {expr {$net in $spined ? $net : [continue]}}]
+set left_ports [lmap net $ports {expr {$net in $spined ? [continue] : $net}}]
+lassign [draw::stack $bands 0.5 0.5 $always $left_ports {} $quiet] tracks spined extent
+lassign $extent x1 y1 x2 y2
+
+# spines: every quiet net beside a ground spine, the supply last
+set spans [draw::spine_spans $tracks $spined]
+foreach net $top_ports {
+    set spans [draw::reach $spans $net $y2]
+}
+set fixed {}
+foreach net {VREF VH VSS VR node2 VSS timer} {
+    if {$net eq "VSS" || $net in $spined} { lappend fixed $net }
+}
+lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.6}] {VDD}] slots right
+
+# timing array at the top left, kick capacitor lower at its right, so the array's bar passes over
+set size [list [dict get [lindex $timing 0] w] [dict get [lindex $timing 0] l] 2 2]
+lassign [draw::mim_size {*}$size] width height
+set array [draw::mim_array XC1 {*}$size 0.8 [expr {$y2 - $height - 0.3}]]
+set top_y [draw::mim_top_to $array [lindex [draw::spine_places $slots $timer_net] 0]]
+set bottom_y [draw::mim_bottom_to $array [lindex [draw::spine_places $slots $ground_net] end]]
+set spans [draw::reach $spans $timer_net $top_y]
+set spans [draw::reach $spans $ground_net $bottom_y]
+
+set kick_size [list [dict get $kick w] [dict get $kick l] 1 1]
+lassign [draw::mim_size {*}$kick_size] kick_width kick_height
+lassign [dict get $array sheet] sheet_x1 sheet_y1 sheet_x2 sheet_y2
+set kick_array [draw::mim_array XCK {*}$kick_size [expr {$sheet_x2 + 1.6}] [expr {$sheet_y2 - $kick_height - 1.0}]]
+set top_y [draw::mim_top_to $kick_array [lindex [draw::spine_places $slots $kick_net] 0]]
+set bottom_y [draw::mim_bottom_to $kick_array [lindex [draw::spine_places $slots $supply_net] 0]]
+set spans [draw::reach $spans $kick_net $top_y]
+set spans [draw::reach $spans $supply_net $bottom_y]
+
+draw::draw_spines $tracks $slots $spans {} 0 $left_ports
+draw::edge_ports $ports $top_ports $slots $tracks $y2
+
+select top cell
+puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
+writeall force
+file mkdir [file join $root build layout blocks]
+gds write [file join $root build layout blocks $cell.gds]
+quit -noprompt
