@@ -120,6 +120,20 @@ proc draw::units {name {count {}}} {
     return $result
 }
 
+# pieces of a device drawn with shared diffusion, each {name model w l nets fingers}, w a finger's
+proc draw::pieces {name count} {
+    set record [device $name]
+    set fingers [dict get $record nf]
+    if {$fingers % $count} { error "$name: $fingers fingers in $count pieces" }
+    set width [expr {[dict get $record w] / double($fingers)}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [dict create name ${name}_$index model [dict get $record model] \
+            w $width l [dict get $record l] nets [dict get $record nets] fingers [expr {$fingers / $count}]]
+    }
+    return $result
+}
+
 # a dummy has every terminal on the bulk of the unit it flanks, so LVS drops it; its length
 # may be shorter than that unit's, to keep long arrays short
 proc draw::dummy {like {length {}}} {
@@ -292,7 +306,8 @@ proc draw::grow {box x1 y1 x2 y2} {
 # gate contacts toward the unit's channel
 proc draw::unit_parameters {record facing} {
     set contacts [expr {$facing eq "up" ? {topc 1 botc 0 viagt 100 viagb 0} : {topc 0 botc 1 viagt 0 viagb 100}}]
-    return [list w [dict get $record w] l [dict get $record l] nf 1 guard 0 {*}$contacts]
+    set fingers [expr {[dict exists $record fingers] ? [dict get $record fingers] : 1}]
+    return [list w [dict get $record w] l [dict get $record l] nf $fingers guard 0 {*}$contacts]
 }
 
 proc draw::device_cell {model parameters} {
@@ -355,8 +370,12 @@ proc draw::place_unit {record facing x y {flip 0}} {
     lassign [dict get $record nets] drain gate source
     set stripes [dict get $shape stripes]
     set gates [dict get $shape gates]
-    if {[llength $stripes] != 2 || [llength $gates] != 1} {
+    set fingers [expr {[dict exists $record fingers] ? [dict get $record fingers] : 1}]
+    if {[llength $stripes] != $fingers + 1 || [llength $gates] != $fingers} {
         error "[dict get $record name]: [llength $stripes] stripes and [llength $gates] gate contacts"
+    }
+    if {$fingers > 1} {
+        return [place_fingers $record $shape $ox $oy $facing $flip]
     }
     set nets [expr {$flip ? [list $drain $source] : [list $source $drain]}]
     lassign [lindex $gates 0] gx1 gy1 gx2 gy2
@@ -378,6 +397,30 @@ proc draw::place_unit {record facing x y {flip 0}} {
     set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
     via1 $gate_x $py
     add_terminal $gate $gate_x $py $facing
+    lassign [dict get $shape body] bx1 by1 bx2 by2
+    return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
+}
+
+# stripes of a piece alternate between source and drain; every finger's gate contact is a terminal
+proc draw::place_fingers {record shape ox oy facing flip} {
+    lassign [dict get $record nets] drain gate source
+    set nets [expr {$flip ? [list $drain $source] : [list $source $drain]}]
+    set index 0
+    foreach stripe [dict get $shape stripes] {
+        lassign $stripe sx sy1 sy2
+        set px [expr {$ox + $sx}]
+        set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
+        via1 $px $py
+        add_terminal [lindex $nets [expr {$index % 2}]] $px $py $facing
+        incr index
+    }
+    foreach contact [dict get $shape gates] {
+        lassign $contact gx1 gy1 gx2 gy2
+        set px [expr {$ox + ($gx1 + $gx2) / 2.0}]
+        set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
+        via1 $px $py
+        add_terminal $gate $px $py $facing
+    }
     lassign [dict get $shape body] bx1 by1 bx2 by2
     return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
 }
