@@ -120,16 +120,19 @@ proc draw::units {name {count {}}} {
     return $result
 }
 
-# pieces of a device drawn with shared diffusion, each {name model w l nets fingers}, w a finger's
-proc draw::pieces {name count} {
+# pieces of a device drawn with shared diffusion, each {name model w l nets fingers}, w a finger's;
+# the device's W is shared among count times fingers fingers, by default its own
+proc draw::pieces {name count {fingers {}}} {
     set record [device $name]
-    set fingers [dict get $record nf]
-    if {$fingers % $count} { error "$name: $fingers fingers in $count pieces" }
-    set width [expr {[dict get $record w] / double($fingers)}]
+    if {$fingers eq {}} {
+        set fingers [expr {[dict get $record nf] / $count}]
+        if {[dict get $record nf] % $count} { error "$name: [dict get $record nf] fingers in $count pieces" }
+    }
+    set width [expr {[dict get $record w] / double($count * $fingers)}]
     set result {}
     for {set index 0} {$index < $count} {incr index} {
         lappend result [dict create name ${name}_$index model [dict get $record model] \
-            w $width l [dict get $record l] nets [dict get $record nets] fingers [expr {$fingers / $count}]]
+            w $width l [dict get $record l] nets [dict get $record nets] fingers $fingers]
     }
     return $result
 }

@@ -11,8 +11,9 @@ load $cell -force
 tech unlock *
 drc off
 
-# pseudo-resistor in its own well on VH, under the mos capacitor's two halves
-set capacitor [draw::pieces XMN6 2]
+# pseudo-resistor in its own well on VH, under the mos capacitor's two halves; the capacitor's
+# fingers are shortened to 16 a row, so that a row is as wide as the pseudo-resistor
+set capacitor [draw::pieces XMN6 2 16]
 set bands [list \
     [list [draw::group [draw::units XMP7] {}]] \
     [list [draw::group [lrange $capacitor 0 0] [lrange $capacitor 1 1]]] \
