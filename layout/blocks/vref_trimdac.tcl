@@ -43,7 +43,7 @@ foreach bit {4 3 2 1 0} {
     if {$pool($bit) ne {}} { error "bit $bit: [llength $pool($bit)] units left over" }
 }
 
-# bit switches in one row of each kind, over the array
+# bit switches in one row of each kind, under the array and facing its first row
 set n_switches {}
 set p_switches {}
 foreach bit {4 3 2 1 0} {
@@ -52,9 +52,9 @@ foreach bit {4 3 2 1 0} {
 }
 
 set bands [list \
+    [list [draw::group {} $n_switches] [draw::group {} $p_switches]] \
     [list [draw::group [lindex $rows 0] [lindex $rows 1]]] \
     [list [draw::group [lindex $rows 2] [lindex $rows 3]]] \
-    [list [draw::group {} $n_switches] [draw::group {} $p_switches]] \
 ]
 
 set ports $draw::ports
