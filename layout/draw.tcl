@@ -404,7 +404,8 @@ proc draw::place_unit {record facing x y {flip 0}} {
     return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
 }
 
-# stripes of a piece alternate between source and drain; every finger's gate contact is a terminal
+# stripes of a piece alternate between source and drain; every finger's gate contact is a terminal,
+# on the piece's gate or, where the record lists gates, on that finger's own
 proc draw::place_fingers {record shape ox oy facing flip} {
     lassign [dict get $record nets] drain gate source
     set nets [expr {$flip ? [list $drain $source] : [list $source $drain]}]
@@ -417,12 +418,15 @@ proc draw::place_fingers {record shape ox oy facing flip} {
         add_terminal [lindex $nets [expr {$index % 2}]] $px $py $facing
         incr index
     }
+    set index 0
     foreach contact [dict get $shape gates] {
         lassign $contact gx1 gy1 gx2 gy2
         set px [expr {$ox + ($gx1 + $gx2) / 2.0}]
         set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
         via1 $px $py
+        if {[dict exists $record gates]} { set gate [lindex [dict get $record gates] $index] }
         add_terminal $gate $px $py $facing
+        incr index
     }
     lassign [dict get $shape body] bx1 by1 bx2 by2
     return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]

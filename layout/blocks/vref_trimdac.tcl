@@ -19,28 +19,44 @@ set map {
     {4 3 2 4 d 4 4 3}
     {1 4 3 4 2 4 3 4}
 }
+# each run of units between dummies is one piece of shared diffusion, a finger a unit, on the
+# gate of its own bit
+set like [lindex [draw::units XML0] 0]
 foreach bit {4 3 2 1 0} {
-    set pool($bit) [draw::units XML$bit]
+    set unit [lindex [draw::units XML$bit] 0]
+    if {[dict get $unit w] != [dict get $like w] || [dict get $unit l] != [dict get $like l]} {
+        error "XML$bit has units of another size"
+    }
+    set left($bit) [dict get [draw::device XML$bit] nf]
 }
-set like [lindex $pool(0) 0]
+proc piece {gates} {
+    global like index
+    incr index
+    return [dict create name XMLR$index model [dict get $like model] w [dict get $like w] \
+        l [dict get $like l] nets [dict get $like nets] fingers [llength $gates] gates $gates]
+}
 set rows {}
+set index 0
 foreach places $map {
     set row {}
+    set run {}
     foreach place $places {
         if {$place eq "d"} {
-            lappend row [draw::dummy $like]
+            lappend row [piece $run] [draw::dummy $like]
+            set run {}
         } else {
-            lappend row [lindex $pool($place) 0]
-            set pool($place) [lrange $pool($place) 1 end]
+            lappend run gate$place
+            incr left($place) -1
         }
     }
+    lappend row [piece $run]
     # short dummies keep the array narrow; the upper pair of rows has them 2.2 um longer, so that
     # no riser from below meets one from above in the middle channel
     set length [expr {[llength $rows] < 2 ? 1 : 3.2}]
     lappend rows [draw::with_dummies $row $length]
 }
 foreach bit {4 3 2 1 0} {
-    if {$pool($bit) ne {}} { error "bit $bit: [llength $pool($bit)] units left over" }
+    if {$left($bit)} { error "bit $bit: $left($bit) units left over" }
 }
 
 # bit switches in one row of each kind, under the array and facing its first row
