@@ -387,10 +387,10 @@ proc draw::place_unit {record facing x y {flip 0}} {
         lassign $stripe sx sy1 sy2
         set px [expr {$ox + $sx}]
         set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
-        # on a gate shorter than about 0.4 um the stripe's riser moves out on a metal1 jog,
-        # clear of the gate's via
-        if {abs($px - $gate_x) < 0.42} {
-            set moved [expr {$gate_x + ($px < $gate_x ? -0.42 : 0.42)}]
+        # on a gate shorter than 0.5 um the stripe's riser moves out on a metal1 jog, clear of
+        # the gate's via
+        if {abs($px - $gate_x) < 0.34} {
+            set moved [expr {$gate_x + ($px < $gate_x ? -0.34 : 0.34)}]
             strap_x metal1 [expr {min($px, $moved) - 0.13}] [expr {max($px, $moved) + 0.13}] $py 0.32
             set px $moved
         }

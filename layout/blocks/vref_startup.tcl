@@ -61,7 +61,7 @@ foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
 set fixed {}
-foreach net {VREF VH VSS VR node2 VSS timer} {
+foreach net {VSS VREF VH VSS VR node2 VSS timer} {
     if {$net eq "VSS" || $net in $spined} { lappend fixed $net }
 }
 lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.6}] {VDD}] slots right
