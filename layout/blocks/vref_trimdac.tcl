@@ -59,16 +59,15 @@ foreach bit {4 3 2 1 0} {
     if {$left($bit)} { error "bit $bit: $left($bit) units left over" }
 }
 
-# bit switches in one row of each kind, under the array and facing its first row
-set n_switches {}
-set p_switches {}
+# bit switches, a pair of small groups a bit under the array, facing its first row
+set switches {}
 foreach bit {4 3 2 1 0} {
-    lappend n_switches {*}[draw::units_of [list XMI${bit}N XMS${bit}N]]
-    lappend p_switches {*}[draw::units_of [list XMI${bit}P XMS${bit}P XMS${bit}U]]
+    lappend switches [draw::group {} [draw::units_of [list XMI${bit}N XMS${bit}N]]]
+    lappend switches [draw::group {} [draw::units_of [list XMI${bit}P XMS${bit}P XMS${bit}U]]]
 }
 
 set bands [list \
-    [list [draw::group {} $n_switches] [draw::group {} $p_switches]] \
+    $switches \
     [list [draw::group [lindex $rows 0] [lindex $rows 1]]] \
     [list [draw::group [lindex $rows 2] [lindex $rows 3]]] \
 ]
