@@ -103,11 +103,12 @@ $(BUFFER_LAYOUT): layout/draw.tcl layout/vref_buffer.tcl build/netlist/vref_buff
 	cd build/layout/vref_buffer && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/vref_buffer.tcl < /dev/null > magic.log 2>&1
 	@grep -q "^extent" build/layout/vref_buffer/magic.log && test -s $@ || { tail -20 build/layout/vref_buffer/magic.log >&2; exit 1; }
 
-# blocks of the core redrawn as leaf cells, each in a folder of its own; not yet part of layout
+# blocks of the core redrawn as leaf cells, each in a folder of its own, after the core, whose
+# rule empties build/layout; not yet part of layout
 BLOCK_CELLS := vref_pin vref_trimdac vref_startup vref_lpf
 blocks: $(BLOCK_CELLS:%=build/layout/blocks/%.gds)
 
-build/layout/blocks/%.gds: layout/blocks/%.tcl layout/draw.tcl build/netlist/%.spice
+build/layout/blocks/%.gds: layout/blocks/%.tcl layout/draw.tcl build/netlist/%.spice | $(LAYOUT)
 	rm -rf build/layout/blocks/$* && mkdir -p build/layout/blocks/$*
 	cd build/layout/blocks/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../../layout/blocks/$*.tcl < /dev/null > magic.log 2>&1
 	@grep -q "^extent" build/layout/blocks/$*/magic.log && test -s $@ || { rm -f $@; tail -20 build/layout/blocks/$*/magic.log >&2; exit 1; }

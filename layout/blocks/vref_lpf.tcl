@@ -33,7 +33,7 @@ foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
 set fixed [lmap net {VSS VREF VSS VH} {expr {$net in $spined ? $net : [continue]}}]
-lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.6}]] slots right
+lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.4}]] slots right
 
 draw::draw_spines $tracks $slots $spans {} 0 $left_ports
 draw::edge_ports $ports $top_ports $slots $tracks $y2

@@ -18,7 +18,7 @@ set p_down [draw::units_of {XMP1 XMP2 XMP3 XMP4}]
 set p_up [draw::units_of {XMP5 XMP7 XMP9 XMP10 XMP11 XMP12}]
 set bands [list [list [draw::group $n_down $n_up] [draw::group $p_down $p_up]]]
 
-# both delay capacitors over the devices, each joined on a spine of its own
+# delay capacitors over the devices, each joined on a spine of its own
 set capacitors $draw::capacitors
 set top_nets [lmap record $capacitors {lindex [dict get $record nets] 0}]
 set bottom_net [lindex [dict get [lindex $capacitors 0] nets] 1]
@@ -35,9 +35,9 @@ set spans [draw::spine_spans $tracks $spined]
 foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
-lassign [draw::spine_slots $spans [concat $bottom_net $top_nets] [expr {$x2 + 0.6}] {VDD}] slots right
+lassign [draw::spine_slots $spans [concat $bottom_net $top_nets] [expr {$x2 + 0.4}] {VDD}] slots right
 
-# the right one sits lower, so the left one's bar passes over its bar to the spines
+# the right capacitor sits 1 um lower, so that the left one's bar passes over it to the spines
 set sheets {}
 set bottoms {}
 set x [expr {$x2 - 0.5}]
@@ -57,7 +57,7 @@ foreach record [lreverse $capacitors] {
     set spans [draw::reach $spans $bottom_net $bottom_y]
 }
 
-# the bottom plates are both on VSS, so the step between the sheets is filled
+# both bottom plates are on VSS, and the step between the sheets is filled
 lassign [lindex $sheets 0] right_x1 right_y1 right_x2
 lassign [lindex $sheets 1] left_x1 left_y1
 set ground_x [lindex [draw::spine_places $slots $bottom_net] 0]

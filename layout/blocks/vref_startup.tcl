@@ -14,26 +14,27 @@ drc off
 # timer current, nmos series
 set timer_n [draw::group [draw::units_of {XMT2 XMT3}] [draw::units_of {XMT4 XMT5}]]
 
-# kick sense, kick drivers, reset, latch and switch driver; the switch and its driver sit in wells
-# of their own, on VH and VR, with the nmos between them
-set sense [draw::group [draw::units_of {XMK5 XMK6 XMK8}] \
-    [draw::units_of {XMK7 XMI1 XMT1 XMT6 XMR1 XMR3 XMRS XML2 XMD2}]]
+# kick sense, kick drivers, reset, latch and switch driver at the top, under the timing array's bar
+# and next to the ports of the quiet nets; the switch and its driver sit in wells of their own, on
+# VH and VR, with the nmos between them
+set sense [draw::group [draw::units_of {XMK5 XMK6 XMK8 XMRS XML2}] \
+    [draw::units_of {XMK7 XMI1 XMT1 XMT6 XMR1 XMR3 XMD2}]]
 set driver [draw::group [draw::units XMD1] {}]
 set switch [draw::group {} [draw::units XMS]]
 
-# end of the timer chain over the latch, so the timer node stays short, with the pmos logic and the mirror input
-set logic_p [draw::group [draw::units_of {XMT15 XMT14}] [draw::units_of {XMT7 XMI2 XMR4 XMR2 XML1 XML3}]]
+# every device on the timer node faces the channel under the sense group, so the node stays short
+set logic_p [draw::group [draw::units_of {XMT14 XMT7 XMI2 XMR4 XMR2}] [draw::units_of {XMT15 XML1 XML3}]]
 set chain_p [draw::group [draw::units_of {XMT13 XMT12}] [draw::units_of {XMT11 XMT10}]]
 set chain_k [draw::group [draw::units_of {XMT9 XMT8}] [draw::units_of {XMK1 XMK2}]]
 set kick_p [draw::group [draw::units_of {XMK3 XMK4}] {}]
 
 set bands [list \
     [list $timer_n] \
-    [list $driver $sense $switch] \
-    [list $logic_p] \
-    [list $chain_p] \
     [list $chain_k] \
     [list $kick_p] \
+    [list $chain_p] \
+    [list $logic_p] \
+    [list $driver $sense $switch] \
 ]
 
 # capacitors: the timing squares as one 2 x 2 array and the kick capacitor beside it
@@ -48,23 +49,24 @@ lassign [dict get $kick nets] kick_net supply_net
 
 set quiet {VR VH VREF node2 timer}
 set ports $draw::ports
-set always [list VDD VSS $timer_net $kick_net]
+# quiet nets leave at the top, on spines beside ground, rather than on long tracks to the left edge
+set always [concat VDD VSS $timer_net $kick_net $quiet]
 set spined [draw::stack_spined $bands 0.5 $always]
 set top_ports [lmap net $ports {expr {$net in $spined ? $net : [continue]}}]
 set left_ports [lmap net $ports {expr {$net in $spined ? [continue] : $net}}]
 lassign [draw::stack $bands 0.5 0.5 $always $left_ports {} $quiet] tracks spined extent
 lassign $extent x1 y1 x2 y2
 
-# spines: every quiet net beside a ground spine, the supply last
+# spines: every quiet net next to a ground spine or another quiet net, the supply last
 set spans [draw::spine_spans $tracks $spined]
 foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
 set fixed {}
-foreach net {VSS VREF VH VSS VR node2 VSS timer} {
+foreach net {VREF VSS VH VR VSS node2 timer} {
     if {$net eq "VSS" || $net in $spined} { lappend fixed $net }
 }
-lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.6}] {VDD}] slots right
+lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.4}] {VDD}] slots right
 
 # timing array at the top left, kick capacitor lower at its right, so the array's bar passes over
 set size [list [dict get [lindex $timing 0] w] [dict get [lindex $timing 0] l] 2 2]

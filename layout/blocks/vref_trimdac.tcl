@@ -19,6 +19,7 @@ set map {
     {4 3 2 4 d 4 4 3}
     {1 4 3 4 2 4 3 4}
 }
+
 # each run of units between dummies is one piece of shared diffusion, a finger a unit, on the
 # gate of its own bit
 set like [lindex [draw::units XML0] 0]
@@ -59,7 +60,7 @@ foreach bit {4 3 2 1 0} {
     if {$left($bit)} { error "bit $bit: $left($bit) units left over" }
 }
 
-# bit switches, a pair of small groups a bit under the array, facing its first row
+# bit switches in two small groups for each bit, under the array and facing its first row
 set switches {}
 foreach bit {4 3 2 1 0} {
     lappend switches [draw::group {} [draw::units_of [list XMI${bit}N XMS${bit}N]]]
@@ -85,7 +86,7 @@ set spans [draw::spine_spans $tracks $spined]
 foreach net $top_ports {
     set spans [draw::reach $spans $net $y2]
 }
-lassign [draw::spine_slots $spans {VSS VR} [expr {$x2 + 0.6}] {VDD}] slots right
+lassign [draw::spine_slots $spans {VSS VR} [expr {$x2 + 0.4}] {VDD}] slots right
 
 draw::draw_spines $tracks $slots $spans {} 0 $left_ports
 draw::edge_ports $ports $top_ports $slots $tracks $y2
