@@ -387,7 +387,7 @@ proc draw::place_unit {record facing x y {flip 0}} {
         lassign $stripe sx sy1 sy2
         set px [expr {$ox + $sx}]
         set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
-        # on a gate shorter than 0.5 um the stripe's riser moves out on a metal1 jog, clear of
+        # on the shortest gates (0.35 um) the stripe's riser moves out on a metal1 jog, clear of
         # the gate's via
         if {abs($px - $gate_x) < 0.34} {
             set moved [expr {$gate_x + ($px < $gate_x ? -0.34 : 0.34)}]
@@ -646,6 +646,7 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS} {guard
     }
 
     # left edge
+    set alone [concat $quiet $guarded]
     set track {}
     set index 0
     while {[dict size $track] < [dict size $spans]} {
@@ -664,7 +665,6 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS} {guard
         foreach candidate [lsort -real -index 1 $ready] {
             lassign $candidate net low high
             if {$low <= $reach + 0.7} { continue }
-            set alone [concat $quiet $guarded]
             if {$members ne {} && ($net in $alone || [lindex $members 0] in $alone)} { continue }
             dict set track $net $index
             lappend members $net
@@ -672,7 +672,8 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS} {guard
         }
         incr index
     }
-    # a guarded net gets a track of the shield net on each side, led to the shield's spine
+    # a guarded net gets a track of the shield net on each side, led to the shield's spine, so the
+    # shield net must be spined
     set shields {}
     foreach net $guarded {
         if {![dict exists $track $net]} { continue }

@@ -60,15 +60,16 @@ foreach bit {4 3 2 1 0} {
     if {$left($bit)} { error "bit $bit: $left($bit) units left over" }
 }
 
-# bit switches in two small groups for each bit, under the array and facing its first row
-set switches {}
+# bit switches in one group of each kind, under the array and facing its first row
+set n_switches {}
+set p_switches {}
 foreach bit {4 3 2 1 0} {
-    lappend switches [draw::group {} [draw::units_of [list XMI${bit}N XMS${bit}N]]]
-    lappend switches [draw::group {} [draw::units_of [list XMI${bit}P XMS${bit}P XMS${bit}U]]]
+    lappend n_switches {*}[draw::units_of [list XMI${bit}N XMS${bit}N]]
+    lappend p_switches {*}[draw::units_of [list XMI${bit}P XMS${bit}P XMS${bit}U]]
 }
 
 set bands [list \
-    $switches \
+    [list [draw::group {} $n_switches] [draw::group {} $p_switches]] \
     [list [draw::group [lindex $rows 0] [lindex $rows 1]]] \
     [list [draw::group [lindex $rows 2] [lindex $rows 3]]] \
 ]
