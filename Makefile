@@ -12,9 +12,7 @@ BUFFER_LAYOUT := build/layout/vref_buffer.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-BLOCK_CELLS := vref_cgbc vref_ptat vref_halver vref_refgen
-
-.PHONY: all schematics netlist layout blocks lef extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
+.PHONY: all schematics netlist layout blocks check-blocks lef extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
 
 all: netlist layout lef extracted model
 
@@ -105,8 +103,13 @@ $(BUFFER_LAYOUT): layout/draw.tcl layout/vref_buffer.tcl build/netlist/vref_buff
 	cd build/layout/vref_buffer && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/vref_buffer.tcl < /dev/null > magic.log 2>&1
 	@grep -q "^extent" build/layout/vref_buffer/magic.log && test -s $@ || { tail -20 build/layout/vref_buffer/magic.log >&2; exit 1; }
 
-# leaf cells of the compact core, each in a folder of its own, after the core, whose rule empties build/layout
+# blocks of the core redrawn as leaf cells, each in a folder of its own, after the core, whose
+# rule empties build/layout; the core's floorplan does not place them yet
+BLOCK_CELLS := vref_pin vref_ptat vref_cgbc vref_refgen vref_trimdac vref_halver vref_lpf vref_startup
 blocks: $(BLOCK_CELLS:%=build/layout/blocks/%.gds)
+
+check-blocks: netlist blocks
+	signoff run runs/vref_blocks.toml
 
 build/layout/blocks/%.gds: layout/blocks/%.tcl layout/draw.tcl build/netlist/%.spice | $(LAYOUT)
 	rm -rf build/layout/blocks/$* && mkdir -p build/layout/blocks/$*
@@ -177,7 +180,7 @@ plots: netlist layout extracted model
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist layout blocks lef extracted model
+signoff: netlist layout lef extracted model
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \

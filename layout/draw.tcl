@@ -125,6 +125,23 @@ proc draw::units {name {count {}}} {
     return $result
 }
 
+# pieces of a device drawn with shared diffusion, each {name model w l nets fingers}, w a finger's;
+# the device's W is shared among count times fingers fingers, by default its own
+proc draw::pieces {name count {fingers {}}} {
+    set record [device $name]
+    if {$fingers eq {}} {
+        set fingers [expr {[dict get $record nf] / $count}]
+        if {[dict get $record nf] % $count} { error "$name: [dict get $record nf] fingers in $count pieces" }
+    }
+    set width [expr {[dict get $record w] / double($count * $fingers)}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [dict create name ${name}_$index model [dict get $record model] \
+            w $width l [dict get $record l] nets [dict get $record nets] fingers $fingers]
+    }
+    return $result
+}
+
 # a dummy has every terminal on the bulk of the unit it flanks, so LVS drops it; its length
 # may be shorter than that unit's, to keep long arrays short
 proc draw::dummy {like {length {}}} {
@@ -138,6 +155,15 @@ proc draw::dummy {like {length {}}} {
 
 proc draw::with_dummies {units {length {}}} {
     return [concat [list [dummy [lindex $units 0] $length]] $units [list [dummy [lindex $units end] $length]]]
+}
+
+# units of several devices in a row
+proc draw::units_of {names} {
+    set result {}
+    foreach name $names {
+        lappend result {*}[units $name]
+    }
+    return $result
 }
 
 # common centroid, a b b a
@@ -224,6 +250,19 @@ proc draw::left_port {net index x y} {
     port $net make $index
 }
 
+# every port numbered in the netlist's order, on its spine at the top edge or at the left end of its track
+proc draw::edge_ports {ports top_ports slots tracks top} {
+    set index 0
+    foreach net $ports {
+        incr index
+        if {$net in $top_ports} {
+            port_label $net $index [lindex [spine_places $slots $net] 0] $top
+        } else {
+            left_port $net $index 0 [lindex [lsearch -inline -index 0 $tracks $net] 1]
+        }
+    }
+}
+
 # generated cells
 
 # contacts and extents of a generated cell, about its origin
@@ -277,7 +316,8 @@ proc draw::grow {box x1 y1 x2 y2} {
 proc draw::unit_parameters {record facing} {
     set contacts [expr {$facing eq "up" ? {topc 1 botc 0 viagt 100 viagb 0} : {topc 0 botc 1 viagt 0 viagb 100}}]
     if {[dict exists $record polycov]} { lappend contacts polycov [dict get $record polycov] }
-    return [list w [dict get $record w] l [dict get $record l] nf 1 guard 0 {*}$contacts]
+    set fingers [expr {[dict exists $record fingers] ? [dict get $record fingers] : 1}]
+    return [list w [dict get $record w] l [dict get $record l] nf $fingers guard 0 {*}$contacts]
 }
 
 proc draw::device_cell {model parameters} {
@@ -340,22 +380,61 @@ proc draw::place_unit {record facing x y {flip 0}} {
     lassign [dict get $record nets] drain gate source
     set stripes [dict get $shape stripes]
     set gates [dict get $shape gates]
-    if {[llength $stripes] != 2 || [llength $gates] != 1} {
+    set fingers [expr {[dict exists $record fingers] ? [dict get $record fingers] : 1}]
+    if {[llength $stripes] != $fingers + 1 || [llength $gates] != $fingers} {
         error "[dict get $record name]: [llength $stripes] stripes and [llength $gates] gate contacts"
     }
+    if {$fingers > 1} {
+        return [place_fingers $record $shape $ox $oy $facing $flip]
+    }
     set nets [expr {$flip ? [list $drain $source] : [list $source $drain]}]
+    lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+    set gate_x [expr {$ox + ($gx1 + $gx2) / 2.0}]
     foreach stripe $stripes net $nets {
         lassign $stripe sx sy1 sy2
         set px [expr {$ox + $sx}]
         set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
+        # on the shortest gates (0.35 um) the stripe's riser moves out on a metal1 jog, clear of
+        # the gate's via
+        if {abs($px - $gate_x) < 0.34} {
+            set moved [expr {$gate_x + ($px < $gate_x ? -0.34 : 0.34)}]
+            strap_x metal1 [expr {min($px, $moved) - 0.13}] [expr {max($px, $moved) + 0.13}] $py 0.32
+            set px $moved
+        }
         via1 $px $py
         add_terminal $net $px $py $facing
     }
-    lassign [lindex $gates 0] gx1 gy1 gx2 gy2
-    set px [expr {$ox + ($gx1 + $gx2) / 2.0}]
     set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
-    via1 $px $py
-    add_terminal $gate $px $py $facing
+    via1 $gate_x $py
+    add_terminal $gate $gate_x $py $facing
+    lassign [dict get $shape body] bx1 by1 bx2 by2
+    return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
+}
+
+# stripes of a piece alternate between source and drain; every finger's gate contact is a terminal,
+# on the piece's gate or, where the record lists gates, on that finger's own
+proc draw::place_fingers {record shape ox oy facing flip} {
+    lassign [dict get $record nets] drain gate source
+    set nets [expr {$flip ? [list $drain $source] : [list $source $drain]}]
+    set index 0
+    foreach stripe [dict get $shape stripes] {
+        lassign $stripe sx sy1 sy2
+        set px [expr {$ox + $sx}]
+        set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
+        via1 $px $py
+        add_terminal [lindex $nets [expr {$index % 2}]] $px $py $facing
+        incr index
+    }
+    set index 0
+    foreach contact [dict get $shape gates] {
+        lassign $contact gx1 gy1 gx2 gy2
+        set px [expr {$ox + ($gx1 + $gx2) / 2.0}]
+        set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
+        via1 $px $py
+        if {[dict exists $record gates]} { set gate [lindex [dict get $record gates] $index] }
+        add_terminal $gate $px $py $facing
+        incr index
+    }
     lassign [dict get $shape body] bx1 by1 bx2 by2
     return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
 }
@@ -568,7 +647,7 @@ proc draw::channel_terminals {below above} {
 }
 
 # track of each net, track count and shields {net index x1 x2 via}
-proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
+proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS} {guarded {}}} {
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x
@@ -610,6 +689,7 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
     }
 
     # left edge
+    set alone [concat $quiet $guarded]
     set track {}
     set index 0
     while {[dict size $track] < [dict size $spans]} {
@@ -628,16 +708,36 @@ proc draw::route_channel {terminals spined lefted {quiet {}} {shield VSS}} {
         foreach candidate [lsort -real -index 1 $ready] {
             lassign $candidate net low high
             if {$low <= $reach + 0.7} { continue }
-            if {$members ne {} && ($net in $quiet || [lindex $members 0] in $quiet)} { continue }
+            if {$members ne {} && ($net in $alone || [lindex $members 0] in $alone)} { continue }
             dict set track $net $index
             lappend members $net
             set reach $high
         }
         incr index
     }
+    # a guarded net gets a track of the shield net on each side, led to the shield's spine, so the
+    # shield net must be spined
+    set shields {}
+    foreach net $guarded {
+        if {![dict exists $track $net]} { continue }
+        set place [dict get $track $net]
+        dict for {other at} $track {
+            if {$at > $place} { dict set track $other [expr {$at + 2}] }
+        }
+        set shields [lmap entry $shields {
+            if {[lindex $entry 1] > $place} { lset entry 1 [expr {[lindex $entry 1] + 2}] }
+            set entry
+        }]
+        dict set track $net [expr {$place + 1}]
+        set xs [lmap terminal [lsearch -all -inline -index 0 -exact $terminals $net] {lindex $terminal 1}]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        lappend shields [list $shield $place $low $high {}] [list $shield [expr {$place + 2}] $low $high {}]
+        incr index 2
+    }
+
     # under it, a piece of a track on the shield net, joined where the shield's riser from above
     # passes nearest to the quiet net's terminals
-    set shields {}
     set ground [lsearch -all -inline -index 3 -exact [lsearch -all -inline -index 0 -exact $terminals $shield] down]
     foreach net $last {
         set xs [lmap terminal [lsearch -all -inline -index 0 -exact $terminals $net] {lindex $terminal 1}]
@@ -742,6 +842,10 @@ proc draw::draw_channel {terminals track shields bottom} {
     foreach shield $shields {
         lassign $shield net index x1 x2 via
         set ty [expr {$bottom + $channel_margin + $index * $track_pitch}]
+        if {$via eq {}} {
+            lappend tracks [list $net $ty $x1 $x2]
+            continue
+        }
         strap_x metal1 [expr {$x1 - 0.13}] [expr {$x2 + 0.13}] $ty $track_width
         via1 $via $ty
     }
@@ -839,8 +943,21 @@ proc draw::spined_nets {channels always} {
     return $result
 }
 
+# nets that a stack of bands would lead to spines, found without drawing
+proc draw::stack_spined {bands x always} {
+    set count [llength $bands]
+    set dry_bands [lmap band $bands {band_terminals $band $x}]
+    set channels {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set below [expr {$index > 0 ? [lindex $dry_bands $index-1] : {}}]
+        set above [expr {$index < $count ? [lindex $dry_bands $index] : {}}]
+        lappend channels [channel_terminals $below $above]
+    }
+    return [spined_nets $channels $always]
+}
+
 # tracks, spined nets and extent {x1 y1 x2 y2}
-proc draw::stack {bands x y always lefted {quiet {}}} {
+proc draw::stack {bands x y always lefted {quiet {}} {guarded {}}} {
     variable terminals
     variable channel_margin
     variable track_pitch
@@ -857,7 +974,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
     }
     set spined [spined_nets $dry_channels $always]
     set heights [lmap channel $dry_channels {
-        channel_height [lindex [route_channel $channel $spined $lefted $quiet] 1]
+        channel_height [lindex [route_channel $channel $spined $lefted $quiet VSS $guarded] 1]
     }]
 
     # bands, each over its channel
@@ -885,7 +1002,7 @@ proc draw::stack {bands x y always lefted {quiet {}}} {
         set below [expr {$index > 0 ? [lindex $placed $index-1] : {}}]
         set above [expr {$index < $count ? [lindex $placed $index] : {}}]
         set channel [channel_terminals $below $above]
-        lassign [route_channel $channel $spined $lefted $quiet] track tracks_used shields guards
+        lassign [route_channel $channel $spined $lefted $quiet VSS $guarded] track tracks_used shields guards
         lappend tracks {*}[draw_channel $channel $track $shields [lindex $channel_bottoms $index]]
         foreach guard $guards {
             lassign $guard at gx1 gx2
