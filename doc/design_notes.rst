@@ -250,7 +250,7 @@ Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
 
 Buffer layout
-   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF has a track of its own at the top of its channel, between the pair's ring and a piece of VSS track, and runs 9 um from the left edge to the pair's gates. The cell covers 3,927 um2 (64.5 x 60.9 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 693 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml with --only drc,lvs,pex). The benches do not use this extraction yet.
+   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, VREF at the left edge beside the input pair, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF enters no channel. The gate contacts of XM1's units face the pair's ring, and a metal2 strap along that side of the row joins them and runs 9 um to the port. Under the strap a metal1 sheet on VSS fills the space from the units to the ring, and beside it a metal2 guard on VSS runs over the ring, both tied to the ring's corner tap. XM1's units are set higher than the others by the height of their gate contact, so all channels of the pair stand on one line. XM2 keeps its gate contacts (sense) toward the channel, and every unit of the pair has its source and drain vias at the channel end of its stripes, so the risers of n1 and tail do not run beside the gates. The extraction holds 0.28 fF from VREF to n1, 0.31 fF to tail and none to VDD, of which about 0.27 fF each is the generated device's own poly beside its contact stripes. With VREF on a track in the channel under the pair and risers between those of n1 and tail, the same couplings were 1.20 and 1.31 fF, and the buffer bench at tt missed vref_coupling_drift (0.1001 %) and vref_psr_buffered (3.43 dB). It now gives 0.074 % and 2.81 dB (`signoff sim`, fast range, the worse of the two). The cell covers 3,863 um2 (64.5 x 59.9 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 690 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml).
 
    .. list-table::
       :header-rows: 1
@@ -258,7 +258,7 @@ Buffer layout
       * - Group
         - Arrangement
       * - XM1 and XM2, the input pair
-        - halves of W = 2.5 um in the order A B B A between dummies
+        - halves of W = 2.5 um in the order A B B A between dummies, XM1's gate contacts on the ring's side
       * - XM3 and XM4, the mirror
         - side by side between dummies of L = 1 um
       * - XMC1 and XMC2, the cascodes

@@ -22,6 +22,8 @@ namespace eval draw {
     variable capacitors {}
     variable ports {}
     variable terminals {}
+    variable back_gates {}
+    variable rings {}
     variable dummy_count 0
     variable dry 0
 }
@@ -133,6 +135,20 @@ proc draw::dummy {like {length {}}} {
 
 proc draw::with_dummies {units {length {}}} {
     return [concat [list [dummy [lindex $units 0] $length]] $units [list [dummy [lindex $units end] $length]]]
+}
+
+# units with the gate contact at their back, away from the channel that their row faces
+proc draw::gates_at_back {units} {
+    return [lmap unit $units {dict set unit gate back}]
+}
+
+# units with the vias at the channel end of their stripes, so the risers do not run beside the gates
+proc draw::vias_at_end {units} {
+    return [lmap unit $units {dict set unit vias end}]
+}
+
+proc draw::gate_at_back {record} {
+    return [expr {[dict exists $record gate] && [dict get $record gate] eq "back"}]
 }
 
 # common centroid, a b b a
@@ -267,8 +283,9 @@ proc draw::grow {box x1 y1 x2 y2} {
     return [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
 }
 
-# gate contacts toward the unit's channel
+# gate contacts toward the unit's channel, or toward its back
 proc draw::unit_parameters {record facing} {
+    if {[gate_at_back $record]} { set facing [expr {$facing eq "up" ? "down" : "up"}] }
     set contacts [expr {$facing eq "up" ? {topc 1 botc 0 viagt 100 viagb 0} : {topc 0 botc 1 viagt 0 viagb 100}}]
     return [list w [dict get $record w] l [dict get $record l] nf 1 guard 0 {*}$contacts]
 }
@@ -295,6 +312,19 @@ proc draw::unit_shape {record facing} {
 proc draw::unit_size {record facing} {
     lassign [dict get [unit_shape $record $facing] body] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# a unit with its gate at the back is moved so its channel lines up with that of a unit with the
+# gate in front, and its gate contact stands out past the row's back
+proc draw::back_shift {record facing} {
+    if {![gate_at_back $record]} { return 0 }
+    set centres {}
+    foreach unit [list [dict remove $record gate] $record] {
+        set shape [unit_shape $unit $facing]
+        lassign [lindex [dict get $shape stripes] 0] sx sy1 sy2
+        lappend centres [expr {($sy1 + $sy2) / 2.0 - [lindex [dict get $shape body] 1]}]
+    }
+    return [on_grid [expr {[lindex $centres 0] - [lindex $centres 1]}]]
 }
 
 # placed by its body's lower left corner
@@ -328,6 +358,7 @@ proc draw::add_terminal {net x y facing} {
 
 # one unit; the left stripe is the source unless flipped
 proc draw::place_unit {record facing x y {flip 0}} {
+    variable dry
     set parameters [unit_parameters $record $facing]
     lassign [generate [dict get $record name] [dict get $record model] $parameters $x $y] shape ox oy
     lassign [dict get $record nets] drain gate source
@@ -341,6 +372,9 @@ proc draw::place_unit {record facing x y {flip 0}} {
         lassign $stripe sx sy1 sy2
         set px [expr {$ox + $sx}]
         set py [expr {$oy + ($sy1 + $sy2) / 2.0}]
+        if {[dict exists $record vias] && [dict get $record vias] eq "end"} {
+            set py [expr {$oy + ($facing eq "down" ? $sy1 + 0.16 : $sy2 - 0.16)}]
+        }
         via1 $px $py
         add_terminal $net $px $py $facing
     }
@@ -348,8 +382,14 @@ proc draw::place_unit {record facing x y {flip 0}} {
     set px [expr {$ox + ($gx1 + $gx2) / 2.0}]
     set py [expr {$oy + ($gy1 + $gy2) / 2.0}]
     via1 $px $py
-    add_terminal $gate $px $py $facing
     lassign [dict get $shape body] bx1 by1 bx2 by2
+    if {![gate_at_back $record]} {
+        add_terminal $gate $px $py $facing
+    } elseif {!$dry} {
+        variable back_gates
+        set back [expr {$facing eq "down" ? $oy + $by2 : $oy + $by1}]
+        lappend back_gates [list $gate $px $py $back]
+    }
     return [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
 }
 
@@ -377,7 +417,7 @@ proc draw::place_row {records facing x back} {
     set previous {}
     foreach record $records {
         lassign [unit_size $record $facing] width height
-        set y [expr {$facing eq "up" ? $back : $back - $height}]
+        set y [expr {($facing eq "up" ? $back : $back - $height) + [back_shift $record $facing]}]
         lassign [dict get $record nets] drain gate source
         set flip [expr {$previous ne {} && $previous eq $drain && $drain ne $source}]
         lassign [place_unit $record $facing $x $y $flip] x1 y1 x2 y2
@@ -429,7 +469,13 @@ proc draw::group_kind {group} {
     return [lindex $kinds 0]
 }
 
+# a row with gates at its back needs the other row empty, for the strap
 proc draw::group {down up} {
+    foreach row [list $down $up] other [list $up $down] {
+        foreach record $row {
+            if {[gate_at_back $record] && $other ne {}} { error "[dict get $record name]: no room for a gate strap" }
+        }
+    }
     return [dict create down $down up $up]
 }
 
@@ -486,6 +532,8 @@ proc draw::band_size {groups} {
 proc draw::place_band {groups x middle} {
     variable row_gap
     variable ring_width
+    variable rings
+    variable dry
     set previous {}
     set bottom 1e9
     set top -1e9
@@ -498,6 +546,7 @@ proc draw::place_band {groups x middle} {
         place_row [dict get $group down] down $inner [expr {$middle - $row_gap / 2.0}]
         place_row [dict get $group up] up $inner [expr {$middle + $row_gap / 2.0}]
         tap_ring $kind [group_bulk $group] $x [expr {$middle - $gb}] [expr {$x + $gw}] [expr {$middle + $ga}]
+        if {!$dry} { lappend rings [list $x [expr {$middle - $gb}] [expr {$x + $gw}] [expr {$middle + $ga}]] }
         set bottom [expr {min($bottom, $middle - $gb)}]
         set top [expr {max($top, $middle + $ga)}]
         set x [expr {$x + $gw}]
@@ -657,6 +706,49 @@ proc draw::draw_channel {terminals track shields bottom} {
         via1 $via $ty
     }
     return $tracks
+}
+
+# gate straps
+# the back gates of a net joined on a metal2 strap beyond the units' backs, from x to the last gate;
+# a metal1 sheet under the strap and a metal2 guard along the ring's far side lie on the ring's
+# net, which they reach through the ring's corner tap; returns the strap's y
+
+proc draw::back_gate_strap {net x {offset 0.3} {width 0.26}} {
+    variable back_gates
+    variable rings
+    set gates [lsearch -all -inline -index 0 -exact $back_gates $net]
+    if {$gates eq {}} { error "no back gates on $net" }
+    set backs [lsort -unique -real [lmap gate $gates {lindex $gate 3}]]
+    if {[llength $backs] != 1} { error "back gates of $net on more than one line" }
+    set back [lindex $backs 0]
+    lassign [lindex $gates 0] -> gx gy
+    set sign [expr {$back > $gy ? 1 : -1}]
+    set ring {}
+    foreach candidate $rings {
+        lassign $candidate rx1 ry1 rx2 ry2
+        if {$gx > $rx1 && $gx < $rx2 && $gy > $ry1 && $gy < $ry2} { set ring $candidate }
+    }
+    if {$ring eq {}} { error "back gates of $net outside every ring" }
+    lassign $ring rx1 ry1 rx2 ry2
+    set edge [expr {$sign > 0 ? $ry2 : $ry1}]
+
+    # strap
+    set y [on_grid [expr {$back + $sign * $offset}]]
+    set right $x
+    foreach gate $gates {
+        lassign $gate -> gx gy
+        strap_y metal2 $gx $gy $y 0.26
+        set right [expr {max($right, $gx + 0.13)}]
+    }
+    strap_x metal2 $x $right $y $width
+
+    # sheet and guard
+    rect metal1 $rx1 [expr {$back + $sign * 0.14}] $rx2 $edge
+    set guard [expr {$y + $sign * ($width / 2.0 + 0.14)}]
+    set outer [expr {$edge + $sign * 0.1}]
+    if {$sign * ($outer - $guard) < 0.14} { error "no room for a guard beside the $net strap" }
+    rect metal2 $rx1 $guard $rx2 $outer
+    return $y
 }
 
 # spines

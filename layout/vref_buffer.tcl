@@ -44,7 +44,10 @@ set cascodes [draw::with_dummies [draw::abba [draw::units XMC1 2] [draw::units X
 set tall [concat [draw::units XCV 2] [draw::units XMF 4]]
 
 # input pair, thick oxide
-set pair [draw::with_dummies [draw::abba [draw::units XM1 2] [draw::units XM2 2]]]
+# XM1's gates face the ring, so VREF runs on a strap along the row's back instead of on risers
+# between those of n1 and tail, which held about 1.2 fF to each
+set pair [draw::abba [draw::gates_at_back [draw::units XM1 2]] [draw::units XM2 2]]
+set pair [draw::with_dummies [draw::vias_at_end $pair]]
 
 # bands from the bottom up; the input pair sits at the left edge over the cascodes, so VREF is short
 set bands [list \
@@ -63,15 +66,17 @@ foreach record $capacitors {
 if {[llength $capacitors] != 4} { error "[llength $capacitors] capacitors for a 2 x 2 array" }
 lassign [dict get $capacitor nets] top_net bottom_net
 
-# the supply, ground and output leave at the top, the others at the left edge of their channel
+# the supply, ground and output leave at the top, VREF at the end of its strap and the others at
+# the left edge of their channel
 set ports $draw::ports
 set top_ports {VDD VSS VREFBUF}
 set left_ports [lmap net $ports {expr {$net in $top_ports ? [continue] : $net}}]
-lassign [draw::stack $bands 0.5 0.5 [concat $top_ports $top_net] $left_ports VREF] tracks spined extent
+lassign [draw::stack $bands 0.5 0.5 [concat $top_ports $top_net] $left_ports] tracks spined extent
 lassign $extent x1 y1 x2 y2
 foreach net $left_ports {
     if {$net in $spined} { error "port $net reaches more than one channel" }
 }
+set vref_y [draw::back_gate_strap VREF 0]
 
 # spines: the supply last
 set spans [draw::spine_spans $tracks $spined]
@@ -98,6 +103,8 @@ foreach net $ports {
     incr index
     if {$net in $top_ports} {
         draw::port_label $net $index [lindex [draw::spine_places $slots $net] 0] $y2
+    } elseif {$net eq "VREF"} {
+        draw::left_port $net $index 0 $vref_y
     } else {
         draw::left_port $net $index 0 [lindex [lsearch -inline -index 0 $tracks $net] 1]
     }

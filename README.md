@@ -81,7 +81,7 @@ The core is one drawn cell, `bight_vref_core`, built by `make layout` from the M
 | Figure | Value | Run |
 |---|---|---|
 | Area | 0.131 mm2 (130,670 um2) against an aim of 0.03 mm2 | `signoff run signoff/vref_layout.toml`, bight_vref_core.area_um2 |
-| Buffer area | 3,927 um2 against an aim of 4,000 um2 | `signoff run signoff/vref_buffer.toml`, vref_buffer.area_um2 |
+| Buffer area | 3,863 um2 against an aim of 4,000 um2 | `signoff run signoff/vref_buffer.toml`, vref_buffer.area_um2 |
 | VDD to VREF, extracted | 0.53 fF, budget 7.8 fF (Cb/256) | `make coupling` |
 | VDD to VH, VR and node 2, extracted | 0.26 fF, 133 fF and 116 fF | `make coupling` |
 
