@@ -244,7 +244,52 @@ Floorplan
    Every device comes from the kit's generator in Magic with its own tap ring, and every PMOS sits in its own well. The devices stand in rows, and consecutive rows share a line while they fit 236 um. Each terminal leaves its device on a metal2 riser to a metal1 track in the channel above its row, one track a net. A net that reaches more than one row, a capacitor or a pin continues on a metal3 spine to the right of the rows. The MIM capacitors stand in a column at the right end of the rows, partly over devices, with both plates brought to the spines on metal4. Those with a plate on VDD stand lowest, and those with a plate on VSS stand higher, beside the quiet nets. The spines of the quiet nets lie between ground spines (VSS, VREF, VSS, VH, VSS, VR, VSS, node 2, VSS) and the supply spine lies beyond them. In the rows where VREF, VH and VR run, their tracks have ground tracks on both sides. The filter and the precharge switch share the top line, so VREF runs only from there to its pin at the top edge. A substrate ring on VSS surrounds the core. The layout is rendered in doc/layout.png.
 
 Area
-   The drawn core covers 0.131 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The area row of the layout configuration is a stretch row and is printed as missed.
+   The drawn core covers 0.131 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The core and the buffer share 30,000 um2, 26,000 of it for the core and 4,000 for the buffer, each with a stretch row at two thirds. The core's row (135,094 um2 by signoff's bounding box) stands open in signoff/pending until the compact core replaces this drawing.
+
+Compact leaf cells
+   The compact core is drawn block by block. Each block is a leaf cell of its own, drawn by layout/blocks/<cell>.tcl with the procedures of layout/draw.tcl from the block's netlist, as the buffer is, and routed inside itself, so that only the nets between blocks are left to the floorplan. Devices of one body net in one band share one well and one tap ring, and a matched group is an abutted array with dummies at its ends. The V-to-I array of vref_cgbc is now 2 x 8 instead of 4 x 4, with MP1 and MP0 in the middle columns and the other copies mirrored about them, because alternating wells in a 4 x 4 array form a loop that the channel router cannot resolve. The halver's columns are U L L U and L U U L over five bands. Beside units of L = 20 um, 13.8 um and 8 um the dummies are 1 um long, to save width. Every cell is DRC and LVS clean in `make check-blocks` (signoff run of runs/vref_blocks.toml, outside CI), and the floorplan that places them is not drawn yet.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - Area (um2)
+        - Share (um2)
+        - What sets the area
+      * - vref_pin (seven copies)
+        - 541
+        - 600
+        -
+      * - vref_ptat
+        - 6,375
+        - 2,000
+        - 28 composite units of 7 x 8 um take about 2,100 um2, each in a well of its own at the well spacing
+      * - vref_cgbc
+        - 11,955
+        - 5,500
+        - the devices take about 5,300 um2, and the channels 44 % of the height
+      * - vref_refgen
+        - 4,556
+        - 3,500
+        - the reference diode's rows are 65 um wide against the capacitor array's 57 um
+      * - vref_trimdac
+        - 4,649
+        - 2,500
+        - 31 units of 7 x 8 um and the centre dummy fill about 72 x 33 um before any channel
+      * - vref_halver
+        - 5,042
+        - 2,000
+        - 40 units of 1 x 20 um in columns of their own wells, and channels half the height
+      * - vref_lpf
+        - 1,443
+        - 1,500
+        - MN6's gate alone is 648 um2
+      * - vref_startup
+        - 3,498
+        - 3,500
+        -
+
+   The cells add up to about 41,300 um2 against the core's share of 26,000 um2, before the channels of the floorplan. The extraction of vref_halver alone puts 107 fF from VR to VH, most of it the upper stack's gates over their own VR well rather than wiring, and the flat drawing has 0.15 pF from VR to VH over the whole core. How far the compact core cuts that coupling is open until its floorplan is drawn and extracted.
 
 Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
