@@ -12,7 +12,7 @@ BUFFER_LAYOUT := build/layout/vref_buffer.gds
 
 .SECONDARY: $(CELLS:%=xschem/%.sym)
 
-.PHONY: all schematics netlist layout blocks check-blocks lef extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
+.PHONY: all schematics netlist layout blocks check-blocks compact lef extracted model coupling wires check-wires schematic tt test unit signoff check-schematics crossings plots clean
 
 all: netlist layout lef extracted model
 
@@ -91,8 +91,9 @@ build/lef/%.lef: build/layout/%.gds build/netlist/%.spice scripts/lef.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl < /dev/null > build/lef/$*.log 2>&1
 	@grep -q "^pins" build/lef/$*.log && test -s $@ || { rm -f $@; tail -5 build/lef/$*.log >&2; exit 1; }
 
-# magic reads an old cell of the same name before drawing, so the folder starts empty
-$(LAYOUT): layout/*.tcl
+# magic reads an old cell of the same name before drawing, so the folder starts empty; the compact
+# floorplan is left out, because redrawing the core empties the blocks that the floorplan places
+$(LAYOUT): $(filter-out layout/compact_core.tcl,$(wildcard layout/*.tcl))
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bight_vref_core.tcl < /dev/null > magic.log 2>&1
 	@grep -q "^extent" build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
@@ -115,6 +116,15 @@ build/layout/blocks/%.gds: layout/blocks/%.tcl layout/draw.tcl build/netlist/%.s
 	rm -rf build/layout/blocks/$* && mkdir -p build/layout/blocks/$*
 	cd build/layout/blocks/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../../layout/blocks/$*.tcl < /dev/null > magic.log 2>&1
 	@grep -q "^extent" build/layout/blocks/$*/magic.log && test -s $@ || { rm -f $@; tail -20 build/layout/blocks/$*/magic.log >&2; exit 1; }
+
+# the compact core's floorplan over the leaf cells, in a folder of its own; not part of all or layout yet
+COMPACT_LAYOUT := build/layout/compact/bight_vref_core.gds
+compact: $(COMPACT_LAYOUT)
+
+$(COMPACT_LAYOUT): layout/compact_core.tcl layout/draw.tcl build/netlist/bight_vref_core.spice $(BLOCK_CELLS:%=build/layout/blocks/%.gds)
+	rm -rf build/layout/compact && mkdir -p build/layout/compact
+	cd build/layout/compact && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/compact_core.tcl < /dev/null > magic.log 2>&1
+	@grep -q "^extent" build/layout/compact/magic.log && test -s $@ || { rm -f $@; tail -20 build/layout/compact/magic.log >&2; exit 1; }
 
 # xschem exits 1 without a netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym

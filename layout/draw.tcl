@@ -1263,3 +1263,54 @@ proc draw::label_ports {top left slots tracks y2} {
         }
     }
 }
+
+# placed cells
+# a level of the design places drawn cells as instances; their ports are read from each cell's .mag
+
+# instances of a subcircuit, {name cell nets}; sets ports to the subcircuit's own
+proc draw::read_instances {file cell} {
+    variable ports
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set ports {}
+    set result {}
+    set inside 0
+    foreach line [join_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $cell]}]
+            if {$inside} { set ports [lrange $words 2 end] }
+            continue
+        }
+        if {!$inside} { continue }
+        if {[string match .ends* $first]} { break }
+        if {[string index $first 0] ne "x"} { continue }
+        lappend result [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
+    }
+    if {$ports eq {}} { error "no subcircuit $cell in $file" }
+    return $result
+}
+
+# port labels of a cell's .mag, {net index x1 y1 x2 y2} in um
+proc draw::mag_ports {file} {
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    set result {}
+    foreach line $lines next [lrange $lines 1 end] {
+        if {![regexp {^[rf]label \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)} $line -> x1 y1 x2 y2 net]} { continue }
+        if {![regexp {^port (\d+)} $next -> index]} { continue }
+        lappend result [list $net $index {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]]
+    }
+    return [lsort -integer -index 1 $result]
+}
+
+# a port on metal3 that ends at y
+proc draw::metal3_port {net index x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 0.2}] $y
+    box [um [expr {$x - 0.2}]] [um [expr {$y - 0.4}]] [um [expr {$x + 0.2}]] [um $y]
+    label $net c metal3
+    port $net make $index
+}

@@ -1,0 +1,286 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/compact_core.tcl
+# run from an empty folder after make blocks; the GDS goes to build/layout/compact
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout draw.tcl]
+
+set cell bight_vref_core
+set blocks [file join $root build layout blocks]
+set instances [draw::read_instances [file join $root build netlist $cell.spice] $cell]
+set ports $draw::ports
+
+# block cells
+# each cell's extent in its own coordinates and its ports, from the .mag that make blocks left
+array set extent {}
+array set labels {}
+foreach name [lsort -unique [lmap instance $instances {lindex $instance 1}]] {
+    addpath [file join $blocks $name]
+    load $name
+    select top cell
+    set extent($name) [lmap value [box values] {expr {$value * 0.005}}]
+    set labels($name) [draw::mag_ports [file join $blocks $name $name.mag]]
+}
+
+load $cell -force
+tech unlock *
+drc off
+
+# rows
+# row A faces up into the middle channel and row B, upside down, faces down into it; the pins,
+# also upside down, face the pin channel over row B, with their PIN ports at the top edge
+set row_a {xcgbc xhalver}
+set row_b {xtrimdac xrefgen xptat xstartup xlpf}
+set pins {xpin_range xpin_trim4 xpin_trim3 xpin_trim2 xpin_trim1 xpin_trim0 xpin_bufen}
+set left_margin 3.4
+set bottom_margin 0.6
+set top_margin 1.0
+set block_gap 0.5
+set riser_gap 0.8
+set riser_pitch 0.5
+
+# left ports and the channel each one runs to
+set left_channel {xcgbc middle xstartup middle xtrimdac pins}
+set quiet {VREF VH VR node2 timer}
+
+proc instance_cell {name} {
+    global instances
+    return [lindex [lsearch -inline -index 0 -exact $instances $name] 1]
+}
+
+proc instance_net {name index} {
+    global instances
+    return [lindex [lsearch -inline -index 0 -exact $instances $name] 2 [expr {$index - 1}]]
+}
+
+proc size_of {name} {
+    global extent
+    lassign $extent([instance_cell $name]) x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# a point of a block placed by its extent's lower left corner at x y
+proc to_core {name flip x0 y0 x y} {
+    global extent
+    lassign $extent([instance_cell $name]) x1 y1 x2 y2
+    set cx [expr {$x0 + $x - $x1}]
+    set cy [expr {$flip ? $y0 + $y2 - $y : $y0 + $y - $y1}]
+    return [list $cx $cy]
+}
+
+# x of each block in a row, left to right
+proc row_places {names x} {
+    global block_gap riser_gap left_channel
+    set places {}
+    foreach name $names {
+        set riser [expr {[dict exists $left_channel $name] || [instance_cell $name] eq "vref_pin"}]
+        if {$places ne {}} {
+            set x [expr {$x + ($riser ? $riser_gap : $block_gap)}]
+        }
+        lappend places $name $x
+        set x [expr {$x + [lindex [size_of $name] 0]}]
+    }
+    return [list $places $x]
+}
+
+# a block's ports as terminals {net x y facing channel}; a left port becomes a jog to a riser in
+# the gap left of the block, the ports nearest the riser's channel on the risers nearest the block
+proc block_terminals {name x0 y0 flip facing channel {draw 0}} {
+    global labels left_channel riser_pitch
+    set cell [instance_cell $name]
+    set result {}
+    set lefts {}
+    foreach label $labels($cell) {
+        lassign $label port index x1 y1 x2 y2
+        set net [instance_net $name $index]
+        if {$x1 == [lindex [set ::extent($cell)] 0] && $x2 - $x1 < 0.3} {
+            lassign [to_core $name $flip $x0 $y0 0 [expr {($y1 + $y2) / 2.0}]] -> y
+            lappend lefts [list $net $y]
+            continue
+        }
+        lassign [to_core $name $flip $x0 $y0 [expr {($x1 + $x2) / 2.0}] $y1] x y
+        lappend result [list $net $x $y $facing $channel]
+    }
+    if {$lefts eq {}} { return $result }
+    set target [dict get $left_channel $name]
+    set going [expr {$target eq $channel ? $facing : ($facing eq "up" ? "down" : "up")}]
+    set order [expr {$going eq "up" ? "-decreasing" : "-increasing"}]
+    set step 0
+    foreach left [lsort -real $order -index 1 $lefts] {
+        lassign $left net y
+        set x [expr {$x0 - 0.45 - $step * $riser_pitch}]
+        if {$draw} { draw::strap_x metal2 [expr {$x - 0.07}] [expr {$x0 + 0.13}] $y 0.2 }
+        lappend result [list $net $x $y $going $target]
+        incr step
+    }
+    return $result
+}
+
+proc place_block {name x0 y0 flip} {
+    box [draw::um $x0] [draw::um $y0] [draw::um $x0] [draw::um $y0]
+    if {$flip} { getcell [instance_cell $name] v } else { getcell [instance_cell $name] }
+    identify $name
+}
+
+# pins: TIMER runs down the gap left of its pin to the pin channel, PIN up to the top edge
+proc pin_terminals {name x0 y0 {draw 0}} {
+    global labels
+    set result {}
+    foreach label $labels(vref_pin) {
+        lassign $label port index x1 y1 x2 y2
+        set net [instance_net $name $index]
+        if {$x1 > 0.1} {
+            lassign [to_core $name 1 $x0 $y0 [expr {($x1 + $x2) / 2.0}] $y1] x y
+            lappend result [list $net $x $y down pins]
+            continue
+        }
+        lassign [to_core $name 1 $x0 $y0 0 [expr {($y1 + $y2) / 2.0}]] -> y
+        set x [expr {$x0 - 0.45}]
+        if {$draw} { draw::strap_x metal2 [expr {$x - 0.07}] [expr {$x0 + 0.13}] $y 0.2 }
+        if {$port eq "TIMER"} {
+            lappend result [list $net $x $y down pins]
+        } else {
+            lappend result [list $net $x $y pin pin]
+        }
+    }
+    return $result
+}
+
+# x placement
+lassign [row_places $row_a [expr {$left_margin}]] places_a right_a
+lassign [row_places $row_b $left_margin] places_b right_b
+lassign [row_places $pins $left_margin] places_pins right_pins
+set rows_right [expr {max($right_a, $right_b, $right_pins)}]
+set row_a_height [tcl::mathfunc::max {*}[lmap name $row_a {lindex [size_of $name] 1}]]
+set row_b_height [tcl::mathfunc::max {*}[lmap name $row_b {lindex [size_of $name] 1}]]
+set pin_height [lindex [size_of xpin_range] 1]
+
+# every terminal for rows whose channels start at the given heights
+proc all_terminals {middle_bottom middle_top pins_bottom pins_top {draw 0}} {
+    global places_a places_b places_pins row_a row_b
+    set result {}
+    foreach {name x} $places_a {
+        set y [expr {$middle_bottom - [lindex [size_of $name] 1]}]
+        if {$draw} { place_block $name $x $y 0 }
+        lappend result {*}[block_terminals $name $x $y 0 up middle $draw]
+    }
+    foreach {name x} $places_b {
+        if {$draw} { place_block $name $x $middle_top 1 }
+        lappend result {*}[block_terminals $name $x $middle_top 1 down middle $draw]
+    }
+    foreach {name x} $places_pins {
+        if {$draw} { place_block $name $x $pins_top 1 }
+        lappend result {*}[pin_terminals $name $x $pins_top $draw]
+    }
+    # nets that one terminal alone reaches stay inside their block
+    global ports
+    set count {}
+    foreach terminal $result { dict incr count [lindex $terminal 0] }
+    return [lmap terminal $result {
+        set net [lindex $terminal 0]
+        expr {[dict get $count $net] > 1 || $net in $ports ? $terminal : [continue]}
+    }]
+}
+
+proc channel_of {terminals channel} {
+    return [lmap terminal $terminals {expr {[lindex $terminal 4] eq $channel ? [lrange $terminal 0 3] : [continue]}}]
+}
+
+# channel heights, from a layout at any height
+set dry [all_terminals 0 0 0 0]
+set middle_terminals [channel_of $dry middle]
+set pin_channel_terminals [channel_of $dry pins]
+set top_ports [lmap net $ports {expr {$net in [lmap terminal $dry {lindex $terminal 0}] ? $net : [continue]}}]
+set spined [draw::spined_nets [list $middle_terminals $pin_channel_terminals] [lmap net $top_ports {
+    expr {[lsearch -index 0 -exact [lsearch -all -inline -index 4 -exact $dry pin] $net] < 0 ? $net : [continue]}
+}]]
+if {"VSS" ni $spined} { lappend spined VSS }
+set middle_count [lindex [draw::route_channel $middle_terminals $spined {} {} VSS $quiet] 1]
+set pin_count [lindex [draw::route_channel $pin_channel_terminals $spined {} {} VSS $quiet] 1]
+set middle_height [draw::channel_height $middle_count]
+set pin_channel_height [draw::channel_height $pin_count]
+
+# y placement
+set middle_bottom [expr {$bottom_margin + $row_a_height}]
+set middle_top [expr {$middle_bottom + $middle_height}]
+set pins_bottom [expr {$middle_top + $row_b_height}]
+set pins_top [expr {$pins_bottom + $pin_channel_height}]
+set rows_top [expr {$pins_top + $pin_height}]
+set top [expr {$rows_top + $top_margin}]
+
+# blocks, risers and tracks
+set terminals [all_terminals $middle_bottom $middle_top $pins_bottom $pins_top 1]
+set tracks {}
+foreach channel {middle pins} bottom [list $middle_bottom $pins_bottom] {
+    set members [channel_of $terminals $channel]
+    lassign [draw::route_channel $members $spined {} {} VSS $quiet] track count shields
+    lappend tracks {*}[draw::draw_channel $members $track $shields $bottom]
+}
+
+# spines
+# right of the rows, each quiet one between two ground spines and the supply last
+set spans [draw::spine_spans $tracks $spined]
+set port_spines [lmap net $top_ports {expr {$net in $spined ? $net : [continue]}}]
+foreach net $port_spines {
+    set spans [draw::reach $spans $net [expr {$top - 0.6}]]
+}
+set widths {VDD 1.0 VSS 0.6}
+foreach net $port_spines {
+    if {![dict exists $widths $net]} { dict set widths $net 0.4 }
+}
+set fixed {VSS VREF VSS timer VSS}
+set fixed [lmap net $fixed {expr {$net in $spined ? $net : [continue]}}]
+lassign [draw::spine_slots $spans $fixed [expr {$rows_right + 1.0}] {VDD} $widths] slots spines_right
+draw::draw_spines $tracks $slots $spans $widths
+
+# core ports
+# a spined port leaves its first spine on metal3; a PIN port goes up from its jog
+set right [expr {$spines_right + 0.8}]
+set index 0
+foreach net $ports {
+    incr index
+    set pin [lsearch -inline -index 0 -exact [lsearch -all -inline -index 4 -exact $terminals pin] $net]
+    if {$pin ne {}} {
+        lassign $pin -> x y
+        set via [expr {$rows_top + 0.4}]
+        draw::strap_y metal2 $x [expr {$y - 0.1}] $via 0.2
+        draw::via2 $x $via
+        draw::metal3_port $net $index $x $top
+        continue
+    }
+    if {$net ni $spined} { error "port $net reaches no spine" }
+    set x [lindex [draw::spine_places $slots $net] 0]
+    draw::via2 $x [expr {$top - 0.6}]
+    draw::metal3_port $net $index $x $top
+}
+
+# substrate ring
+# on VSS around the core, tied to the last ground spine under its top side
+proc guard_ring {x1 y1 x2 y2} {
+    set w 0.17
+    draw::rect psubdiffcont [expr {$x1 + 0.40}] $y1 [expr {$x2 - 0.40}] [expr {$y1 + $w}]
+    draw::rect psubdiffcont [expr {$x1 + 0.40}] [expr {$y2 - $w}] [expr {$x2 - 0.40}] $y2
+    draw::rect psubdiffcont $x1 [expr {$y1 + 0.40}] [expr {$x1 + $w}] [expr {$y2 - 0.40}]
+    draw::rect psubdiffcont [expr {$x2 - $w}] [expr {$y1 + 0.40}] $x2 [expr {$y2 - 0.40}]
+    foreach {cx cy} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        set sx [expr {$cx == $x1 ? 1 : -1}]
+        set sy [expr {$cy == $y1 ? 1 : -1}]
+        foreach layer {psubdiff locali} {
+            draw::rect $layer $cx $cy [expr {$cx + $sx * 0.40}] [expr {$cy + $sy * $w}]
+            draw::rect $layer $cx $cy [expr {$cx + $sx * $w}] [expr {$cy + $sy * 0.40}]
+        }
+    }
+}
+guard_ring 0 0 $right $top
+set ground [lindex [draw::spine_places $slots VSS] end]
+draw::rect locali [expr {$ground - 0.1}] [expr {$top - 1.2}] [expr {$ground + 0.1}] [expr {$top - 0.1}]
+draw::tap_via $ground [expr {$top - 1.1}]
+
+select top cell
+set size [lmap value [box values] {expr {$value * 0.005}}]
+puts "extent $size"
+puts "area [format %.0f [expr {([lindex $size 2] - [lindex $size 0]) * ([lindex $size 3] - [lindex $size 1])}]]"
+puts "channels [format {middle %.2f pins %.2f} $middle_height $pin_channel_height]"
+writeall force $cell
+file mkdir [file join $root build layout compact]
+gds write [file join $root build layout compact $cell.gds]
+quit -noprompt
