@@ -27,9 +27,10 @@ drc off
 
 # rows
 # row A faces up into the middle channel and row B, upside down, faces down into it; the pins,
-# also upside down, face the pin channel over row B, with their PIN ports at the top edge
-set row_a {xcgbc xhalver}
-set row_b {xtrimdac xrefgen xptat xstartup xlpf}
+# also upside down, face the pin channel over row B, with their PIN ports at the top edge. Row B
+# is the shorter, so the spines stand right of it, over the end of row A
+set row_a {xtrimdac xrefgen xptat xstartup xlpf}
+set row_b {xcgbc xhalver}
 set pins {xpin_range xpin_trim4 xpin_trim3 xpin_trim2 xpin_trim1 xpin_trim0 xpin_bufen}
 set left_margin 3.4
 set bottom_margin 0.6
@@ -38,8 +39,10 @@ set block_gap 0.5
 set riser_gap 0.8
 set riser_pitch 0.5
 
-# left ports and the channel each one runs to
-set left_channel {xcgbc middle xstartup middle xtrimdac pins}
+# left ports, the way their risers run and the channel of each net; the trim levels rise past the
+# middle channel and row B to the pin channel, on the risers farthest from the blocks of row B
+set left_way {xcgbc down xstartup up xtrimdac up}
+set left_channel {xcgbc {VR middle} xstartup {pbias middle} xtrimdac {pbias middle * pins}}
 set quiet {VREF VH VR node2 timer}
 
 proc instance_cell {name} {
@@ -69,10 +72,10 @@ proc to_core {name flip x0 y0 x y} {
 
 # x of each block in a row, left to right
 proc row_places {names x} {
-    global block_gap riser_gap left_channel
+    global block_gap riser_gap left_way
     set places {}
     foreach name $names {
-        set riser [expr {[dict exists $left_channel $name] || [instance_cell $name] eq "vref_pin"}]
+        set riser [expr {[dict exists $left_way $name] || [instance_cell $name] eq "vref_pin"}]
         if {$places ne {}} {
             set x [expr {$x + ($riser ? $riser_gap : $block_gap)}]
         }
@@ -85,7 +88,7 @@ proc row_places {names x} {
 # a block's ports as terminals {net x y facing channel}; a left port becomes a jog to a riser in
 # the gap left of the block, the ports nearest the riser's channel on the risers nearest the block
 proc block_terminals {name x0 y0 flip facing channel {draw 0}} {
-    global labels left_channel riser_pitch
+    global labels left_channel left_way riser_pitch
     set cell [instance_cell $name]
     set result {}
     set lefts {}
@@ -101,14 +104,16 @@ proc block_terminals {name x0 y0 flip facing channel {draw 0}} {
         lappend result [list $net $x $y $facing $channel]
     }
     if {$lefts eq {}} { return $result }
-    set target [dict get $left_channel $name]
-    set going [expr {$target eq $channel ? $facing : ($facing eq "up" ? "down" : "up")}]
+    set going [dict get $left_way $name]
     set order [expr {$going eq "up" ? "-decreasing" : "-increasing"}]
     set step 0
     foreach left [lsort -real $order -index 1 $lefts] {
         lassign $left net y
         set x [expr {$x0 - 0.45 - $step * $riser_pitch}]
         if {$draw} { draw::strap_x metal2 [expr {$x - 0.07}] [expr {$x0 + 0.13}] $y 0.2 }
+        set target [lindex [lmap {pattern channel} [dict get $left_channel $name] {
+            expr {[string match $pattern $net] ? $channel : [continue]}
+        }] 0]
         lappend result [list $net $x $y $going $target]
         incr step
     }
@@ -147,9 +152,9 @@ proc pin_terminals {name x0 y0 {draw 0}} {
 
 # x placement
 lassign [row_places $row_a [expr {$left_margin}]] places_a right_a
-lassign [row_places $row_b $left_margin] places_b right_b
+lassign [row_places $row_b [expr {$left_margin + $riser_pitch}]] places_b right_b
 lassign [row_places $pins $left_margin] places_pins right_pins
-set rows_right [expr {max($right_a, $right_b, $right_pins)}]
+set rows_right [expr {max($right_b, $right_pins)}]
 set row_a_height [tcl::mathfunc::max {*}[lmap name $row_a {lindex [size_of $name] 1}]]
 set row_b_height [tcl::mathfunc::max {*}[lmap name $row_b {lindex [size_of $name] 1}]]
 set pin_height [lindex [size_of xpin_range] 1]
@@ -232,9 +237,21 @@ set fixed [lmap net $fixed {expr {$net in $spined ? $net : [continue]}}]
 lassign [draw::spine_slots $spans $fixed [expr {$rows_right + 1.0}] {VDD} $widths] slots spines_right
 draw::draw_spines $tracks $slots $spans $widths
 
+# tracks of row A's ports past the spines, which draw_spines ends at the last spine
+foreach terminal $terminals {
+    lassign $terminal net x y facing channel
+    if {$x > $rows_right && $x < $spines_right + 0.5} { error "$net rises at $x, among the spines" }
+}
+foreach track $tracks {
+    lassign $track net ty x1 x2
+    set places [draw::spine_places $slots $net]
+    if {$places eq {} || $x2 <= [tcl::mathfunc::max {*}$places]} { continue }
+    draw::strap_x metal1 [expr {[tcl::mathfunc::max {*}$places] - 0.13}] [expr {$x2 + 0.13}] $ty $draw::track_width
+}
+
 # core ports
 # a spined port leaves its first spine on metal3; a PIN port goes up from its jog
-set right [expr {$spines_right + 0.8}]
+set right [expr {max($spines_right, $right_a) + 0.8}]
 set index 0
 foreach net $ports {
     incr index
