@@ -199,8 +199,12 @@ set spined [draw::spined_nets [list $middle_terminals $pin_channel_terminals] [l
     expr {[lsearch -index 0 -exact [lsearch -all -inline -index 4 -exact $dry pin] $net] < 0 ? $net : [continue]}
 }]]
 if {"VSS" ni $spined} { lappend spined VSS }
-set middle_count [lindex [draw::route_channel $middle_terminals $spined {} {} VSS $quiet] 1]
-set pin_count [lindex [draw::route_channel $pin_channel_terminals $spined {} {} VSS $quiet] 1]
+proc route {terminals} {
+    global spined quiet
+    return [draw::gather_guarded $terminals [draw::route_channel $terminals $spined {} {} VSS $quiet] $quiet]
+}
+set middle_count [lindex [route $middle_terminals] 1]
+set pin_count [lindex [route $pin_channel_terminals] 1]
 set middle_height [draw::channel_height $middle_count]
 set pin_channel_height [draw::channel_height $pin_count]
 
@@ -217,7 +221,7 @@ set terminals [all_terminals $middle_bottom $middle_top $pins_bottom $pins_top 1
 set tracks {}
 foreach channel {middle pins} bottom [list $middle_bottom $pins_bottom] {
     set members [channel_of $terminals $channel]
-    lassign [draw::route_channel $members $spined {} {} VSS $quiet] track count shields
+    lassign [route $members] track count shields
     lappend tracks {*}[draw::draw_channel $members $track $shields $bottom]
 }
 

@@ -1314,3 +1314,43 @@ proc draw::metal3_port {net index x y} {
     label $net c metal3
     port $net make $index
 }
+
+# guarded nets gathered over the others of a channel, each between two tracks of the shield net
+# that it shares with its neighbours; a channel that route_channel gave is returned as it was when
+# a riser forbids the new order
+proc draw::gather_guarded {terminals routed guarded {shield VSS}} {
+    lassign $routed track count shields guards
+    set members [lmap net $guarded {expr {[dict exists $track $net] ? $net : [continue]}}]
+    if {[llength $members] < 2 || $guards ne {}} { return $routed }
+
+    # the others keep their order, closed up
+    set used [lsort -integer -unique [lmap {net index} $track {expr {$net in $members ? [continue] : $index}}]]
+    set gathered {}
+    dict for {net index} $track {
+        if {$net ni $members} { dict set gathered $net [lsearch -exact $used $index] }
+    }
+    set next [llength $used]
+    set xs [lmap terminal $terminals {expr {[lindex $terminal 0] in $members ? [lindex $terminal 1] : [continue]}}]
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set walls {}
+    foreach net $members {
+        lappend walls [list $shield $next $low $high {}]
+        dict set gathered $net [expr {$next + 1}]
+        incr next 2
+    }
+    lappend walls [list $shield $next $low $high {}]
+    incr next
+
+    # a riser from below still ends under a riser from above at nearly the same x
+    foreach lower $terminals {
+        lassign $lower lnet lx ly lside
+        if {$lside ne "up"} { continue }
+        foreach upper $terminals {
+            lassign $upper unet ux uy uside
+            if {$uside ne "down" || $unet eq $lnet || abs($ux - $lx) >= 0.45} { continue }
+            if {[dict get $gathered $lnet] >= [dict get $gathered $unet]} { return $routed }
+        }
+    }
+    return [list $gathered $next $walls {}]
+}
