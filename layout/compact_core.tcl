@@ -34,7 +34,6 @@ set row_b {xcgbc xhalver}
 set pins {xpin_range xpin_trim4 xpin_trim3 xpin_trim2 xpin_trim1 xpin_trim0 xpin_bufen}
 set left_margin 3.4
 set bottom_margin 0.6
-set top_margin 1.0
 set block_gap 0.5
 set riser_gap 0.8
 set riser_pitch 0.5
@@ -126,7 +125,9 @@ proc place_block {name x0 y0 flip} {
     identify $name
 }
 
-# pins: TIMER runs down the gap left of its pin to the pin channel, PIN up to the top edge
+# pins: TIMER and PIN rise from their jogs in the gap left of the pin, TIMER to the top channel
+# over the pins, clear of the VDD spine at the right edge of the pin beside it, and PIN past that
+# channel to the top edge
 proc pin_terminals {name x0 y0 {draw 0}} {
     global labels
     set result {}
@@ -139,10 +140,10 @@ proc pin_terminals {name x0 y0 {draw 0}} {
             continue
         }
         lassign [to_core $name 1 $x0 $y0 0 [expr {($y1 + $y2) / 2.0}]] -> y
-        set x [expr {$x0 - 0.45}]
+        set x [expr {$x0 - ($port eq "TIMER" ? 0.95 : 0.45)}]
         if {$draw} { draw::strap_x metal2 [expr {$x - 0.07}] [expr {$x0 + 0.13}] $y 0.2 }
         if {$port eq "TIMER"} {
-            lappend result [list $net $x $y down pins]
+            lappend result [list $net $x $y up top]
         } else {
             lappend result [list $net $x $y pin pin]
         }
@@ -194,8 +195,9 @@ proc channel_of {terminals channel} {
 set dry [all_terminals 0 0 0 0]
 set middle_terminals [channel_of $dry middle]
 set pin_channel_terminals [channel_of $dry pins]
+set top_terminals [channel_of $dry top]
 set top_ports [lmap net $ports {expr {$net in [lmap terminal $dry {lindex $terminal 0}] ? $net : [continue]}}]
-set spined [draw::spined_nets [list $middle_terminals $pin_channel_terminals] [lmap net $top_ports {
+set spined [draw::spined_nets [list $middle_terminals $pin_channel_terminals $top_terminals] [lmap net $top_ports {
     expr {[lsearch -index 0 -exact [lsearch -all -inline -index 4 -exact $dry pin] $net] < 0 ? $net : [continue]}
 }]]
 if {"VSS" ni $spined} { lappend spined VSS }
@@ -205,8 +207,10 @@ proc route {terminals} {
 }
 set middle_count [lindex [route $middle_terminals] 1]
 set pin_count [lindex [route $pin_channel_terminals] 1]
+set top_count [lindex [route $top_terminals] 1]
 set middle_height [draw::channel_height $middle_count]
 set pin_channel_height [draw::channel_height $pin_count]
+set top_height [draw::channel_height $top_count]
 
 # y placement
 set middle_bottom [expr {$bottom_margin + $row_a_height}]
@@ -214,12 +218,12 @@ set middle_top [expr {$middle_bottom + $middle_height}]
 set pins_bottom [expr {$middle_top + $row_b_height}]
 set pins_top [expr {$pins_bottom + $pin_channel_height}]
 set rows_top [expr {$pins_top + $pin_height}]
-set top [expr {$rows_top + $top_margin}]
+set top [expr {$rows_top + $top_height + 0.6}]
 
 # blocks, risers and tracks
 set terminals [all_terminals $middle_bottom $middle_top $pins_bottom $pins_top 1]
 set tracks {}
-foreach channel {middle pins} bottom [list $middle_bottom $pins_bottom] {
+foreach channel {middle pins top} bottom [list $middle_bottom $pins_bottom $rows_top] {
     set members [channel_of $terminals $channel]
     lassign [route $members] track count shields
     lappend tracks {*}[draw::draw_channel $members $track $shields $bottom]
@@ -262,7 +266,7 @@ foreach net $ports {
     set pin [lsearch -inline -index 0 -exact [lsearch -all -inline -index 4 -exact $terminals pin] $net]
     if {$pin ne {}} {
         lassign $pin -> x y
-        set via [expr {$rows_top + 0.4}]
+        set via [expr {$top - 0.6}]
         draw::strap_y metal2 $x [expr {$y - 0.1}] $via 0.2
         draw::via2 $x $via
         draw::metal3_port $net $index $x $top
@@ -275,7 +279,7 @@ foreach net $ports {
 }
 
 # substrate ring
-# on VSS around the core, tied to the last ground spine under its top side
+# on VSS around the core, tied to the middle ground spine under its top side
 proc guard_ring {x1 y1 x2 y2} {
     set w 0.17
     draw::rect psubdiffcont [expr {$x1 + 0.40}] $y1 [expr {$x2 - 0.40}] [expr {$y1 + $w}]
@@ -292,15 +296,15 @@ proc guard_ring {x1 y1 x2 y2} {
     }
 }
 guard_ring 0 0 $right $top
-set ground [lindex [draw::spine_places $slots VSS] end]
-draw::rect locali [expr {$ground - 0.1}] [expr {$top - 1.2}] [expr {$ground + 0.1}] [expr {$top - 0.1}]
-draw::tap_via $ground [expr {$top - 1.1}]
+set ground [lindex [draw::spine_places $slots VSS] 1]
+draw::rect locali [expr {$ground - 0.1}] [expr {$top - 0.6}] [expr {$ground + 0.1}] [expr {$top - 0.1}]
+draw::tap_via $ground [expr {$top - 0.5}]
 
 select top cell
 set size [lmap value [box values] {expr {$value * 0.005}}]
 puts "extent $size"
 puts "area [format %.0f [expr {([lindex $size 2] - [lindex $size 0]) * ([lindex $size 3] - [lindex $size 1])}]]"
-puts "channels [format {middle %.2f pins %.2f} $middle_height $pin_channel_height]"
+puts "channels [format {middle %.2f pins %.2f top %.2f} $middle_height $pin_channel_height $top_height]"
 writeall force $cell
 file mkdir [file join $root build layout compact]
 gds write [file join $root build layout compact $cell.gds]
