@@ -32,6 +32,7 @@ drc off
 set row_a {xtrimdac xrefgen xptat xstartup xlpf}
 set row_b {xcgbc xhalver}
 set pins {xpin_range xpin_trim4 xpin_trim3 xpin_trim2 xpin_trim1 xpin_trim0 xpin_bufen}
+# the left margin holds the six risers of trimdac's left ports
 set left_margin 3.4
 set bottom_margin 0.6
 set block_gap 0.5
@@ -87,14 +88,14 @@ proc row_places {names x} {
 # a block's ports as terminals {net x y facing channel}; a left port becomes a jog to a riser in
 # the gap left of the block, the ports nearest the riser's channel on the risers nearest the block
 proc block_terminals {name x0 y0 flip facing channel {draw 0}} {
-    global labels left_channel left_way riser_pitch
+    global labels extent left_channel left_way riser_pitch
     set cell [instance_cell $name]
     set result {}
     set lefts {}
     foreach label $labels($cell) {
         lassign $label port index x1 y1 x2 y2
         set net [instance_net $name $index]
-        if {$x1 == [lindex [set ::extent($cell)] 0] && $x2 - $x1 < 0.3} {
+        if {$x1 == [lindex $extent($cell) 0] && $x2 - $x1 < 0.3} {
             lassign [to_core $name $flip $x0 $y0 0 [expr {($y1 + $y2) / 2.0}]] -> y
             lappend lefts [list $net $y]
             continue
@@ -109,6 +110,7 @@ proc block_terminals {name x0 y0 flip facing channel {draw 0}} {
     foreach left [lsort -real $order -index 1 $lefts] {
         lassign $left net y
         set x [expr {$x0 - 0.45 - $step * $riser_pitch}]
+        if {$x < 0.3} { error "no room for the riser of $net left of $name" }
         if {$draw} { draw::strap_x metal2 [expr {$x - 0.07}] [expr {$x0 + 0.13}] $y 0.2 }
         set target [lindex [lmap {pattern channel} [dict get $left_channel $name] {
             expr {[string match $pattern $net] ? $channel : [continue]}
@@ -152,7 +154,7 @@ proc pin_terminals {name x0 y0 {draw 0}} {
 }
 
 # x placement
-lassign [row_places $row_a [expr {$left_margin}]] places_a right_a
+lassign [row_places $row_a $left_margin] places_a right_a
 lassign [row_places $row_b [expr {$left_margin + $riser_pitch}]] places_b right_b
 lassign [row_places $pins $left_margin] places_pins right_pins
 set rows_right [expr {max($right_b, $right_pins)}]
@@ -162,7 +164,7 @@ set pin_height [lindex [size_of xpin_range] 1]
 
 # every terminal for rows whose channels start at the given heights
 proc all_terminals {middle_bottom middle_top pins_bottom pins_top {draw 0}} {
-    global places_a places_b places_pins row_a row_b
+    global places_a places_b places_pins ports
     set result {}
     foreach {name x} $places_a {
         set y [expr {$middle_bottom - [lindex [size_of $name] 1]}]
@@ -178,7 +180,6 @@ proc all_terminals {middle_bottom middle_top pins_bottom pins_top {draw 0}} {
         lappend result {*}[pin_terminals $name $x $pins_top $draw]
     }
     # nets that one terminal alone reaches stay inside their block
-    global ports
     set count {}
     foreach terminal $result { dict incr count [lindex $terminal 0] }
     return [lmap terminal $result {
@@ -201,6 +202,7 @@ set spined [draw::spined_nets [list $middle_terminals $pin_channel_terminals $to
     expr {[lsearch -index 0 -exact [lsearch -all -inline -index 4 -exact $dry pin] $net] < 0 ? $net : [continue]}
 }]]
 if {"VSS" ni $spined} { lappend spined VSS }
+
 proc route {terminals} {
     global spined quiet
     return [draw::gather_guarded $terminals [draw::route_channel $terminals $spined {} {} VSS $quiet] $quiet]
@@ -245,7 +247,9 @@ set fixed [lmap net $fixed {expr {$net in $spined ? $net : [continue]}}]
 lassign [draw::spine_slots $spans $fixed [expr {$rows_right + 1.0}] {VDD} $widths] slots spines_right
 draw::draw_spines $tracks $slots $spans $widths
 
-# tracks of row A's ports past the spines, which draw_spines ends at the last spine
+# row A's ports right of the spines
+# draw_spines ends every track of a spined net at its last spine, so the tracks are carried on to
+# the ports past it; no riser may rise among the spines
 foreach terminal $terminals {
     lassign $terminal net x y facing channel
     if {$x > $rows_right && $x < $spines_right + 0.5} { error "$net rises at $x, among the spines" }
