@@ -34,9 +34,9 @@ set row_b {xcgbc xhalver}
 set pins {xpin_range xpin_trim4 xpin_trim3 xpin_trim2 xpin_trim1 xpin_trim0 xpin_bufen}
 # the left margin holds the six risers of trimdac's left ports
 set left_margin 3.4
-set bottom_margin 0.6
-set block_gap 0.5
-set riser_gap 0.8
+set bottom_margin 0.5
+set block_gap 0.4
+set riser_gap 0.75
 set riser_pitch 0.5
 
 # left ports, the way their risers run and the channel of each net; the trim levels rise past the
@@ -44,6 +44,11 @@ set riser_pitch 0.5
 set left_way {xcgbc down xstartup up xtrimdac up}
 set left_channel {xcgbc {VR middle} xstartup {pbias middle} xtrimdac {pbias middle * pins}}
 set quiet {VREF VH VR node2 timer}
+
+# channels closer than in the blocks: the via pads of neighbouring tracks and of the first track
+# and a block's edge keep the metal1 and metal2 spacing of 0.14 um
+set draw::track_pitch 0.46
+set draw::channel_margin 0.3
 
 proc instance_cell {name} {
     global instances
@@ -70,14 +75,17 @@ proc to_core {name flip x0 y0 x y} {
     return [list $cx $cy]
 }
 
-# x of each block in a row, left to right
+# x of each block in a row, left to right, with room for the risers of its left ports
 proc row_places {names x} {
-    global block_gap riser_gap left_way
+    global block_gap riser_gap riser_pitch labels extent
     set places {}
     foreach name $names {
-        set riser [expr {[dict exists $left_way $name] || [instance_cell $name] eq "vref_pin"}]
+        set cell [instance_cell $name]
+        set risers [llength [lmap label $labels($cell) {
+            expr {[lindex $label 2] == [lindex $extent($cell) 0] ? $label : [continue]}
+        }]]
         if {$places ne {}} {
-            set x [expr {$x + ($riser ? $riser_gap : $block_gap)}]
+            set x [expr {$x + ($risers ? $riser_gap + ($risers - 1) * $riser_pitch : $block_gap)}]
         }
         lappend places $name $x
         set x [expr {$x + [lindex [size_of $name] 0]}]
@@ -263,7 +271,7 @@ foreach track $tracks {
 
 # core ports
 # a spined port leaves its first spine on metal3; a PIN port goes up from its jog
-set right [expr {max($spines_right, $right_a) + 0.8}]
+set right [expr {max($spines_right, $right_a) + 0.5}]
 set index 0
 foreach net $ports {
     incr index
@@ -301,8 +309,8 @@ proc guard_ring {x1 y1 x2 y2} {
 }
 guard_ring 0 0 $right $top
 set ground [lindex [draw::spine_places $slots VSS] 1]
-draw::rect locali [expr {$ground - 0.1}] [expr {$top - 0.6}] [expr {$ground + 0.1}] [expr {$top - 0.1}]
-draw::tap_via $ground [expr {$top - 0.5}]
+draw::rect locali [expr {$ground - 0.1}] [expr {$top - 0.45}] [expr {$ground + 0.1}] [expr {$top - 0.1}]
+draw::tap_via $ground [expr {$top - 0.35}]
 
 select top cell
 set size [lmap value [box values] {expr {$value * 0.005}}]

@@ -102,9 +102,9 @@ A first floorplan of the compact core, `layout/compact_core.tcl`, places these c
 
 | Compact core | Value |
 | --- | --- |
-| Extent | 339.8 x 153.9 um, 52,302 um2 |
+| Extent | 339.2 x 151.8 um, 51,483 um2 |
 | Leaf cells | 41,300 um2 |
-| Channels (middle, pins, timer) | 9.9, 4.9 and 1.9 um high, 5,670 um2 |
+| Channels (middle, pins, timer) | 8.9, 4.3 and 1.5 um high, 4,975 um2 |
 
 ## Ports
 
