@@ -98,7 +98,7 @@ The core is being redrawn compactly as leaf cells, one a block, with the procedu
 
 The drawn core and its benches do not use these cells yet.
 
-A first floorplan of the compact core, `layout/compact_core.tcl`, places these cells as instances and is built by `make compact` into `build/layout/compact/bight_vref_core.gds`. Trimdac, refgen, ptat, startup and lpf form the lower row and face up into a middle channel, which cgbc and halver face from above, placed upside down. The seven pins stand upside down in one row at the top, facing a pin channel of their own, and a short channel over them carries the timer net. Nets that reach more than one channel and the core's ports run to metal2 spines right of the upper row. The ports are labelled on metal3 at the top edge and numbered in the netlist's order. VREF, VH, VR, node2 and timer each run between two VSS tracks, and the spines of VREF and timer stand between VSS spines. `signoff run runs/compact_core.toml --only drc,lvs,pex` checks its DRC and LVS.
+A first floorplan of the compact core, `layout/compact_core.tcl`, places these cells as instances and is built by `make compact` into `build/layout/compact/bight_vref_core.gds`. Trimdac, refgen, ptat, startup and lpf form the lower row and face up into a middle channel, which cgbc and halver face from above, placed upside down. The seven pins stand upside down in one row at the top, facing a pin channel of their own, and a short channel over them carries the timer net. Nets that reach more than one channel and the core's ports run to metal2 spines right of the upper row. The ports are labelled on metal3 at the top edge and numbered in the netlist's order. VREF, VH, VR, node2 and timer each run between two VSS tracks, and the spines of VREF and timer stand between VSS spines. `signoff run runs/compact_core.toml --only drc,lvs,pex` checks its DRC and LVS. Its goal of 26,000 um2, the core's share of the area, is not met, because the leaf cells alone take 41,300 um2.
 
 | Compact core | Value |
 | --- | --- |
