@@ -1263,3 +1263,94 @@ proc draw::label_ports {top left slots tracks y2} {
         }
     }
 }
+
+# placed cells
+# a level of the design places drawn cells as instances; their ports are read from each cell's .mag
+
+# instances of a subcircuit, {name cell nets}; sets ports to the subcircuit's own
+proc draw::read_instances {file cell} {
+    variable ports
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set ports {}
+    set result {}
+    set inside 0
+    foreach line [join_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $cell]}]
+            if {$inside} { set ports [lrange $words 2 end] }
+            continue
+        }
+        if {!$inside} { continue }
+        if {[string match .ends* $first]} { break }
+        if {[string index $first 0] ne "x"} { continue }
+        lappend result [list [lindex $words 0] [lindex $words end] [lrange $words 1 end-1]]
+    }
+    if {$ports eq {}} { error "no subcircuit $cell in $file" }
+    return $result
+}
+
+# port labels of a cell's .mag, {net index x1 y1 x2 y2} in um
+proc draw::mag_ports {file} {
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    set result {}
+    foreach line $lines next [lrange $lines 1 end] {
+        if {![regexp {^[rf]label \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)} $line -> x1 y1 x2 y2 net]} { continue }
+        if {![regexp {^port (\d+)} $next -> index]} { continue }
+        lappend result [list $net $index {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]]
+    }
+    return [lsort -integer -index 1 $result]
+}
+
+# a port on metal3 that ends at y
+proc draw::metal3_port {net index x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 0.2}] $y
+    box [um [expr {$x - 0.2}]] [um [expr {$y - 0.4}]] [um [expr {$x + 0.2}]] [um $y]
+    label $net c metal3
+    port $net make $index
+}
+
+# guarded nets gathered over the others of a channel, each between two tracks of the shield net
+# that it shares with its neighbours; a channel that route_channel gave is returned as it was when
+# a riser forbids the new order
+proc draw::gather_guarded {terminals routed guarded {shield VSS}} {
+    lassign $routed track count shields guards
+    set members [lmap net $guarded {expr {[dict exists $track $net] ? $net : [continue]}}]
+    if {[llength $members] < 2 || $guards ne {}} { return $routed }
+
+    # the others keep their order, closed up
+    set used [lsort -integer -unique [lmap {net index} $track {expr {$net in $members ? [continue] : $index}}]]
+    set gathered {}
+    dict for {net index} $track {
+        if {$net ni $members} { dict set gathered $net [lsearch -exact $used $index] }
+    }
+    set next [llength $used]
+    set xs [lmap terminal $terminals {expr {[lindex $terminal 0] in $members ? [lindex $terminal 1] : [continue]}}]
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set walls {}
+    foreach net $members {
+        lappend walls [list $shield $next $low $high {}]
+        dict set gathered $net [expr {$next + 1}]
+        incr next 2
+    }
+    lappend walls [list $shield $next $low $high {}]
+    incr next
+
+    # a riser from below still ends under a riser from above at nearly the same x
+    foreach lower $terminals {
+        lassign $lower lnet lx ly lside
+        if {$lside ne "up"} { continue }
+        foreach upper $terminals {
+            lassign $upper unet ux uy uside
+            if {$uside ne "down" || $unet eq $lnet || abs($ux - $lx) >= 0.45} { continue }
+            if {[dict get $gathered $lnet] >= [dict get $gathered $unet]} { return $routed }
+        }
+    }
+    return [list $gathered $next $walls {}]
+}
