@@ -247,7 +247,7 @@ Area
    The drawn core covers 0.131 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The core and the buffer share 30,000 um2, 26,000 of it for the core and 4,000 for the buffer, each with a stretch row at two thirds. The core's row (135,094 um2 by signoff's bounding box) stands open in signoff/pending until the compact core replaces this drawing.
 
 Compact leaf cells
-   The compact core is drawn block by block. Each block is a leaf cell of its own, drawn by layout/blocks/<cell>.tcl with the procedures of layout/draw.tcl from the block's netlist, as the buffer is, and routed inside itself, so that only the nets between blocks are left to the floorplan. Devices of one body net in one band share one well and one tap ring, and a matched group is an abutted array with dummies at its ends. The V-to-I array of vref_cgbc is now 2 x 8 instead of 4 x 4, with MP1 and MP0 in the middle columns and the other copies mirrored about them, because alternating wells in a 4 x 4 array form a loop that the channel router cannot resolve. The halver's columns are U L L U and L U U L over five bands. Beside units of L = 20 um, 13.8 um and 8 um the dummies are 1 um long, to save width. Every cell is DRC and LVS clean in `make check-blocks` (signoff run of runs/vref_blocks.toml, outside CI), and the floorplan that places them is not drawn yet.
+   The compact core is drawn block by block. Each block is a leaf cell of its own, drawn by layout/blocks/<cell>.tcl with the procedures of layout/draw.tcl from the block's netlist, as the buffer is, and routed inside itself, so that only the nets between blocks are left to the floorplan. Devices of one body net in one band share one well and one tap ring, and a matched group is an abutted array with dummies at its ends. The V-to-I array of vref_cgbc is now 2 x 8 instead of 4 x 4, with MP1 and MP0 in the middle columns and the other copies mirrored about them, because alternating wells in a 4 x 4 array form a loop that the channel router cannot resolve. The halver's columns are U L L U and L U U L over five bands. Beside units of L = 20 um, 13.8 um and 8 um the dummies are 1 um long, to save width. Every cell is DRC and LVS clean in `make check-blocks` (signoff run of runs/vref_blocks.toml, outside CI). A first floorplan, layout/compact_core.tcl (`make compact`), places them in two rows around a shared channel with the pins in a row above, and is DRC and LVS clean at 51,483 um2 (signoff run of runs/compact_core.toml with --only drc,lvs,pex, outside CI). Its extraction has not been simulated. There VDD couples 0.78 fF to VREF, within the budget of 7.8 fF, 1.81 fF to VH, 48.9 fF to VR, 124 fF to node2 and 3.1 fF to the timer net (scripts/coupling.tcl on that extraction), and VREF runs about 115 um between VSS tracks from vref_lpf to the top edge.
 
    .. list-table::
       :header-rows: 1
@@ -734,6 +734,12 @@ Slow recovery from the kick
 
 False states in the trim search with BUFEN high
    A fresh operating point at -27.5 C at tt landed on a state with 670 nA of IBIAS, six times its bias, with the buffer's master at 73 mV and VREFBUF at 0 V. The sweep that replaced the separate points then found a state of 2.1 uA at -15 C at ss_cold. The trim procedure now sweeps temperature from the hot end, each point from the one before, holds every solution to a window of IBIAS (20 to 300 nA low-power, 20 nA to 1.2 uA fast), and solves a point that fails it again on its own.
+
+VREF beside the input stack in the first buffer drawing
+   The first drawing of vref_buffer ran VREF on a track in the channel under the input pair, with its gate risers between those of n1 and tail. The extraction put 1.20 fF from VREF to n1 and 1.31 fF to tail, about as much as the pair's own overlap, and the buffer bench at tt on that extraction missed vref_coupling_drift (0.1001 %) and vref_psr_buffered (3.43 dB). The bench then measured each coupling by driving the node through 1 F at 100 Hz, so the wiring counts, where it had read the device's capacitances before. The pair's gate contacts now face away from the channel, a VREF strap joins them over a VSS sheet, and the source and drain vias sit at the channel end of the stripes. The couplings are 0.28 and 0.31 fF, and the rows read 0.074 % and 2.81 dB (`signoff sim signoff/vref.toml buffer --corner tt --samples 0`, extracted, the worse range).
+
+Slow trim and dc sweeps in the kit's compatibility mode
+   Scratch decks run without signoff's start-up file solved the dc bench at ss_cold in 33 s, and the same deck took 285 s under signoff. The difference is the kit's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets and the kit needs, under which the operating points of the extracted core needed gmin stepping at the default itl1, and no point of the dc bench's supply sweep at ss_cold or of the trim's temperature sweep at tt converged from the one before. The trim search now gives plain Newton 300 iterations before the fallback, and the dc bench keeps the default itl2 (see Verification time).
 
 Start-up time
 -------------
