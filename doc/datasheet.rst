@@ -741,7 +741,7 @@ Layout
 
    bight_vref_core, drawn by `make layout` from the Magic Tcl scripts in layout/ and rendered by scripts/plot_layout.py from the built GDS.
 
-The core is one drawn cell, so its extraction holds the wiring between the blocks. Its devices come from the kit's generators, each with its own tap ring and every PMOS in its own well. The MIM capacitors stand in a column at the right end of the rows, partly over devices. A substrate ring on VSS surrounds the cell. The output buffer is a drawn cell of its own, vref_buffer (64.5 x 59.9 um), whose PMOS share one n-well and whose four MIM capacitors stand over the devices. Its input pair has its gate contacts and the VREF strap on the side away from its channel, over a VSS sheet, so the extraction holds 0.28 fF from VREF to n1, 0.31 fF to tail and none to VDD. The core is checked by `signoff run signoff/vref_layout.toml` and the buffer by `signoff run signoff/vref_buffer.toml`. Both give a LEF abstract (`make lef`) with the pins on their own metal and every other shape as an obstruction.
+The core is one drawn cell, so its extraction holds the wiring between the blocks. Its devices come from the kit's generators, each with its own tap ring and every PMOS in its own well. The MIM capacitors stand in a column at the right end of the rows, partly over devices. A substrate ring on VSS surrounds the cell. The output buffer is a drawn cell of its own, vref_buffer (65.1 x 61.9 um), whose PMOS share one n-well and whose four MIM capacitors stand over the devices. Its input pair has its gate contacts and the VREF strap on the side away from its channel, over a VSS sheet, so the extraction holds 0.28 fF from VREF to n1, 0.31 fF to tail and none to VDD. The core is checked by `signoff run signoff/vref_layout.toml` and the buffer by `signoff run signoff/vref_buffer.toml`. Both give a LEF abstract (`make lef`) with the pins on their own metal and every other shape as an obstruction.
 
 .. list-table::
    :header-rows: 1
@@ -749,9 +749,9 @@ The core is one drawn cell, so its extraction holds the wiring between the block
    * - Item
      - Result
    * - Area of the core (bounding box)
-     - 135,094 um2 against its share of 26,000 um2, open until the compact core is drawn
+     - 135,094 um2 against its share of 25,900 um2, open until the compact core is drawn
    * - Area of the buffer (bounding box)
-     - 3,863 um2 against its share of 4,000 um2
+     - 4,029 um2 against its share of 4,100 um2
    * - Buffer phase margin alone, stand-ins for the core
      - 55.7 degrees or more at the three corners (45 or more)
    * - DRC

@@ -244,7 +244,7 @@ Floorplan
    Every device comes from the kit's generator in Magic with its own tap ring, and every PMOS sits in its own well. The devices stand in rows, and consecutive rows share a line while they fit 236 um. Each terminal leaves its device on a metal2 riser to a metal1 track in the channel above its row, one track a net. A net that reaches more than one row, a capacitor or a pin continues on a metal3 spine to the right of the rows. The MIM capacitors stand in a column at the right end of the rows, partly over devices, with both plates brought to the spines on metal4. Those with a plate on VDD stand lowest, and those with a plate on VSS stand higher, beside the quiet nets. The spines of the quiet nets lie between ground spines (VSS, VREF, VSS, VH, VSS, VR, VSS, node 2, VSS) and the supply spine lies beyond them. In the rows where VREF, VH and VR run, their tracks have ground tracks on both sides. The filter and the precharge switch share the top line, so VREF runs only from there to its pin at the top edge. A substrate ring on VSS surrounds the core. The layout is rendered in doc/layout.png.
 
 Area
-   The drawn core covers 0.131 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The core and the buffer share 30,000 um2, 26,000 of it for the core and 4,000 for the buffer, each with a stretch row at two thirds. The core's row (135,094 um2 by signoff's bounding box) stands open in signoff/pending until the compact core replaces this drawing.
+   The drawn core covers 0.131 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The core and the buffer share 30,000 um2, 25,900 of it for the core and 4,100 for the buffer, each with a stretch row at two thirds. The core's row (135,094 um2 by signoff's bounding box) stands open in signoff/pending until the compact core replaces this drawing.
 
 Compact leaf cells
    The compact core is drawn block by block. Each block is a leaf cell of its own, drawn by layout/blocks/<cell>.tcl with the procedures of layout/draw.tcl from the block's netlist, as the buffer is, and routed inside itself, so that only the nets between blocks are left to the floorplan. Devices of one body net in one band share one well and one tap ring, and a matched group is an abutted array with dummies at its ends. The V-to-I array of vref_cgbc is now 2 x 8 instead of 4 x 4, with MP1 and MP0 in the middle columns and the other copies mirrored about them, because alternating wells in a 4 x 4 array form a loop that the channel router cannot resolve. The halver's columns are U L L U and L U U L over five bands. Beside units of L = 20 um, 13.8 um and 8 um the dummies are 1 um long, to save width. Every cell is DRC and LVS clean in `make check-blocks` (signoff run of runs/vref_blocks.toml, outside CI). A first floorplan, layout/compact_core.tcl (`make compact`), places them in two rows around a shared channel with the pins in a row above, and is DRC and LVS clean at 51,483 um2 (signoff run of runs/compact_core.toml with --only drc,lvs,pex, outside CI). Its extraction has not been simulated. There VDD couples 0.78 fF to VREF, within the budget of 7.8 fF, 1.81 fF to VH, 48.9 fF to VR, 124 fF to node2 and 3.1 fF to the timer net (scripts/coupling.tcl on that extraction), and VREF runs about 115 um between VSS tracks from vref_lpf to the top edge.
@@ -289,13 +289,13 @@ Compact leaf cells
         - 3,500
         -
 
-   The cells add up to about 41,300 um2 against the core's share of 26,000 um2, before the channels of the floorplan. The extraction of vref_halver alone puts 107 fF from VR to VH, most of it the upper stack's gates over their own VR well rather than wiring, and the flat drawing has 0.15 pF from VR to VH over the whole core. How far the compact core cuts that coupling is open until its floorplan is drawn and extracted.
+   The cells add up to about 41,300 um2 against the core's share of 25,900 um2, before the channels of the floorplan. The extraction of vref_halver alone puts 107 fF from VR to VH, most of it the upper stack's gates over their own VR well rather than wiring, and the flat drawing has 0.15 pF from VR to VH over the whole core. How far the compact core cuts that coupling is open until its floorplan is drawn and extracted.
 
 Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
 
 Buffer layout
-   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, VREF at the left edge beside the input pair, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF enters no channel. The gate contacts of XM1's units face the pair's ring, and a metal2 strap along that side of the row joins them and runs 9 um to the port. Under the strap a metal1 sheet on VSS fills the space from the units to the ring, and beside it a metal2 guard on VSS runs over the ring, both tied to the ring's corner tap. XM1's units are set higher than the others by the height of their gate contact, so all channels of the pair stand on one line. XM2 keeps its gate contacts (sense) toward the channel, and every unit of the pair has its source and drain vias at the channel end of its stripes, so the risers of n1 and tail do not run beside the gates. The extraction holds 0.28 fF from VREF to n1, 0.31 fF to tail and none to VDD, of which about 0.27 fF each is the generated device's own poly beside its contact stripes. With VREF on a track in the channel under the pair and risers between those of n1 and tail, the same couplings were 1.20 and 1.31 fF, and the buffer bench at tt missed vref_coupling_drift (0.1001 %) and vref_psr_buffered (3.43 dB). It now gives 0.074 % and 2.81 dB (`signoff sim`, fast range, the worse of the two). The cell covers 3,863 um2 (64.5 x 59.9 um, vref_buffer.area_um2) against an aim of 4,000 um2, and its extraction holds 690 fF of wiring capacitance (signoff run of signoff/vref_buffer.toml). Every bench of signoff/vref.toml runs this extraction, with the parallel units merged by scripts/merge_fingers.tcl. Given the buffer's schematic, that script names each merged device after the one schematic device with its model, length, gate, bulk and channel nets, so the buffer bench reads the input device XM1 on either view.
+   The buffer is drawn as a cell of its own, vref_buffer, by layout/vref_buffer.tcl with the procedures of layout/draw.tcl, which read every size and net from the buffer's netlist. Each device is split into units of one finger, drawn by the kit's generator without a tap ring of its own. The units stand in bands of two rows set back to back, the lower row with its gate contacts facing down and the upper row facing up, and the units of one kind in a band share one tap ring (all PMOS one n-well on VDD, the NMOS the substrate on VSS, the thick-oxide input pair a ring of its own 2 um from the others). Every terminal leaves on a metal2 riser to a metal1 track in the channel that its row faces, and one set of tracks serves both rows of a channel: a riser from below that would meet one from above puts its net's track lower, and nets whose spans do not overlap share a track. A net in more than one channel, or at a port at the top edge, continues on a metal2 spine right of the bands. VDD, VSS and VREFBUF leave at the top edge, VREF at the left edge beside the input pair, and the other ports at the left edge of their channel. The four MIM capacitors are one 2 x 2 array over the upper right of the devices, with the bottom plates merged on metal3 and the top plates joined on a metal4 bar, so only metal1 and metal2 run under them. VREF enters no channel. The gate contacts of XM1's units face the pair's ring, and a metal2 strap along that side of the row joins them and runs 9 um to the port. Under the strap a metal1 sheet on VSS fills the space from the units to the ring, and beside it a metal2 guard on VSS runs over the ring, both tied to the ring's corner tap. XM1's units are set higher than the others by the height of their gate contact, so all channels of the pair stand on one line. XM2 keeps its gate contacts (sense) toward the channel, and every unit of the pair has its source and drain vias at the channel end of its stripes, so the risers of n1 and tail do not run beside the gates. The extraction holds 0.28 fF from VREF to n1, 0.31 fF to tail and none to VDD, of which about 0.27 fF each is the generated device's own poly beside its contact stripes. With VREF on a track in the channel under the pair and risers between those of n1 and tail, the same couplings were 1.20 and 1.31 fF, and the buffer bench at tt missed vref_coupling_drift (0.1001 %) and vref_psr_buffered (3.43 dB). It now gives 0.074 % and 2.81 dB (`signoff sim`, fast range, the worse of the two). The cell covers 4,029 um2 (65.1 x 61.9 um, vref_buffer.area_um2) against its share of 4,100 um2, with the pbias copies drawn whole (see Split pbias copies in the first buffer drawing) (signoff run of signoff/vref_buffer.toml). Every bench of signoff/vref.toml runs this extraction, with the parallel units merged by scripts/merge_fingers.tcl. Given the buffer's schematic, that script names each merged device after the one schematic device with its model, length, gate, bulk and channel nets, so the buffer bench reads the input device XM1 on either view.
 
    .. list-table::
       :header-rows: 1
@@ -737,6 +737,9 @@ False states in the trim search with BUFEN high
 
 VREF beside the input stack in the first buffer drawing
    The first drawing of vref_buffer ran VREF on a track in the channel under the input pair, with its gate risers between those of n1 and tail. The extraction put 1.20 fF from VREF to n1 and 1.31 fF to tail, about as much as the pair's own overlap, and the buffer bench at tt on that extraction missed vref_coupling_drift (0.1001 %) and vref_psr_buffered (3.43 dB). The bench then measured each coupling by driving the node through 1 F at 100 Hz, so the wiring counts, where it had read the device's capacitances before. The pair's gate contacts now face away from the channel, a VREF strap joins them over a VSS sheet, and the source and drain vias sit at the channel end of the stripes. The couplings are 0.28 and 0.31 fF, and the rows read 0.074 % and 2.81 dB (`signoff sim signoff/vref.toml buffer --corner tt --samples 0`, extracted, the worse range).
+
+Split pbias copies in the first buffer drawing
+   The first drawing split each pbias copy of the buffer (XB1, XB2, XB6, W = 7 um and L = 8 um) into two units of 3.5 um to halve the height of the PMOS band. The core's pbias unit is one finger of 7 um, and the narrow-width shift of the threshold made the halves mirror about 30 % more current, so the buffer drew 0.81 / 3.10 uA instead of 0.61 / 2.42 uA (tt, low-power / fast, buffer bench on the extraction), and the CI run on that drawing missed idd_bufen_low_power (2.06 uA) and idd_bufen_fast (8.21 uA). The copies are drawn whole again, the header XMH shares their row, and the buffer's current is back at 0.61 / 2.42 uA. The cell grew to 4,029 um2, so the area rows share the 30,000 um2 as 25,900 for the core and 4,100 for the buffer. With the lower bias the input stack follows the supply more, and vref_psr_buffered reads 3.25 dB at ff_hot in the low-power range against 3 dB (2.88 dB at tt), so the row stands in signoff/pending.
 
 Slow trim and dc sweeps in the kit's compatibility mode
    Scratch decks run without signoff's start-up file solved the dc bench at ss_cold in 33 s, and the same deck took 285 s under signoff. The difference is the kit's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets and the kit needs, under which the operating points of the extracted core needed gmin stepping at the default itl1, and no point of the dc bench's supply sweep at ss_cold or of the trim's temperature sweep at tt converged from the one before. The trim search now gives plain Newton 300 iterations before the fallback, and the dc bench keeps the default itl2 (see Verification time).

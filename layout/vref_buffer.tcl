@@ -34,10 +34,14 @@ foreach name {XE1 XE3 XE4 XE7} {
 # pmos in one n-well, the enable logic facing the nmos logic
 set mirror [draw::with_dummies [concat [draw::units XM3] [draw::units XM4]] 1]
 set pmos_down $mirror
-foreach name {XM5 XE2 XE6 XE5 XE8 XMH} {
+foreach name {XM5 XE2 XE6 XE5 XE8} {
     lappend pmos_down {*}[draw::units $name]
 }
-set pmos_up [concat [draw::units XB1 2] [draw::units XB2 2] [draw::units XB6 2] [draw::units XB3] [draw::units XB7]]
+
+# pbias copies whole, because the core's pbias unit is one finger of W = 7 um and narrower fingers
+# mirror about 30 % more current through the narrow-width shift of the threshold; the header
+# shares their row, which is as tall anyway
+set pmos_up [concat [draw::units XB1] [draw::units XB2] [draw::units XB6] [draw::units XB3] [draw::units XB7] [draw::units XMH]]
 
 # cascodes, follower and the vc capacitor
 set cascodes [draw::with_dummies [draw::abba [draw::units XMC1 2] [draw::units XMC2 2]]]

@@ -80,8 +80,8 @@ The core is one drawn cell, `bight_vref_core`, built by `make layout` from the M
 
 | Figure | Value | Run |
 |---|---|---|
-| Area of the core | 135,094 um2 (bounding box) against its share of 26,000 um2, open | `signoff run signoff/vref_layout.toml`, bight_vref_core.area_um2 |
-| Area of the buffer | 3,863 um2 against its share of 4,000 um2 | `signoff run signoff/vref_buffer.toml`, vref_buffer.area_um2 |
+| Area of the core | 135,094 um2 (bounding box) against its share of 25,900 um2, open | `signoff run signoff/vref_layout.toml`, bight_vref_core.area_um2 |
+| Area of the buffer | 4,029 um2 against its share of 4,100 um2 | `signoff run signoff/vref_buffer.toml`, vref_buffer.area_um2 |
 | VDD to VREF, extracted | 0.53 fF, budget 7.8 fF (Cb/256) | `make coupling` |
 | VDD to VH, VR and node 2, extracted | 0.26 fF, 133 fF and 116 fF | `make coupling` |
 
@@ -100,7 +100,7 @@ The core is being redrawn compactly, one leaf cell a block, with the procedures 
 | vref_lpf | 1,443 | 1,500 |
 | vref_startup | 3,498 | 3,500 |
 
-A first floorplan of the compact core, `layout/compact_core.tcl`, places these cells as instances and is built by `make compact` into `build/layout/compact/bight_vref_core.gds`. Trimdac, refgen, ptat, startup and lpf form the lower row and face up into a middle channel, which cgbc and halver face from above, placed upside down. The seven pins stand upside down in one row at the top, facing a pin channel of their own, and a short channel over them carries the timer net. Nets that reach more than one channel and the core's ports run to metal2 spines right of the upper row. The ports are labelled on metal3 at the top edge and numbered in the netlist's order. VREF, VH, VR, node2 and timer each run between two VSS tracks, and the spines of VREF and timer stand between VSS spines. `signoff run runs/compact_core.toml --only drc,lvs,pex` finds it DRC and LVS clean, outside CI. Nothing has been simulated on its extraction yet. Its goal of 26,000 um2, the core's share of the area, is not met, because the leaf cells alone take 41,300 um2.
+A first floorplan of the compact core, `layout/compact_core.tcl`, places these cells as instances and is built by `make compact` into `build/layout/compact/bight_vref_core.gds`. Trimdac, refgen, ptat, startup and lpf form the lower row and face up into a middle channel, which cgbc and halver face from above, placed upside down. The seven pins stand upside down in one row at the top, facing a pin channel of their own, and a short channel over them carries the timer net. Nets that reach more than one channel and the core's ports run to metal2 spines right of the upper row. The ports are labelled on metal3 at the top edge and numbered in the netlist's order. VREF, VH, VR, node2 and timer each run between two VSS tracks, and the spines of VREF and timer stand between VSS spines. `signoff run runs/compact_core.toml --only drc,lvs,pex` finds it DRC and LVS clean, outside CI. Nothing has been simulated on its extraction yet. Its goal of 25,900 um2, the core's share of the area, is not met, because the leaf cells alone take 41,300 um2.
 
 | Compact core | Value |
 | --- | --- |
