@@ -640,7 +640,7 @@ The table gives the CPU time of each bench against that budget. The column befor
 
 Three changes came between the two CI runs with the buffer. Every operating point of the trim search now gets 300 iterations of plain Newton (itl1) before ngspice falls back to gmin stepping. Newton reaches the low-power operating point in about 150 iterations, while the fallback takes about 1300, so a mismatch sample takes about 24 s instead of 40 s. The codes were the same, the TC after trim within 0.02 ppm/C and the untrimmed VREF within 0.05 mV (eight runs of the last CI run's decks, among them the corner runs at tt, ss_cold and ff_hot and two mismatch samples, scratch copies). The dc bench keeps the default itl2 for its supply sweep. With the kit's HSPICE compatibility mode, which signoff sets, Newton does not converge from one supply point to the next even in 1000 iterations, so each point falls back to a fresh solution, and the former itl2 of 500 only added 500 iterations to each point (ss_cold, 285 s against 87 s, the same figures). The events rows now come first among the project rows, because signoff starts the runs in the order of the rows, with the specification's rows first.
 
-The whole still comes to about 270 CPU-minutes, so CI cannot finish in 30 minutes on 8 cores. Most of it is set by the 2 us step: the events bench needs about 2.9 million time points at two Newton iterations each, and one iteration of the extracted core costs about 1 ms of one core, 0.6 ms of it in the device models. The runs of the specification's rows (dc, trim, psr, startup, settle, loop and model, about 90 CPU-minutes) start first, so the six events runs start 8 to 11 minutes into the spec check and end with it. A list schedule of the measured runs on 8 cores gives 33.5 minutes for the spec check as the runs stand, and 35.8, 36.4 and 38.7 minutes with each events run split into two, three or four runs, because each part repeats the power-up of 110 ms. Putting the ripple bursts after the first transient of the settle bench would save its own power-up (13 CPU-minutes), but it would lengthen the settle runs, which start ahead of the events runs, so it was not kept. By the same cost, appending the BUFEN edges and the kick to six of the former runs would have come to about 190 CPU-minutes, and a fourth transient of 110 ms with BUFEN high in the settle bench about 12 more. The following were measured and not kept (event 2 at ss_cold in the low-power range, one event a run of 220 ms, scratch copies of the former deck):
+The whole still comes to about 270 CPU-minutes, so CI cannot finish in 30 minutes on 8 cores. The last CI run, with the buffer drawn and extracted (`.ci/run` on a clean clone with the shared folder beside it, commit c516380), took 40 min 12 s, 2064 s of it in the spec check and 262 s in its four faults. Most of it is set by the 2 us step: the events bench needs about 2.9 million time points at two Newton iterations each, and one iteration of the extracted core costs about 1 ms of one core, 0.6 ms of it in the device models. The runs of the specification's rows (dc, trim, psr, startup, settle, loop and model, about 90 CPU-minutes) start first, so the six events runs start 8 to 11 minutes into the spec check and end with it. A list schedule of the measured runs on 8 cores gives 33.5 minutes for the spec check as the runs stand, and 35.8, 36.4 and 38.7 minutes with each events run split into two, three or four runs, because each part repeats the power-up of 110 ms. Putting the ripple bursts after the first transient of the settle bench would save its own power-up (13 CPU-minutes), but it would lengthen the settle runs, which start ahead of the events runs, so it was not kept. By the same cost, appending the BUFEN edges and the kick to six of the former runs would have come to about 190 CPU-minutes, and a fourth transient of 110 ms with BUFEN high in the settle bench about 12 more. The following were measured and not kept (event 2 at ss_cold in the low-power range, one event a run of 220 ms, scratch copies of the former deck):
 
 - Device bypass (option bypass=1) took 276 s against 295 s, but VREF read 0.977 % off against 0.053 %, and IBIAS 86.4 nA against 80.4 nA. With gear integration as well, 248 s and 0.504 %.
 - Gear integration (option method=gear) took 298 s and read 0.057 %. Between events trapezoidal and gear integration both take 2.0 iterations a point, and gear saves iterations only around the power-up.

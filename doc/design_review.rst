@@ -106,24 +106,24 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - Temperature drift reaches VREF through the buffer's input gate. A thin-oxide PMOS pair sized for 3 mV of offset puts 0.3 to 0.45 pF between VREF and a tail that moves about 0.13 V over temperature, and a tail parked at VDD while off carries the supply ripple into VREF.
      - high
      - The input gate's capacitance sits on a quiet node, and no node coupled to VREF follows VDD while BUFEN is low.
-     - buffer bench prints the capacitance from VREF to each buffer node, the VREF shift that each node's drift from -40 to 85 C implies, their sum and the change of the input gate's charge, row vref_coupling_drift. Run: signoff run, met, 0.066 % or less (extracted core, buffer schematic). The native pair of 4.5 um2 a side that this allows leaves the offset over mismatch at 7.6 mV sigma, so row buffer_offset_mismatch is out of reach and listed (design notes, Buffered output).
+     - buffer bench prints the capacitance from VREF to each buffer node, the VREF shift that each node's drift from -40 to 85 C implies, their sum and the change of the input gate's charge, row vref_coupling_drift. Run: signoff run in CI at commit c516380, met, 0.074 % or less (extracted core and buffer, each coupling measured by AC with its wiring; 0.066 % on the buffer's schematic before). The native pair of 4.5 um2 a side that this allows leaves the offset over mismatch at 7.6 mV sigma, so row buffer_offset_mismatch is out of reach and listed (design notes, Buffered output).
    * - 14
      - The buffer's rows need about 27 CPU-minutes when each BUFEN edge and the kick start from their own power-up.
      - high
      - BUFEN edges and the kick are appended to an events run that has already settled.
-     - events bench, one run a corner and range: power-up with BUFEN high, the kick, BUFEN falling, the six events and BUFEN rising, each read 120 ms after it. Rows vref_bufen_fall, vrefbuf_bufen_fall, vref_bufen_rise, vrefbuf_bufen_rise, kick_low_power and kick_fast. Run: signoff run, met, 0.017 % or less after the BUFEN edges and the kick back in 38.2 us (low-power) and 11.1 us (fast) at worst (extracted core, buffer schematic). The events bench still takes 126 to 139 CPU-minutes, and CI took 43 minutes, then 39 minutes after the trim and dc benches were made faster, against the aim of 30 (design notes, Verification time).
+     - events bench, one run a corner and range: power-up with BUFEN high, the kick, BUFEN falling, the six events and BUFEN rising, each read 120 ms after it. Rows vref_bufen_fall, vrefbuf_bufen_fall, vref_bufen_rise, vrefbuf_bufen_rise, kick_low_power and kick_fast. Run: signoff run in CI at commit c516380, met, 0.075 % or less after the BUFEN edges (tt, low-power) and the kick back in 40.1 us (low-power) and 11.6 us (fast) at worst (extracted core and buffer). The events bench still takes 126 to 139 CPU-minutes, and CI took 43 minutes, then 39 and 40 minutes after the trim and dc benches were made faster, against the aim of 30 (design notes, Verification time).
    * - 15
      - Power-up with BUFEN high loads the start-up path, and no bench ran start-up with BUFEN high.
      - high
      - The buffer takes its bias from one pbias leg into a local mirror, turned on once the start-up cell no longer asserts restart. The startup and settle benches also run with BUFEN high.
-     - startup bench with BUFEN high, rows startup_bufen_low_power and startup_bufen_fast. The events run powers up with BUFEN high and reads VREF and VREFBUF 110 ms later, rows vref_precharged_bufen and vrefbuf_precharged_bufen, and the supply current, rows idd_bufen_low_power and idd_bufen_fast. Run: signoff run, met: start-up in 52.0 us (ss_cold, low-power) and 18.7 us (tt, fast), VREF and VREFBUF within 0.025 % at 110 ms, 1.87 / 7.54 uA at tt (extracted core, buffer schematic). The settle bench runs with BUFEN low only, to keep its CPU time.
+     - startup bench with BUFEN high, rows startup_bufen_low_power and startup_bufen_fast. The events run powers up with BUFEN high and reads VREF and VREFBUF 110 ms later, rows vref_precharged_bufen and vrefbuf_precharged_bufen, and the supply current, rows idd_bufen_low_power and idd_bufen_fast. Run: signoff run in CI at commit c516380, met: start-up in 52.0 us (ss_cold, low-power) and 18.7 us (tt, fast), VREF and VREFBUF within 0.024 % at 110 ms, 1.87 / 7.54 uA at tt (extracted core and buffer). The settle bench runs with BUFEN low only, to keep its CPU time.
    * - 16
      - The trim sets the slope only, so a constant offset of the buffer stays in VREFBUF.
      - medium
      - The spread of VREFBUF is that of VREF plus the offset rows. VREFBUF gets a trim search of its own, so only the offset's drift enters its TC.
-     - buffer bench, rows buffer_offset and buffer_offset_mismatch. trim bench with BUFEN high reads VREFBUF, rows vrefbuf_tc and vrefbuf_tc_stretch. Run: `signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot`, met, 39.9 ppm/C at worst (ff_hot, fast) and 30.9 / 33.4 ppm/C at tt (extracted core, buffer schematic).
+     - buffer bench, rows buffer_offset and buffer_offset_mismatch. trim bench with BUFEN high reads VREFBUF, rows vrefbuf_tc and vrefbuf_tc_stretch. Run: signoff run in CI at commit c516380, met, 39.6 ppm/C at worst (ff_hot, fast) and 30.6 / 33.1 ppm/C at tt (extracted core and buffer).
    * - 17
      - A 3 dB rule on VREF's least PSR cannot see the band above 1 kHz, where the buffer could cost 16 to 22 dB unseen.
      - medium
      - VREF's PSR with BUFEN high and low is compared at every frequency point, within 3 dB.
-     - buffer bench, row vref_psr_buffered. Run: signoff run, met, 1.72 dB at worst (ff_hot, fast) and 0.28 dB or less elsewhere (extracted core, buffer schematic).
+     - buffer bench, row vref_psr_buffered. Run: signoff run in CI at commit c516380, missed on the drawn buffer with 3.25 dB at ff_hot in the low-power range, and 2.19 to 2.97 dB elsewhere (extracted core and buffer), so the row stands in signoff/pending. On the buffer's schematic it was 1.72 dB at worst (design notes, Split pbias copies in the first buffer drawing).

@@ -48,29 +48,29 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 | Verilog-A model against the transistors, PSR at 1 MHz | model | | 0.40 / 0.32 dB | 3 dB or less |
 
 
-The buffered output (BUFEN high) at tt, low-power / fast, from the CI run (`signoff run signoff/vref.toml`) on the extracted core with the buffer's schematic and its estimated wire loads, since the buffer is not drawn yet. `make schematic` has not been run with the buffer. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. Then the kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, BUFEN falls before the six events, and BUFEN rises last, after the RANGE toggle, so in the other range.
+The buffered output (BUFEN high) at tt, low-power / fast, from the CI run of commit c516380 (`signoff run signoff/vref.toml` in `.ci/run`) on the extracted core and the extracted buffer. `make schematic` has not been run with the buffer. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. Then the kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, BUFEN falls before the six events, and BUFEN rises last, after the RANGE toggle, so in the other range.
 
-| Figure | Bench | Extracted core, buffer schematic | Limit |
+| Figure | Bench | Extracted core and buffer | Limit |
 |---|---|---|---|
-| Offset VREFBUF - VREF, worst of 0 and 10 uA | buffer | 0.44 / 0.08 mV | 2 mV or less |
-| Offset over 30 mismatch samples, sigma and worst (low-power) | buffer | 7.6 mV and 14.0 mV | 3 mV or less, out of reach |
-| Load regulation, 0 to 10 uA | buffer | 0.27 / 0.14 mV | 0.5 mV or less |
-| Least PSR of VREFBUF, 10 Hz to 80 MHz, 10 pF and 100 pF | buffer | 40.5 / 38.2 dB | 30 dB or more |
-| Largest change of VREF's PSR, BUFEN high against low | buffer | 0.28 / 0.26 dB | 3 dB or less |
-| Buffer phase margin, least of 0 and 10 uA, 10 pF and 100 pF | buffer | 61.2 / 59.3 deg | 45 deg or more |
-| VREF shift from the buffer's gate, -40 to 85 C | buffer | 0.064 / 0.066 % | 0.1 % or less |
+| Offset VREFBUF - VREF, worst of 0 and 10 uA | buffer | 0.46 / 0.09 mV | 2 mV or less |
+| Offset over 30 mismatch samples, sigma and worst (low-power) | buffer | 5.3 mV and 12.5 mV | 3 mV or less, out of reach |
+| Load regulation, 0 to 10 uA | buffer | 0.30 / 0.16 mV | 0.5 mV or less |
+| Least PSR of VREFBUF, 10 Hz to 80 MHz, 10 pF and 100 pF | buffer | 38.3 / 38.6 dB | 30 dB or more |
+| Largest change of VREF's PSR, BUFEN high against low | buffer | 2.69 / 2.88 dB (3.25 dB at ff_hot, low-power, open) | 3 dB or less |
+| Buffer phase margin, least of 0 and 10 uA, 10 pF and 100 pF | buffer | 61.7 / 59.7 deg | 45 deg or more |
+| VREF shift from the drift of the input stack, -40 to 85 C | buffer | 0.073 / 0.074 % | 0.1 % or less |
 | Supply current with BUFEN high | events | 1.87 / 7.54 uA | 2 uA and 8 uA or less |
 | Buffer supply current with BUFEN low | buffer | 0.007 nA | 1 nA or less |
-| VREFBUF back within 0.05 % after the 1 pF kick, 100 pF | events | 34.8 / 9.9 us | 50 us and 12 us or less |
-| VREF and VREFBUF 120 ms after a BUFEN edge, worst | events | 0.013 / 0.012 % | 0.1 % or less |
+| VREFBUF back within 0.05 % after the 1 pF kick, 100 pF | events | 36.1 / 10.3 us | 50 us and 12 us or less |
+| VREF and VREFBUF 120 ms after a BUFEN edge, worst | events | 0.075 / 0.034 % | 0.1 % or less |
 | Start-up of VR to 1 % with BUFEN high | startup | 42.5 / 18.7 us | 100 us and 20 us or less |
 | VREF to 0.1 % after power-up with BUFEN high | events | 2.26 / 2.33 ms | reported |
-| TC of VREFBUF after its own trim | trim | 30.9 / 33.4 ppm/C | 120 ppm/C or less |
-| VREFBUF noise, 0.1 to 10 Hz, 100 pF | buffer | 22.1 / 20.8 uV | 50 uV (stretch) |
+| TC of VREFBUF after its own trim | trim | 30.6 / 33.1 ppm/C | 120 ppm/C or less |
+| VREFBUF noise, 0.1 to 10 Hz, 100 pF | buffer | 22.1 / 20.9 uV | 50 uV (stretch) |
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row of the specification is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.038 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power, events bench with the buffer), a ripple shift of 0.0089 % on VREF and 0.0265 % on VH (`signoff sim` of the ripple bench with triangle bursts, ff_hot and tt, low-power), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. `signoff/pending` lists the buffer's offset over mismatch, out of reach.
+Over the three corners every row of the specification is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.038 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power, events bench with the buffer), a ripple shift of 0.0089 % on VREF and 0.0265 % on VH (`signoff sim` of the ripple bench with triangle bursts, ff_hot and tt, low-power), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. `signoff/pending` lists the buffer's offset over mismatch, out of reach, the change of VREF's PSR with the drawn buffer at ff_hot in the low-power range (3.25 dB against 3 dB), the core's area and the compact leaf cells' areas.
 
 ## Layout
 
