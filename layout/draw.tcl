@@ -33,6 +33,25 @@ namespace eval draw {
     variable dry 0
 }
 
+# cell frame
+# a leaf cell drawn from its netlist in build/netlist, and its GDS written once it is drawn
+
+proc draw::open_cell {root cell} {
+    read_subckt [file join $root build netlist $cell.spice] $cell
+    load $cell -force
+    tech unlock *
+    drc off
+}
+
+proc draw::write_cell {gds} {
+    select top cell
+    puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
+    writeall force
+    file mkdir [file dirname $gds]
+    gds write $gds
+    quit -noprompt
+}
+
 # netlist
 
 proc draw::join_lines {text} {

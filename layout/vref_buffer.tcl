@@ -4,11 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout draw.tcl]
 
-draw::read_subckt [file join $root build netlist vref_buffer.spice] vref_buffer
-
-load vref_buffer -force
-tech unlock *
-drc off
+draw::open_cell $root vref_buffer
 
 # nb mirror
 # XMQ2's 17 fingers around the four small copies, in four rows between short dummies
@@ -114,8 +110,4 @@ foreach net $ports {
     }
 }
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-gds write [file join $root build layout vref_buffer.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout vref_buffer.gds]

@@ -4,11 +4,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout draw.tcl]
 
-draw::read_subckt [file join $root build netlist vref_cgbc.spice] vref_cgbc
-
-load vref_cgbc -force
-tech unlock *
-drc off
+draw::open_cell $root vref_cgbc
 set draw::guard_quiet 1
 
 proc units_of {names} {
@@ -128,8 +124,4 @@ foreach array [list $slow_array $fast_array] {
 draw::draw_spines $tracks $slots $spans $widths 0 $left_ports
 draw::label_ports $top_ports $left_ports $slots $tracks $y2
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-gds write [file join $root build layout blocks vref_cgbc.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_cgbc.gds]

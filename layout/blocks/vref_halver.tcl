@@ -4,11 +4,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout draw.tcl]
 
-draw::read_subckt [file join $root build netlist vref_halver.spice] vref_halver
-
-load vref_halver -force
-tech unlock *
-drc off
+draw::open_cell $root vref_halver
 
 # VH's rejection needs little coupling from VR, so VR's tracks keep a VSS track between them and VH's
 set draw::guard_quiet 1
@@ -80,8 +76,4 @@ lassign [draw::spine_slots $spans {VR VSS VH} [expr {$x2 + 0.6}] {} $widths] slo
 draw::draw_spines $tracks $slots $spans $widths 0 $left_ports
 draw::label_ports $top_ports $left_ports $slots $tracks $y2
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-gds write [file join $root build layout blocks vref_halver.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_halver.gds]

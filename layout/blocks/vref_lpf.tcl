@@ -5,11 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root layout draw.tcl]
 
 set cell vref_lpf
-draw::read_subckt [file join $root build netlist $cell.spice] $cell
-
-load $cell -force
-tech unlock *
-drc off
+draw::open_cell $root $cell
 
 # pseudo-resistor in its own well on VH, under the mos capacitor's two halves; the capacitor's
 # fingers are shortened to 16 a row, so that a row is as wide as the pseudo-resistor
@@ -38,9 +34,4 @@ lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.4}]] slots right
 draw::draw_spines $tracks $slots $spans {} 0 $left_ports
 draw::edge_ports $ports $top_ports $slots $tracks $y2
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-file mkdir [file join $root build layout blocks]
-gds write [file join $root build layout blocks $cell.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_lpf.gds]

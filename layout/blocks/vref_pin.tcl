@@ -5,11 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root layout draw.tcl]
 
 set cell vref_pin
-draw::read_subckt [file join $root build netlist $cell.spice] $cell
-
-load $cell -force
-tech unlock *
-drc off
+draw::open_cell $root $cell
 
 # schmitt trigger and level buffer face the bottom channel, delay and xor the top one
 set n_down [draw::units_of {XMN1 XMN2 XMN3 XMN4 XMN13 XMN6}]
@@ -67,9 +63,4 @@ draw::rect metal3 [expr {$right_x2 - 0.6}] [expr {[lindex $bottoms 0] - 0.3}] [e
 draw::draw_spines $tracks $slots $spans {} 0 $left_ports
 draw::edge_ports $ports $top_ports $slots $tracks $y2
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-file mkdir [file join $root build layout blocks]
-gds write [file join $root build layout blocks $cell.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_pin.gds]

@@ -4,11 +4,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout draw.tcl]
 
-draw::read_subckt [file join $root build netlist vref_ptat.spice] vref_ptat
-
-load vref_ptat -force
-tech unlock *
-drc off
+draw::open_cell $root vref_ptat
 
 proc units_of {names {count {}}} {
     set result {}
@@ -67,8 +63,4 @@ lassign [draw::spine_slots $spans {VSS} [expr {$x2 + 0.6}] {VDD} $widths] slots 
 draw::draw_spines $tracks $slots $spans $widths 0 $left_ports
 draw::label_ports $top_ports $left_ports $slots $tracks $y2
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-gds write [file join $root build layout blocks vref_ptat.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_ptat.gds]

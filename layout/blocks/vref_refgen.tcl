@@ -4,11 +4,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout draw.tcl]
 
-draw::read_subckt [file join $root build netlist vref_refgen.spice] vref_refgen
-
-load vref_refgen -force
-tech unlock *
-drc off
+draw::open_cell $root vref_refgen
 set draw::guard_quiet 1
 
 proc units_of {names} {
@@ -72,8 +68,4 @@ set spans [draw::reach $spans $bottom_net [draw::mim_bottom_to $array [lindex [d
 draw::draw_spines $tracks $slots $spans $widths 0 $left_ports
 draw::label_ports $top_ports $left_ports $slots $tracks $top
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-gds write [file join $root build layout blocks vref_refgen.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_refgen.gds]

@@ -5,11 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root layout draw.tcl]
 
 set cell vref_startup
-draw::read_subckt [file join $root build netlist $cell.spice] $cell
-
-load $cell -force
-tech unlock *
-drc off
+draw::open_cell $root $cell
 
 # timer current, nmos series
 set timer_n [draw::group [draw::units_of {XMT2 XMT3}] [draw::units_of {XMT4 XMT5}]]
@@ -89,9 +85,4 @@ set spans [draw::reach $spans $supply_net $bottom_y]
 draw::draw_spines $tracks $slots $spans {} 0 $left_ports
 draw::edge_ports $ports $top_ports $slots $tracks $y2
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-file mkdir [file join $root build layout blocks]
-gds write [file join $root build layout blocks $cell.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_startup.gds]

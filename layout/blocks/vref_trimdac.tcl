@@ -5,11 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root layout draw.tcl]
 
 set cell vref_trimdac
-draw::read_subckt [file join $root build netlist $cell.spice] $cell
-
-load $cell -force
-tech unlock *
-drc off
+draw::open_cell $root $cell
 
 # dac units
 # 31 units and a dummy in 4 x 8, point-symmetric by bit; bit 0 and the dummy share the centre pair
@@ -92,9 +88,4 @@ lassign [draw::spine_slots $spans {VSS VR} [expr {$x2 + 0.4}] {VDD}] slots right
 draw::draw_spines $tracks $slots $spans {} 0 $left_ports
 draw::edge_ports $ports $top_ports $slots $tracks $y2
 
-select top cell
-puts "extent [lmap value [box values] {expr {$value * 0.005}}]"
-writeall force
-file mkdir [file join $root build layout blocks]
-gds write [file join $root build layout blocks $cell.gds]
-quit -noprompt
+draw::write_cell [file join $root build layout blocks vref_trimdac.gds]
