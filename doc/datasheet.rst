@@ -753,7 +753,7 @@ The core is one drawn cell, so its extraction holds the wiring between the block
    * - Area of the buffer (bounding box)
      - 4,029 um2 against its share of 4,100 um2
    * - Buffer phase margin alone, stand-ins for the core
-     - 55.7 degrees or more at the three corners (45 or more)
+     - 56.4 degrees or more at the three corners (45 or more), CI run of commit c516380
    * - DRC
      - clean with the kit's KLayout deck and Magic's full rules. Antenna and density rules are not run.
    * - LVS
