@@ -1055,7 +1055,8 @@ proc draw::spined_nets {channels always} {
 }
 
 # nets that a stack of bands would lead to spines, found without drawing
-proc draw::stack_spined {bands x always} {
+# terminals of each channel of a stack of bands, laid out without drawing
+proc draw::dry_channels {bands x} {
     set count [llength $bands]
     set dry_bands [lmap band $bands {band_terminals $band $x}]
     set channels {}
@@ -1064,7 +1065,11 @@ proc draw::stack_spined {bands x always} {
         set above [expr {$index < $count ? [lindex $dry_bands $index] : {}}]
         lappend channels [channel_terminals $below $above]
     }
-    return [spined_nets $channels $always]
+    return $channels
+}
+
+proc draw::stack_spined {bands x always} {
+    return [spined_nets [dry_channels $bands $x] $always]
 }
 
 # tracks, spined nets and extent {x1 y1 x2 y2}
@@ -1076,13 +1081,7 @@ proc draw::stack {bands x y always lefted {quiet {}} {guarded {}}} {
     set count [llength $bands]
 
     # layout without drawing, for the channels' heights
-    set dry_bands [lmap band $bands {band_terminals $band $x}]
-    set dry_channels {}
-    for {set index 0} {$index <= $count} {incr index} {
-        set below [expr {$index > 0 ? [lindex $dry_bands $index-1] : {}}]
-        set above [expr {$index < $count ? [lindex $dry_bands $index] : {}}]
-        lappend dry_channels [channel_terminals $below $above]
-    }
+    set dry_channels [dry_channels $bands $x]
     set spined [spined_nets $dry_channels $always]
     set heights [lmap channel $dry_channels {
         channel_height [lindex [route_channel $channel $spined $lefted $quiet VSS $guarded] 1]
@@ -1250,15 +1249,7 @@ proc draw::mim_bottom_to {array x} {
 
 proc draw::split_ports {bands x always} {
     variable ports
-    set count [llength $bands]
-    set dry_bands [lmap band $bands {band_terminals $band $x}]
-    set channels {}
-    for {set index 0} {$index <= $count} {incr index} {
-        set below [expr {$index > 0 ? [lindex $dry_bands $index-1] : {}}]
-        set above [expr {$index < $count ? [lindex $dry_bands $index] : {}}]
-        lappend channels [channel_terminals $below $above]
-    }
-    set spined [spined_nets $channels $always]
+    set spined [stack_spined $bands $x $always]
     set top {}
     set left {}
     foreach net $ports {
