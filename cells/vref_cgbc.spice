@@ -17,7 +17,8 @@ XCV3 node2 VDD sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 ; one of four squares
 XCV4 node2 VDD sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 ; one of four squares
 
 * fast range compensation
-XCVA cfast VDD sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 ; 1.4 pF, fast-range crossover near 38 kHz settles start-up in 10 us and leaves 63 degrees
+XCVA cfast VDD sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 ; 2.4 pF in two squares, fast-range crossover near 27 kHz keeps 54 degrees at the cold end, so start-up rings out within 20 us
+XCVB cfast VDD sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 ; second square of the fast-range copy
 XMS7 cfast RANGE node2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ; node2 sits near 0.3 V at ss_cold, so an nmos pass
 XMS8 cfast RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; parks the copies at VDD in the low-power range
 

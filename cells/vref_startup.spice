@@ -8,9 +8,9 @@ XMK1 kup1 VR VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four serie
 XMK2 kup2 VR kup1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four series segments
 XMK3 kup3 VR kup2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four series segments
 XMK4 kick VR kup3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ; one of four series segments
-XMK5 kick nbias ksense VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; a tenth of a core unit, still beats the ff_hot pull-up once biased
-XMK6 ksense VR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ; in series, so a high nbias alone cannot end the kick
-XCK kick VDD sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 ; 50 fF, the kick follows the supply ramp at ss_cold
+XMK5 kick nbias ksense VSS sky130_fd_pr__nfet_01v8 W=1.68 L=8 nf=1 ; under half a core unit, ends the kick within about 1 us once the core is biased
+XMK6 ksense VR VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=8 nf=1 ; in series, so a high nbias alone cannot end the kick
+XCK kick VDD sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 ; 160 fF, the kick follows the supply ramp and fires before its end at 1.62 V
 
 * kick drivers
 XMK7 node2 kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ; about 100 uA pulls the mp0 gate and its 3.7 pF down within 0.1 us, leaks 2 pA at ff_hot

@@ -71,4 +71,5 @@ capacitor XCV1 17 17 node2 VDD
 capacitor XCV2 17 17 node2 VDD
 capacitor XCV3 17 17 node2 VDD
 capacitor XCV4 17 17 node2 VDD
-capacitor XCVA 26 26 cfast VDD
+capacitor XCVA 24 24 cfast VDD
+capacitor XCVB 24 24 cfast VDD

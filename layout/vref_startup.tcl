@@ -6,8 +6,8 @@ row [list \
     XMK2 pfet_01v8 0.5 20 1 {kup2 VR kup1 VDD} \
     XMK3 pfet_01v8 0.5 20 1 {kup3 VR kup2 VDD} \
     XMK4 pfet_01v8 0.5 20 1 {kick VR kup3 VDD} \
-    XMK5 nfet_01v8 0.42 8 1 {kick nbias ksense VSS} \
-    XMK6 nfet_01v8 0.42 8 1 {ksense VR VSS VSS} \
+    XMK5 nfet_01v8 1.68 8 1 {kick nbias ksense VSS} \
+    XMK6 nfet_01v8 1.68 8 1 {ksense VR VSS VSS} \
     XMK7 nfet_01v8 1 1 1 {node2 kick VSS VSS} \
     XMK8 nfet_01v8 0.42 8 1 {pbias kick VSS VSS} \
 ]
@@ -50,7 +50,7 @@ row [list \
     XMS pfet_01v8_lvt 0.42 0.35 1 {VREF swg VH VH} \
 ] {shields {VSS VREF VSS}}
 
-capacitor XCK 5 5 kick VDD
+capacitor XCK 9 9 kick VDD
 capacitor XC1A 16 16 timer VSS
 capacitor XC1B 16 16 timer VSS
 capacitor XC1C 16 16 timer VSS

@@ -73,17 +73,20 @@ set bands [list \
     [list [draw::group $output_down $output_up] [draw::group $switches $switches_lvt]] \
 ]
 
-# capacitors: node2's four squares as one array, and the fast-range one
+# capacitors: node2's four squares as one array, and the fast-range pair as another
 set slow {}
-set fast {}
+set pair {}
 foreach record $draw::capacitors {
-    if {[dict get $record name] eq "XCVA"} { set fast $record } else { lappend slow $record }
+    if {[dict get $record name] in {XCVA XCVB}} { lappend pair $record } else { lappend slow $record }
 }
-if {[llength $slow] != 4 || $fast eq {}} { error "capacitors are not four squares and XCVA" }
+if {[llength $slow] != 4 || [llength $pair] != 2} { error "capacitors are not four squares and XCVA, XCVB" }
+foreach group [list $slow $pair] {
+    foreach record $group {
+        if {[dict remove $record name] ne [dict remove [lindex $group 0] name]} { error "the squares of one array differ" }
+    }
+}
 set capacitor [lindex $slow 0]
-foreach record $slow {
-    if {[dict remove $record name] ne [dict remove $capacitor name]} { error "node2's capacitors differ" }
-}
+set fast [lindex $pair 0]
 lassign [dict get $capacitor nets] slow_top supply
 lassign [dict get $fast nets] fast_top fast_bottom
 if {$fast_bottom ne $supply} { error "the capacitors have different bottom plates" }
@@ -103,12 +106,12 @@ set widths {VDD 0.5 VSS 0.5}
 set fixed [list node2 VSS VR]
 lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.6}] {VDD} $widths] slots right
 
-# capacitors over the devices, the fast one at the top right corner and the slow array left of it;
-# the slow array's top bar passes over the fast one to its spine, so the fast one sits lower.
+# capacitors over the devices, the fast pair at the top right corner and the slow array left of it;
+# the slow array's top bar passes over the fast pair to its spine, so the pair sits lower.
 # the spines' via2 pads stay clear of the capacitors, so the arrays end left of the spines
 set size [list [dict get $capacitor w] [dict get $capacitor l] 2 2]
 lassign [draw::mim_size {*}$size] width height
-set fast_size [list [dict get $fast w] [dict get $fast l] 1 1]
+set fast_size [list [dict get $fast w] [dict get $fast l] 2 1]
 lassign [draw::mim_size {*}$fast_size] fast_width fast_height
 set fast_array [draw::mim_array XCVA {*}$fast_size [expr {$x2 - $fast_width - 1.0}] [expr {$y2 - $fast_height - 1.5}]]
 set slow_array [draw::mim_array XCV {*}$size [expr {$x2 - $fast_width - $width - 2.7}] [expr {$y2 - $height - 0.3}]]

@@ -13,8 +13,8 @@ set timer_n [draw::group [draw::units_of {XMT2 XMT3}] [draw::units_of {XMT4 XMT5
 # kick sense, kick drivers, reset, latch and switch driver at the top, under the timing array's bar
 # and next to the ports of the quiet nets; the switch and its driver sit in wells of their own, on
 # VH and VR, with the nmos between them
-set sense [draw::group [draw::units_of {XMK5 XMK6 XMK8 XMRS XML2}] \
-    [draw::units_of {XMK7 XMI1 XMT1 XMT6 XMR1 XMR3 XMD2}]]
+set sense [draw::group [draw::units_of {XMK8 XMRS XML2 XMI1 XMT1 XMT6}] \
+    [draw::units_of {XMK5 XMK6 XMK7 XMR1 XMR3 XMD2}]]
 set driver [draw::group [draw::units XMD1] {}]
 set switch [draw::group {} [draw::units XMS]]
 
@@ -64,7 +64,7 @@ foreach net {VREF VSS VH VR VSS node2 timer} {
 }
 lassign [draw::spine_slots $spans $fixed [expr {$x2 + 0.4}] {VDD}] slots right
 
-# timing array at the top left, kick capacitor lower at its right, so the array's bar passes over
+# timing array at the top left, kick capacitor under its right end, clear of the spines' via2 pads
 set size [list [dict get [lindex $timing 0] w] [dict get [lindex $timing 0] l] 2 2]
 lassign [draw::mim_size {*}$size] width height
 set array [draw::mim_array XC1 {*}$size 0.8 [expr {$y2 - $height - 0.3}]]
@@ -76,7 +76,7 @@ set spans [draw::reach $spans $ground_net $bottom_y]
 set kick_size [list [dict get $kick w] [dict get $kick l] 1 1]
 lassign [draw::mim_size {*}$kick_size] kick_width kick_height
 lassign [dict get $array sheet] sheet_x1 sheet_y1 sheet_x2 sheet_y2
-set kick_array [draw::mim_array XCK {*}$kick_size [expr {$sheet_x2 + 1.6}] [expr {$sheet_y2 - $kick_height - 1.0}]]
+set kick_array [draw::mim_array XCK {*}$kick_size [expr {$sheet_x2 - $kick_width}] [expr {$sheet_y1 - $kick_height - 2.5}]]
 set top_y [draw::mim_top_to $kick_array [lindex [draw::spine_places $slots $kick_net] 0]]
 set bottom_y [draw::mim_bottom_to $kick_array [lindex [draw::spine_places $slots $supply_net] 0]]
 set spans [draw::reach $spans $kick_net $top_y]
