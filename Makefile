@@ -190,10 +190,18 @@ plots: netlist layout extracted model
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
+# vref runs for over an hour; the drawn cells' configurations take minutes, so they run beside it
+# at a lower priority, on the cores that its last runs leave idle, and print once it ends
 signoff: netlist layout lef extracted model
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/signoff
+	@status=0; waits=""; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|signoff/vref.toml) continue ;; esac; \
+	    log=build/signoff/$$(basename $$config .toml).log; \
+	    nice -n 10 signoff run $$config > $$log 2>&1 & waits="$$waits $$!:$$log"; \
+	done; \
+	signoff run signoff/vref.toml || status=1; \
+	for entry in $$waits; do \
+	    wait $${entry%%:*} || status=1; cat $${entry#*:}; \
 	done; exit $$status
 
 test: check-schematics unit coupling check-wires signoff
