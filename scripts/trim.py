@@ -13,6 +13,7 @@ HOT = 85.0
 BITS = 5
 UNTRIMMED_CODE = 0b10000
 SWEEP_POINTS = 11
+REFINE_STEPS = 4
 MIN_SUPPLY_CURRENT = 100e-9
 MIN_BIAS_CURRENT = 20e-9
 MAX_BIAS_CURRENT = {False: 300e-9, True: 1.2e-6}
@@ -233,19 +234,42 @@ class Bench:
                 raise TrimError(f"temperature sweep at code {code}: vector {name} is missing, short or not finite")
             columns[name] = list(reversed(values))
 
-        # a point where the sweep lost the bias is solved again on its own, and only a second
-        # failure ends the run
+        # a point where the sweep lost the bias is swept to again from the hot end in finer steps,
+        # then solved on its own, and only a third failure ends the run
         read = columns["vrefbuf" if self.buffered else "vref"]
         values = []
         for index, temperature in enumerate(temperatures):
-            supply = -columns["vsupply#branch"][index]
-            bias = columns["vibias#branch"][index]
-            buffer_good = not self.buffered or follows(columns["vrefbuf"][index], columns["vref"][index])
-            if biased(supply, bias, fast) and buffer_good:
+            if self.good(columns, index, fast):
                 values.append(read[index])
-            else:
-                values.append(self.vref(code, temperature, fast))
+                continue
+            value = self.refine(code, temperature, fast)
+            values.append(value if value is not None else self.vref(code, temperature, fast))
         return values
+
+    def good(self, columns, index, fast):
+        supply = -columns["vsupply#branch"][index]
+        bias = columns["vibias#branch"][index]
+        buffer_good = not self.buffered or follows(columns["vrefbuf"][index], columns["vref"][index])
+        return biased(supply, bias, fast) and buffer_good
+
+    def refine(self, code, temperature, fast, fine=REFINE_STEPS):
+        """The reading at one temperature from a sweep down from the hot end in steps a fine-th of the sweep's, or None."""
+        steps = max(1, round((HOT - temperature) / (HOT - COLD) * (SWEEP_POINTS - 1) * fine))
+        before = self.spice.plot()
+        self.spice.command(f"dc temp {HOT} {temperature} {(temperature - HOT) / steps}")
+        plot = self.spice.plot()
+        if not plot or plot == before:
+            return None
+        names = ["vref", "vsupply#branch", "vibias#branch"] + (["vrefbuf"] if self.buffered else [])
+        columns = {}
+        for name in names:
+            values = self.spice.vector(f"{plot}.{name}")
+            if not values or not all(map(math.isfinite, values)):
+                return None
+            columns[name] = [values[-1]]
+        if not self.good(columns, 0, fast):
+            return None
+        return columns["vrefbuf" if self.buffered else "vref"][0]
 
 
 def biased(supply, bias, fast):

@@ -278,6 +278,20 @@ class TemperatureSweep(unittest.TestCase):
         self.assertEqual(spice.commands.count("op"), 1)
         self.assertAlmostEqual(values[trim.sweep_temperatures().index(-15.0)], linear_reference(13.4)(13, -15.0))
 
+    def test_false_state_in_the_sweep_refined(self):
+        spice = FakeSpice(healthy)
+
+        def vectors(code, temperature, fast):
+            found = healthy(code, temperature, fast)
+            if temperature == -15.0 and spice.commands[-1].endswith(" -12.5"):
+                found["vibias#branch"] = [2e-6]
+            return found
+        spice.vectors = vectors
+        values = trim.Bench(spice, "deck.sp", 1.8).sweep(13)
+        self.assertIn("dc temp 85.0 -15.0 -3.125", spice.commands)
+        self.assertEqual(spice.commands.count("op"), 0)
+        self.assertAlmostEqual(values[trim.sweep_temperatures().index(-15.0)], linear_reference(13.4)(13, -15.0))
+
     def test_bias_window(self):
         self.assertTrue(trim.biased(1.3e-6, 1e-7, False))
         self.assertFalse(trim.biased(1.3e-6, 6.7e-7, False))
