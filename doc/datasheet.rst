@@ -97,7 +97,7 @@ Each input enters through its own vref_pin cell. Its Schmitt trigger switches at
 Operating conditions
 --------------------
 
-The supply range is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every row below is simulated at three corners.
+The supply range is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every row below is simulated at the three corners of the table. The start-up in the fast range and the bias-loop phase margin are also simulated at 1.62 and 1.98 V and at -40 and 85 C with tt, ss and ff devices, each with its resistors and capacitors (see Start-up at the ends of the ranges).
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +130,7 @@ Every figure comes from ngspice on sky130A, from two runs of the same benches:
 
 - Schematic: `make schematic`, outside CI, on the circuit and benches of commit 3bb6994. It runs every bench with `signoff sim --schematic` at tt, ss_cold and ff_hot on the schematic of the core. That run had no wire loads. `make schematic` now gives the core the estimated wire loads of its extraction, so the schematic figures will move when it is run again.
 - Extracted: `signoff run signoff/vref.toml` in CI at commit 3bb6994. It runs every bench on Magic's extraction of the drawn core (capacitance only, parallel fingers merged by scripts/merge_fingers.tcl).
+- Extracted after the start-up change (a fast-range copy of CV of 2.4 pF, a kick capacitor of 160 fF and a wider kick sense): the start-up, phase-margin and model rows, from `signoff sim` of the startup, loop and model benches at tt, ss_cold and ff_hot on the extraction of the changed core. The schematic column predates that change.
 
 Typical is tt. Min and max are over the three corners in the range that the row names, or over both ranges where the row says both. The trim code is 10000 unless the row says otherwise. In every bench VREF drives the gate of an nfet_01v8 (W = 10 um, L = 2 um), with 1 pF more in the settle and events benches. IBIAS drives a diode-connected nfet_01v8 (W = 1 um, L = 4 um), and the pins are driven through 1 kOhm. A limit marked stretch is a target that gates nothing. Values are rounded from the printed figures.
 
@@ -340,36 +341,36 @@ Typical is tt. Min and max are over the three corners in the range that the row 
      - 33.6
      - 37.2
      - 43.8
-     - 36.5
-     - 42.4
-     - 51.9
+     - 35.3
+     - 40.4
+     - 48.3
      - 100 or less
    * - Start-up of VR to 1 % after a 10 us ramp (us)
      - fast
      - 12.6
      - 13.8
      - 13.8
-     - 15.8
-     - 18.5
-     - 18.5
+     - 11.5
+     - 11.5
+     - 17.1
      - 20 or less
    * - Bias-loop phase margin (deg)
      - low-power
      - 68.8
      - 70.1
      - 71.1
-     - 63.3
-     - 65.2
-     - 67.1
+     - 63.1
+     - 65.1
+     - 66.9
      - 45 or more
    * - Bias-loop phase margin (deg)
      - fast
      - 55.2
      - 57.2
      - 59.4
-     - 51.6
-     - 53.7
-     - 56.3
+     - 58.4
+     - 60.3
+     - 62.7
      - 45 or more
    * - VREF to 0.1 % after a 10 us ramp (ms)
      - low-power
@@ -601,21 +602,21 @@ Typical is tt. Min and max are over the three corners in the range that the row 
      -
      -
      -
-     - 0.29
+     - 0.12
+     - 0.21
      - 0.40
-     - 0.63
      - 3 or less
    * - Verilog-A model against the transistors, PSR at 1 MHz (dB)
      - fast
      -
      -
      -
-     - 0.18
-     - 0.32
-     - 0.51
+     - 0.03
+     - 0.03
+     - 0.20
      - 3 or less
 
-Every row of the specification is met on the extracted core. The model's agreement comes from the model bench (see Verilog-A model) and is compared with the extracted core only, so its schematic columns are empty.
+Every row of the specification is met on the extracted core at tt, ss_cold and ff_hot in both ranges, and the start-up in the fast range and the bias-loop phase margin in both ranges are also met on it at 1.62 and 1.98 V and at -40 and 85 C with tt, ss and ff devices. The other crossings of the supply and temperature ranges were run on the schematic only, before the layout (see the notes below). The model's agreement comes from the model bench (see Verilog-A model) and is compared with the extracted core only, so its schematic columns are empty.
 
 The rows need the following notes.
 
@@ -626,6 +627,69 @@ The rows need the following notes.
 - The mismatch rows use 30 fixed-seed samples at tt. The schematic run also drew 30 samples at ss_cold and at ff_hot in each range, which the specification does not ask for. At ss_cold 3 of the 60 samples found no biased operating point at -40 C during the trim search, which stopped with an error, so `make schematic` ended with an error. At ff_hot the samples trimmed to codes 16 to 18 and 21.13 to 49.56 ppm/C. These samples were not run on the extraction.
 - The corners that the three above leave out (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, sf, fs, and ff with high capacitors) were run once on the schematic with estimated wire loads before the layout, and are kept in the design notes (Crossings of the corners). They have not been repeated on the extraction.
 - The extraction holds capacitance only. Wire resistance and the leakage of the wells to the substrate are in neither column.
+
+Start-up at the ends of the ranges
+----------------------------------
+
+The fast range starts slowest at the cold end, where the bias loop has its least margin, so its start-up and the loop's margin are also run at both ends of the supply and the temperature range with each process (rows startup_fast_ends and phase_margin_ends). The figures come from `signoff sim signoff/vref.toml startup loop --corner tt,ss_cold,ff_hot` on the extracted core, with the resistors and capacitors of each process's corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices, VDD, temperature
+     - Start-up of VR to 1 %, fast (us)
+     - Phase margin, low-power (deg)
+     - Phase margin, fast (deg)
+   * - tt, 1.62 V, -40 C
+     - 13.9
+     - 64.5
+     - 59.3
+   * - tt, 1.62 V, 85 C
+     - 13.8
+     - 66.3
+     - 62.9
+   * - tt, 1.98 V, -40 C
+     - 16.5
+     - 63.8
+     - 58.2
+   * - tt, 1.98 V, 85 C
+     - 10.8
+     - 65.6
+     - 61.5
+   * - ss, 1.62 V, -40 C
+     - 16.5
+     - 66.9
+     - 62.7
+   * - ss, 1.62 V, 85 C
+     - 16.3
+     - 68.5
+     - 66.1
+   * - ss, 1.98 V, -40 C
+     - 11.3
+     - 66.0
+     - 61.1
+   * - ss, 1.98 V, 85 C
+     - 14.3
+     - 67.7
+     - 64.2
+   * - ff, 1.62 V, -40 C
+     - 17.7
+     - 61.9
+     - 55.7
+   * - ff, 1.62 V, 85 C
+     - 16.3
+     - 63.7
+     - 59.5
+   * - ff, 1.98 V, -40 C
+     - 16.3
+     - 61.2
+     - 54.8
+   * - ff, 1.98 V, 85 C
+     - 17.1
+     - 63.1
+     - 58.4
+
+The limits are 20 us and 45 degrees.
 
 Trim
 ----
@@ -650,7 +714,7 @@ scripts/trim.py runs the same search in the trim bench, with an operating point 
 Behaviour after events
 ----------------------
 
-At power-up the precharge switch is closed, and VREF follows VH through it until the release timer expires. In every run of the ripple bench the switch was open 96 ms after power-up (extracted). VREF is within 0.022 % of its dc value 110 ms after a 10 us or a 10 ms supply ramp at every corner (settle bench, extracted). After a 10 ms ramp VREF reaches 0.1 % between 9.4 and 32.4 ms from the start of the ramp, before the switch opens.
+At power-up the precharge switch is closed, and VREF follows VH through it until the release timer expires. In every run of the ripple bench the switch was open 96 ms after power-up (extracted). VREF is within 0.022 % of its dc value 110 ms after a 10 us or a 10 ms supply ramp at every corner (settle bench, extracted). After a 10 ms ramp VREF reaches 0.1 % between 9.4 and 32.4 ms from the start of the ramp, before the switch opens. After every event below, as after power-up, VREF is valid only once the switch opens again, which a reading 120 ms after the event covers. Until then VREF follows VH without the filter, with VH's supply rejection.
 
 Each event below closes the switch again and restarts the whole release delay, so VREF follows the new state. The events bench powers up, waits for the release and then applies the events of the table one after another in one run for each corner and range, in the order 4, 6, 5, 3, 2, 1. It reads VREF 120 ms after each event, just before the next, so the trim events go from code 10000 to 10001 and then to 00001. Pins are driven through 1 kOhm from a source of their own, so a supply dip leaves them where they are. Release and error are given over the three corners and both ranges.
 
@@ -749,7 +813,7 @@ The core is one drawn cell, so its extraction holds the wiring between the block
    * - Item
      - Result
    * - Area of the core (bounding box)
-     - 135,094 um2 against its share of 25,900 um2, open until the compact core is drawn
+     - 135,298 um2 against its share of 25,900 um2, open until the compact core is drawn
    * - Area of the buffer (bounding box)
      - 4,029 um2 against its share of 4,100 um2
    * - Buffer phase margin alone, stand-ins for the core
@@ -833,7 +897,7 @@ The card is made at each corner by the model bench (`tclsh scripts/model_bench.t
 
 The block runs are made in both ranges, and the fast-range values set the exponents and the fast capacitances. The card is written to bight_vref_card.spice in each run folder, with a subcircuit bight_vref that wraps the model, so a testbench of the reference can take it in place of the transistors.
 
-The model and the transistors then run one psr deck and one start-up deck, which differ only in the file that defines bight_vref. The agreement over the three corners and both ranges is as follows (`signoff sim signoff/vref.toml model` on the extracted core, the bench that `signoff run` runs in CI).
+The model and the transistors then run one psr deck and one start-up deck, which differ only in the file that defines bight_vref. The agreement over the three corners and both ranges is as follows (`signoff sim signoff/vref.toml model` on the extracted core after the start-up change, the bench that `signoff run` runs in CI).
 
 .. list-table::
    :header-rows: 1
@@ -844,23 +908,23 @@ The model and the transistors then run one psr deck and one start-up deck, which
      - Limit
      - Row
    * - PSR at 1 MHz
-     - 0.63 dB (ff_hot, low-power)
+     - 0.40 dB (ff_hot, low-power)
      - 3 dB or less
      - model_psr
    * - PSR at 10 Hz
-     - 1.35 dB (ss_cold, low-power)
+     - 1.52 dB (ss_cold, low-power)
      - 3 dB (stretch)
      - model_psr_10
    * - PSR at 100 kHz
-     - 1.42 dB (ss_cold, fast)
+     - 1.46 dB (ss_cold, fast)
      - 3 dB (stretch)
      - model_psr_100k
    * - PSR at 10 MHz
-     - 0.14 dB (ff_hot, low-power)
+     - 0.07 dB (ff_hot, fast)
      - 3 dB (stretch)
      - model_psr_10m
    * - VREF at -40 C, code 10000
-     - 0.048 % (ff_hot, fast)
+     - 0.071 % (tt, fast)
      - 0.1 % (stretch)
      - model_vref_cold
    * - VREF at 27 C, code 10000
@@ -872,15 +936,15 @@ The model and the transistors then run one psr deck and one start-up deck, which
      - 0.1 % (stretch)
      - model_vref_hot
    * - VR within 1 % after a 10 us supply ramp
-     - 61 % (tt, fast)
+     - 57 % (ff_hot, fast)
      - 25 % (stretch), missed
      - model_startup
 
-At tt the transistors give 65.13 dB (low-power) and 65.22 dB (fast) at 1 MHz and the model 65.53 dB in both ranges. Above the filter pole the direct path from VDD to VREF sets the PSR of the drawn core, so the model follows the extracted coupling cd, which the filter run measures at 10 MHz. The start-up row is missed in the fast range at tt (61 %) and ff_hot (59 %) and at ss_cold (27 %), where the model reaches 1 % earlier than the transistors.
+At tt the transistors give 65.17 dB (low-power) and 65.35 dB (fast) at 1 MHz and the model 65.39 dB and 65.38 dB. Above the filter pole the direct path from VDD to VREF sets the PSR of the drawn core, so the model follows the extracted coupling cd, which the filter run measures at 10 MHz. The start-up row is missed in the fast range at ff_hot (57 %), ss_cold (30 %) and tt (27 %), where the model reaches 1 % earlier than the transistors.
 
 Limits of the model:
 
 - The small-signal values are those of the corner's own temperature. Only VR and MP7 follow temperature.
 - The halver and MP7 are linear, so the model does not show the nonlinear charging of VREF through the halver after the switch opens, nor the rectification of large ripple by MP7.
-- The start-up is a first-order bias state plus a kick, without the overshoot of VR to the rail that the transistors show (see the start-up plot), so its time to 1 % differs by up to 61 % (fast range, tt).
+- The start-up is a first-order bias state plus a kick, without the overshoot of VR to the rail that the transistors show (see the start-up plot), so its time to 1 % differs by up to 57 % (fast range, ff_hot).
 - Event detection follows the slew of each pin's level, taken against half the supply with no hysteresis, not the trigger levels of vref_pin. A runt that crosses half the supply empties the model's timer, and one that stays above it does not.

@@ -244,10 +244,10 @@ Floorplan
    Every device comes from the kit's generator in Magic with its own tap ring, and every PMOS sits in its own well. The devices stand in rows, and consecutive rows share a line while they fit 236 um. Each terminal leaves its device on a metal2 riser to a metal1 track in the channel above its row, one track a net. A net that reaches more than one row, a capacitor or a pin continues on a metal3 spine to the right of the rows. The MIM capacitors stand in a column at the right end of the rows, partly over devices, with both plates brought to the spines on metal4. Those with a plate on VDD stand lowest, and those with a plate on VSS stand higher, beside the quiet nets. The spines of the quiet nets lie between ground spines (VSS, VREF, VSS, VH, VSS, VR, VSS, node 2, VSS) and the supply spine lies beyond them. In the rows where VREF, VH and VR run, their tracks have ground tracks on both sides. The filter and the precharge switch share the top line, so VREF runs only from there to its pin at the top edge. A substrate ring on VSS surrounds the core. The layout is rendered in doc/layout.png.
 
 Area
-   The drawn core covers 0.131 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The core and the buffer share 30,000 um2, 25,900 of it for the core and 4,100 for the buffer, each with a stretch row at two thirds. The core's row (135,094 um2 by signoff's bounding box) stands open in signoff/pending until the compact core replaces this drawing.
+   The drawn core covers 0.135 mm2 (bight_vref_core.area_um2, signoff run of signoff/vref_layout.toml), against the 0.03 mm2 that the floorplan aims at and 0.018 mm2 for the core of the high-PSR paper in 0.18 um. The gates alone cover about 0.010 mm2 and the MIM capacitors 0.006 mm2, which stand over devices. A tap ring and a well for every device, a channel for every row and the field of 72 spines (58 um wide) take most of the rest. The core and the buffer share 30,000 um2, 25,900 of it for the core and 4,100 for the buffer, each with a stretch row at two thirds. The core's row (135,298 um2 by signoff's bounding box, 135,094 um2 before the start-up change widened the kick sense and added a CV square) stands open in signoff/pending until the compact core replaces this drawing.
 
 Compact leaf cells
-   The compact core is drawn block by block. Each block is a leaf cell of its own, drawn by layout/blocks/<cell>.tcl with the procedures of layout/draw.tcl from the block's netlist, as the buffer is, and routed inside itself, so that only the nets between blocks are left to the floorplan. Devices of one body net in one band share one well and one tap ring, and a matched group is an abutted array with dummies at its ends. The V-to-I array of vref_cgbc is now 2 x 8 instead of 4 x 4, with MP1 and MP0 in the middle columns and the other copies mirrored about them, because alternating wells in a 4 x 4 array form a loop that the channel router cannot resolve. The halver's columns are U L L U and L U U L over five bands. Beside units of L = 20 um, 13.8 um and 8 um the dummies are 1 um long, to save width. Every cell is DRC and LVS clean in `make check-blocks` (signoff run of runs/vref_blocks.toml, outside CI). A first floorplan, layout/compact_core.tcl (`make compact`), places them in two rows around a shared channel with the pins in a row above, and is DRC and LVS clean at 51,483 um2 (signoff run of runs/compact_core.toml with --only drc,lvs,pex, outside CI). Its extraction has not been simulated. There VDD couples 0.78 fF to VREF, within the budget of 7.8 fF, 1.81 fF to VH, 48.9 fF to VR, 124 fF to node2 and 3.1 fF to the timer net (scripts/coupling.tcl on that extraction), and VREF runs about 115 um between VSS tracks from vref_lpf to the top edge.
+   The compact core is drawn block by block. Each block is a leaf cell of its own, drawn by layout/blocks/<cell>.tcl with the procedures of layout/draw.tcl from the block's netlist, as the buffer is, and routed inside itself, so that only the nets between blocks are left to the floorplan. Devices of one body net in one band share one well and one tap ring, and a matched group is an abutted array with dummies at its ends. The V-to-I array of vref_cgbc is now 2 x 8 instead of 4 x 4, with MP1 and MP0 in the middle columns and the other copies mirrored about them, because alternating wells in a 4 x 4 array form a loop that the channel router cannot resolve. The halver's columns are U L L U and L U U L over five bands. Beside units of L = 20 um, 13.8 um and 8 um the dummies are 1 um long, to save width. Every cell is DRC and LVS clean in `make check-blocks` (signoff run of runs/vref_blocks.toml, outside CI). A first floorplan, layout/compact_core.tcl (`make compact`), places them in two rows around a shared channel with the pins in a row above, and is DRC and LVS clean at 51,284 um2 (signoff run of runs/compact_core.toml with --only drc,lvs,pex, outside CI). Its extraction has not been simulated. There VDD couples 0.55 fF to VREF, within the budget of 7.8 fF, 0.83 fF to VH, 50.6 fF to VR, 125 fF to node2 and 2.8 fF to the timer net (scripts/coupling.tcl on that extraction), and VREF runs about 115 um between VSS tracks from vref_lpf to the top edge.
 
    .. list-table::
       :header-rows: 1
@@ -285,11 +285,11 @@ Compact leaf cells
         - 1,500
         - MN6's gate alone is 648 um2
       * - vref_startup
-        - 3,498
+        - 3,443
         - 3,500
         -
 
-   The cells add up to about 41,300 um2 against the core's share of 25,900 um2, before the channels of the floorplan. The extraction of vref_halver alone puts 107 fF from VR to VH, most of it the upper stack's gates over their own VR well rather than wiring, and the flat drawing has 0.15 pF from VR to VH over the whole core. How far the compact core cuts that coupling is open until its floorplan is drawn and extracted.
+   The cells add up to about 41,250 um2 against the core's share of 25,900 um2, before the channels of the floorplan. The extraction of vref_halver alone puts 107 fF from VR to VH, most of it the upper stack's gates over their own VR well rather than wiring, and the flat drawing has 0.15 pF from VR to VH over the whole core. How far the compact core cuts that coupling is open until its floorplan is drawn and extracted.
 
 Capacitors of the kit's generator
    The MIM generator draws plates of 30 um at most, so CV (34 um), CVR (55 um) and the timer capacitor (32 um) became four squares each, in the schematic too (17, 27.5 and 16 um). The added perimeter raises them by 1.1 %, 0.7 % and 0.6 %.
@@ -374,7 +374,7 @@ Matching
         - one line of blocks of six and seven fingers, dummy, MP4, MP7, MP4, dummy, twice, symmetric about its centre
 
 Schematic against extracted
-   The table gives every row at its worst corner, on the schematic without wire loads (the last `make schematic` before it added them, outside CI) and on the extracted core (`signoff run signoff/vref.toml` in CI), as worst value and place. Where the margin to the limit moved by more than a tenth, the last column gives the cause. The schematic column stands until `make schematic` is run again with the wire loads below.
+   The table gives every row at its worst corner, on the schematic without wire loads (the last `make schematic` before it added them, outside CI) and on the extracted core (`signoff run signoff/vref.toml` in CI), as worst value and place. Where the margin to the limit moved by more than a tenth, the last column gives the cause. The schematic column stands until `make schematic` is run again with the wire loads below. For startup_low_power, startup_fast and phase_margin the extracted column comes from `signoff sim` of the startup and loop benches after the start-up change (see Design failures, Start-up in the fast range at the cold end), which the schematic column predates.
 
    .. list-table::
       :header-rows: 1
@@ -433,12 +433,12 @@ Schematic against extracted
       * - startup_low_power
         - 100 us
         - 43.8 (ss_cold)
-        - 51.9 (ss_cold)
+        - 48.3 (ss_cold), after the start-up change (51.9 before it)
         - the start-up currents charge the extracted wiring and well capacitance: 1.3 pF more on VR (against 6 pF), 0.9 pF on pbias and about 0.5 pF each on nbias and ngate
       * - startup_fast
         - 20 us
         - 13.8 (tt)
-        - 18.5 (tt)
+        - 17.1 (ff_hot), after the start-up change (18.5 at tt before it)
         - the same capacitance, which the fast-range loop settles through
       * - vref_settling (reported)
         -
@@ -448,7 +448,7 @@ Schematic against extracted
       * - phase_margin
         - 45 deg
         - 55.2 (ff_hot, fast)
-        - 51.6 (ff_hot, fast)
+        - 58.4 (ff_hot, fast), after the start-up change (51.6 before it)
         - the extraction adds about 0.5 pF to nbias and to ngate, whose wiring crosses the mirror arrays, and that pole lies inside the bias loop
       * - vref_precharged
         - 0.1 %
@@ -648,6 +648,8 @@ The whole still comes to about 270 CPU-minutes, so CI cannot finish in 30 minute
 - Saving fewer vectors. The bench saves seven, and writing them is no measurable part of the time.
 - Reading each event a few milliseconds after its release rather than 120 ms after it would cut the events bench to about 100 CPU-minutes by the cost above, but the rows and the tester's sequence read at 120 ms, so the reading stays there.
 
+On the machine of the start-up change (8 cores of 2.0 GHz) every bench takes about 2.7 times as long as in the table. `.ci/run` on a clean clone with the shared folder beside it (commit 82e739e) took 108 min 32 s against the 120 minutes that CI allows, 5790 s of it in the spec check of signoff/vref.toml and 546 s in its faults. Each events run took 61 to 63 minutes, each settle run 22 minutes and each ripple run 10.5 minutes. The settle runs belong to a row of the specification, so they start ahead of the events, and the events runs at ss_cold and ff_hot started 35 minutes into the check. The ripple runs, queued behind the buffer, trim and start-up rows, started 66 minutes in and ended the check. The events bench's time-out is now 100 minutes. The rows startup_fast_ends and phase_margin_ends add 12 runs of the startup bench and 24 of the loop bench, about 25 CPU-minutes there. Since that run the ripple rows follow the events rows, the short rows at the ends of the ranges come last, and `make test` runs the drawn cells' configurations beside signoff/vref.toml at a lower priority. That order has not had a CI run yet.
+
 Design failures
 ---------------
 
@@ -687,6 +689,9 @@ Start-up kick
 Slow settling in the fast range
    After the kick, the fast range was limited by the loop's own settling, a time constant of about 6 us with 8 pF on node 2. The fast range now switches in one copy of CV of about 1.4 pF instead of three of 2 pF. The crossover moves from 17 kHz to 39 kHz and VR settles in half the time, for a phase margin of 59.6 to 69.1 degrees instead of about 80 (loop bench, signoff run). The plan's 55 degrees still holds.
 
+Start-up in the fast range at the cold end
+   The fast range started in 21.7 us at ff, 1.98 V and -40 C and in 20.2 us at tt, 1.62 V and -40 C, against 20 us (startup bench on the extraction), where the three corners of the sign-off gave 18.5 us at worst. At ff, 1.98 V and -40 C the kick took VR to the rail, and the bias loop, with 47.1 degrees and a crossover of 38.7 kHz there, carried VR 10.7 % below its final value and rang. At 1.62 V the kick fired only after the ramp and held node 2 down for about 2 us after VR had reached the rail. The fast-range copy of CV is now two squares of 24 um (2.4 pF) instead of one of 26 um (1.4 pF), which gives 31.3 kHz and 54.8 degrees at that corner, the kick capacitor is 9 um square (160 fF) instead of 5 um (50 fF), and the kick sense is four times wider. The worst of the twelve ends is now 17.7 us. A larger CV copy alone left 19.0 to 19.3 us, and with the larger kick capacitor 18.3 us (scratch copies of the extraction). A kick sense of L = 2 um instead of the wider one gave 17.4 us, but the shorter row changed the packing of the flat drawing, which cut the supply's coupling to VREF from 0.53 to 0.02 fF, so that VREF's PSR with the buffer off rose by about 15 dB above 100 kHz and its change with the buffer on reached 13.7 dB against the 3 dB of vref_psr_buffered. The wider sense keeps every row of the drawing in place. In the compact leaf cell the larger kick capacitor stood too close to the spines (DRC, capm.2b), so it now sits under the timing array.
+
 Timer held through a supply dip
    The first event circuit emptied the timer with an nfet driven by the kick node itself. After a 20 us dip to 0 V at ss_cold the kick node reached only 0.8 V, the nfet lost to the latch's pull-up, and the switch stayed open, leaving VREF 15.5 % low (events bench, event 5, ss_cold, low-power). The kick now drives a restoring stage, an lvt nfet against a weak pfet pull-up and then a static inverter, so the reset swings to VDD.
 
@@ -698,6 +703,9 @@ Runt at the trigger's level
 
 Benches before release
    The first ripple bench started its bursts at 80 ms, but in the fast range at ff_hot the switch opens about 82 ms after power-up, so the bench printed no figure. The bursts then moved to 92 ms. For the same reason the events bench printed no figure in the fast range with ff devices and high capacitors, where the switch opens about 90 ms after power-up, so its event moved from 85 ms to 100 ms.
+
+False state in the trim search at ss_cold with BUFEN high
+   After the start-up change the trim search with BUFEN high at ss_cold in the fast range gave no figure in CI (`.ci/run` on a clean clone, commit 82e739e). Its temperature sweep at code 16 lost the biased state at -2.5 C, and the fresh operating point that replaced that point landed on a false state with VREF at 0.203 V and VREFBUF at 0.3 mV. A point that the sweep loses is now swept to again from the hot end in steps of a quarter of the sweep's, and only then solved on its own. The same run then gives 34.1 ppm/C at code 18 (`signoff sim` of the trim bench at ss_cold, fast, BUFEN high).
 
 Release delayed by the BUFEN pin
    The pin cell that brings BUFEN into the core added a seventh reset device on the timer node, beside those of the other six pins and the restart device of the start-up cell. Each is an nfet of W = 0.42 um and L = 4 um that is off in normal operation but leaks 1.1 to 1.2 pA at ff_hot, against about 28 pA from the timer mirror in the fast range. The eight leaks take a third of that current, and the new one lowers the net charging current at 0.6 V from 18.4 to 16.9 pA. At ff_hot in the fast range the switch therefore opened 95.5 ms after power-up instead of 88.3 ms, after the ripple bench's first burst at 92 ms, so the bench gave no figure there. With the BUFEN pin's reset device taken out of the extraction the release came at 88.7 ms, so the wiring added with the pin accounts for less than 0.5 ms. These figures come from the ripple deck without bursts, run to 100 ms at ff_hot in the fast range on the present extraction and on the extraction of the core before the BUFEN pin, and from operating points with the timer node held at 0.3 to 0.9 V (scratch decks outside CI). The design is unchanged. The ripple bench now starts its bursts at 110 ms, 14.5 ms after the slowest release, and prints release_ms, the time from power-up to the opening of the switch.
@@ -739,7 +747,7 @@ VREF beside the input stack in the first buffer drawing
    The first drawing of vref_buffer ran VREF on a track in the channel under the input pair, with its gate risers between those of n1 and tail. The extraction put 1.20 fF from VREF to n1 and 1.31 fF to tail, about as much as the pair's own overlap, and the buffer bench at tt on that extraction missed vref_coupling_drift (0.1001 %) and vref_psr_buffered (3.43 dB). The bench then measured each coupling by driving the node through 1 F at 100 Hz, so the wiring counts, where it had read the device's capacitances before. The pair's gate contacts now face away from the channel, a VREF strap joins them over a VSS sheet, and the source and drain vias sit at the channel end of the stripes. The couplings are 0.28 and 0.31 fF, and the rows read 0.074 % and 2.81 dB (`signoff sim signoff/vref.toml buffer --corner tt --samples 0`, extracted, the worse range).
 
 Split pbias copies in the first buffer drawing
-   The first drawing split each pbias copy of the buffer (XB1, XB2, XB6, W = 7 um and L = 8 um) into two units of 3.5 um to halve the height of the PMOS band. The core's pbias unit is one finger of 7 um, and the narrow-width shift of the threshold made the halves mirror about 30 % more current, so the buffer drew 0.81 / 3.10 uA instead of 0.61 / 2.42 uA (tt, low-power / fast, buffer bench on the extraction), and the CI run on that drawing missed idd_bufen_low_power (2.06 uA) and idd_bufen_fast (8.21 uA). The copies are drawn whole again, the header XMH shares their row, and the buffer's current is back at 0.61 / 2.42 uA. The cell grew to 4,029 um2, so the area rows share the 30,000 um2 as 25,900 for the core and 4,100 for the buffer. With the lower bias the input stack follows the supply more, and vref_psr_buffered reads 3.25 dB at ff_hot in the low-power range against 3 dB (2.88 dB at tt), so the row stands in signoff/pending.
+   The first drawing split each pbias copy of the buffer (XB1, XB2, XB6, W = 7 um and L = 8 um) into two units of 3.5 um to halve the height of the PMOS band. The core's pbias unit is one finger of 7 um, and the narrow-width shift of the threshold made the halves mirror about 30 % more current, so the buffer drew 0.81 / 3.10 uA instead of 0.61 / 2.42 uA (tt, low-power / fast, buffer bench on the extraction), and the CI run on that drawing missed idd_bufen_low_power (2.06 uA) and idd_bufen_fast (8.21 uA). The copies are drawn whole again, the header XMH shares their row, and the buffer's current is back at 0.61 / 2.42 uA. The cell grew to 4,029 um2, so the area rows share the 30,000 um2 as 25,900 for the core and 4,100 for the buffer. With the lower bias the input stack follows the supply more, and vref_psr_buffered read 3.25 dB at ff_hot in the low-power range against 3 dB (2.88 dB at tt). After the start-up change (see Start-up in the fast range at the cold end) it reads 2.94 dB at worst (ss_cold, fast) and 2.71 dB at ff_hot in the low-power range, where VREF's PSR with the buffer on rose by about 0.5 dB from 10 kHz up and with it off stayed within 0.2 dB (`signoff sim` of the buffer bench, extracted core and buffer). The cause of that shift was not traced.
 
 Slow trim and dc sweeps in the kit's compatibility mode
    Scratch decks run without signoff's start-up file solved the dc bench at ss_cold in 33 s, and the same deck took 285 s under signoff. The difference is the kit's HSPICE compatibility mode (ngbehavior=hsa), which signoff sets and the kit needs, under which the operating points of the extracted core needed gmin stepping at the default itl1, and no point of the dc bench's supply sweep at ss_cold or of the trim's temperature sweep at tt converged from the one before. The trim search now gives plain Newton 300 iterations before the fallback, and the dc bench keeps the default itl2 (see Verification time).
@@ -747,7 +755,7 @@ Slow trim and dc sweeps in the kit's compatibility mode
 Start-up time
 -------------
 
-The limits are VR within 1 % in 100 us (low-power) and 20 us (fast) after a 10 us supply ramp. The start-up cell pulls node 2 (the gate of MP0, with CV on it) to VSS with about 100 uA and pbias down with about 6 uA while its kick node is high. A 50 fF capacitor from the kick node to VDD makes the kick follow the supply ramp. The kick ends once nbias and VR are both up, and its pull-up then leaks about 6 nA at ff_hot.
+The limits are VR within 1 % in 100 us (low-power) and 20 us (fast) after a 10 us supply ramp, at every corner, which takes in both ends of the supply and temperature ranges. The start-up cell pulls node 2 (the gate of MP0, with CV on it) to VSS with about 100 uA and pbias down with about 6 uA while its kick node is high. A 160 fF capacitor from the kick node to VDD makes the kick follow the supply ramp, so it fires before the ramp ends even at 1.62 V. The kick ends once nbias and VR are both up, through the sense MK5 and MK6 (W = 1.68 um, L = 8 um), and its pull-up then leaks about 6 nA at ff_hot. In the fast range the overshoot of VR that the kick leaves is settled by the bias loop, so the fast range needs the loop's margin at its cold end, which the fast-range copy of CV (2.4 pF) sets.
 
 The attempts, as t_start_us at tt / ss_cold / ff_hot on the schematic (startup bench):
 
@@ -787,8 +795,13 @@ The attempts, as t_start_us at tt / ss_cold / ff_hot on the schematic (startup b
    * - the same, extracted from the layout
      - 42.4 / 51.9 / 36.5
      - 18.5 / 15.8 / 17.5
+   * - CV copy 2.4 pF, kick capacitor 160 fF, kick sense W = 1.68 um, extracted
+     - 40.4 / 48.3 / 35.3
+     - 11.5 / 16.5 / 17.1
 
-"None" means the core ended at zero current. The last two rows are this design, on the schematic with estimated wire loads and on the extracted core (signoff run in CI). At ss, 1.62 V and 85 C with code 11111 (a single run outside CI, before the events changes), the cell gave 34.6 us and 10.0 us. A core held in its zero-current state for 50 us restarts within about 19 us once released.
+"None" means the core ended at zero current. The last row is this design on the extracted core (`signoff sim signoff/vref.toml startup --corner tt,ss_cold,ff_hot`), and the two rows before it the design before the last change, on the schematic with estimated wire loads and on the extracted core (signoff run in CI).
+
+The specification's corners also take in 1.62 and 1.98 V and -40 and 85 C with each process, and the rows startup_fast_ends and phase_margin_ends hold the fast range's start-up and the loop's margin in both ranges there. On the extracted core the fast range starts within 17.7 us at the twelve ends (ff, 1.62 V, -40 C), and the least phase margin is 54.8 degrees (ff, 1.98 V, -40 C, fast range) and 61.2 degrees in the low-power range (ff, 1.98 V, -40 C), from the same `signoff sim` run with the loop bench. At ss, 1.62 V and 85 C with code 11111 (a single run outside CI, before the events changes), the cell gave 34.6 us and 10.0 us. A core held in its zero-current state for 50 us restarts within about 19 us once released.
 
 Crossings of the corners
 ------------------------

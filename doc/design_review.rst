@@ -116,7 +116,7 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - Power-up with BUFEN high loads the start-up path, and no bench ran start-up with BUFEN high.
      - high
      - The buffer takes its bias from one pbias leg into a local mirror, turned on once the start-up cell no longer asserts restart. The startup and settle benches also run with BUFEN high.
-     - startup bench with BUFEN high, rows startup_bufen_low_power and startup_bufen_fast. The events run powers up with BUFEN high and reads VREF and VREFBUF 110 ms later, rows vref_precharged_bufen and vrefbuf_precharged_bufen, and the supply current, rows idd_bufen_low_power and idd_bufen_fast. Run: signoff run in CI at commit c516380, met: start-up in 52.0 us (ss_cold, low-power) and 18.7 us (tt, fast), VREF and VREFBUF within 0.024 % at 110 ms, 1.87 / 7.54 uA at tt (extracted core and buffer). The settle bench runs with BUFEN low only, to keep its CPU time.
+     - startup bench with BUFEN high, rows startup_bufen_low_power and startup_bufen_fast. The events run powers up with BUFEN high and reads VREF and VREFBUF 110 ms later, rows vref_precharged_bufen and vrefbuf_precharged_bufen, and the supply current, rows idd_bufen_low_power and idd_bufen_fast. Run: signoff run in CI at commit c516380, met: start-up in 52.0 us (ss_cold, low-power) and 18.7 us (tt, fast), and after the start-up change (row 18) in 48.3 us and 17.1 us (ss_cold and ff_hot, `signoff sim`), VREF and VREFBUF within 0.024 % at 110 ms, 1.87 / 7.54 uA at tt (extracted core and buffer). The settle bench runs with BUFEN low only, to keep its CPU time.
    * - 16
      - The trim sets the slope only, so a constant offset of the buffer stays in VREFBUF.
      - medium
@@ -126,4 +126,9 @@ The plan's Events section and the cells as first built were reviewed again, by h
      - A 3 dB rule on VREF's least PSR cannot see the band above 1 kHz, where the buffer could cost 16 to 22 dB unseen.
      - medium
      - VREF's PSR with BUFEN high and low is compared at every frequency point, within 3 dB.
-     - buffer bench, row vref_psr_buffered. Run: signoff run in CI at commit c516380, missed on the drawn buffer with 3.25 dB at ff_hot in the low-power range, and 2.19 to 2.97 dB elsewhere (extracted core and buffer), so the row stands in signoff/pending. On the buffer's schematic it was 1.72 dB at worst (design notes, Split pbias copies in the first buffer drawing).
+     - buffer bench, row vref_psr_buffered. Run: signoff run in CI at commit c516380, missed on the drawn buffer with 3.25 dB at ff_hot in the low-power range. After the start-up change (row 18) met, 2.94 dB at worst (ss_cold, fast, `signoff sim` of the buffer bench, extracted core and buffer). On the buffer's schematic it was 1.72 dB at worst (design notes, Split pbias copies in the first buffer drawing).
+   * - 18
+     - Fast-range start-up checked only at three corners: 21.7 us at ff, 1.98 V, -40 C.
+     - medium
+     - 2.4 pF fast CV copy, 160 fF kick capacitor, wider kick sense.
+     - rows startup_fast_ends, phase_margin_ends. Run: signoff sim, met, 17.7 us, 54.8 degrees.

@@ -24,7 +24,7 @@ The leaf cells of the core are xschem schematics in `xschem/`, typed out by `scr
 
 ## Results at tt
 
-The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted column comes from `signoff run signoff/vref.toml` in CI (the model row from `signoff sim signoff/vref.toml model`), which simulates Magic's extraction of the drawn core. The schematic column comes from `make schematic` (`signoff sim --schematic` for every bench at tt, ss_cold and ff_hot, outside CI), which simulates the same core from its schematic. `make schematic` now gives the core's schematic the estimated wire loads of its extraction, but the schematic column still comes from its last run, which had no wire loads, and stands until that run is repeated. Each run leaves the full table over the corners in `build/signoff/vref/spec/table.md`.
+The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted column comes from `signoff run signoff/vref.toml` in CI (the model row from `signoff sim signoff/vref.toml model`), which simulates Magic's extraction of the drawn core. The schematic column comes from `make schematic` (`signoff sim --schematic` for every bench at tt, ss_cold and ff_hot, outside CI), which simulates the same core from its schematic. `make schematic` now gives the core's schematic the estimated wire loads of its extraction, but the schematic column still comes from its last run, which had no wire loads, and stands until that run is repeated. Each run leaves the full table over the corners in `build/signoff/vref/spec/table.md`. The start-up, phase-margin, events and model rows of the extracted column come from `signoff sim` of those benches (startup and loop at tt, ss_cold and ff_hot, events at tt, model at the three corners) on the extraction after the last change to the start-up (a larger fast-range copy of CV, kick capacitor and kick sense), which the schematic column predates.
 
 | Figure | Bench | Schematic | Extracted | Limit |
 |---|---|---|---|---|
@@ -33,44 +33,44 @@ The benches at tt (1.8 V, 27 C, code 10000), as low-power / fast. The extracted 
 | VPTAT | dc | 101.09 / 101.10 mV | 101.08 / 101.09 mV | |
 | VREF step between the ranges | dc | 0.003 % | 0.003 % | 0.2 % or less |
 | Line regulation (largest minus smallest VREF) | dc | 0.92 / 0.83 %/V | 0.92 / 0.83 %/V | 6 %/V or less |
-| Least PSR, 10 Hz to 80 MHz | psr | 79.9 / 81.5 dB | 62.3 / 62.3 dB | 30 dB or more |
-| PSR at 10 MHz | psr | 104.6 / 104.7 dB | 65.5 / 65.5 dB | 45 dB (stretch) |
-| Least PSR of VH, 100 kHz to 80 MHz | psr | 37.3 / 37.0 dB | 32.4 / 27.3 dB | 30 dB (stretch) |
+| Least PSR, 10 Hz to 80 MHz | psr | 79.9 / 81.5 dB | 62.1 / 62.4 dB | 30 dB or more |
+| PSR at 10 MHz | psr | 104.6 / 104.7 dB | 65.4 / 65.5 dB | 45 dB (stretch) |
+| Least PSR of VH, 100 kHz to 80 MHz | psr | 37.3 / 37.0 dB | 32.3 / 27.4 dB | 30 dB (stretch) |
 | Supply current | startup | 1.27 / 5.12 uA | 1.27 / 5.12 uA | 2 uA and 8 uA or less |
-| Start-up of VR to 1 % | startup | 37.2 / 13.8 us | 42.4 / 18.5 us | 100 us and 20 us or less |
-| VREF to 0.1 % after power-up | settle | 1.84 / 1.90 ms | 2.26 / 2.33 ms | reported |
-| Bias-loop phase margin | loop | 70.1 / 57.2 deg | 65.2 / 53.7 deg | 45 deg or more |
-| VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.011 / 0.015 % | 0.1 % or less |
+| Start-up of VR to 1 % | startup | 37.2 / 13.8 us | 40.4 / 11.5 us | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up | settle | 1.84 / 1.90 ms | 2.28 / 2.34 ms | reported |
+| Bias-loop phase margin | loop | 70.1 / 57.2 deg | 65.1 / 60.3 deg | 45 deg or more |
+| VREF 120 ms after an event, worst of six | events | 0.006 / 0.006 % | 0.014 / 0.017 % | 0.1 % or less |
 | Shift of VREF's mean under 50 mV of ripple (triangle bursts in the extracted run) | ripple | 0.0001 / 0.0001 % | 0.0001 / 0.0001 % | 0.05 % or less |
 | VREF noise, 0.1 to 10 Hz | noise | 13.8 / 9.3 uV | 13.2 / 8.9 uV | 50 uV (stretch) |
 | TC after trim, -40 to 85 C | trim | 29.5 / 29.9 ppm/C | 29.0 / 29.8 ppm/C | 120 ppm/C or less |
 | Trim code found | trim | 18 / 18 | 18 / 18 | |
-| Verilog-A model against the transistors, PSR at 1 MHz | model | | 0.40 / 0.32 dB | 3 dB or less |
+| Verilog-A model against the transistors, PSR at 1 MHz | model | | 0.21 / 0.03 dB | 3 dB or less |
 
 
-The buffered output (BUFEN high) at tt, low-power / fast, from the CI run of commit c516380 (`signoff run signoff/vref.toml` in `.ci/run`) on the extracted core and the extracted buffer. `make schematic` has not been run with the buffer. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. Then the kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, BUFEN falls before the six events, and BUFEN rises last, after the RANGE toggle, so in the other range.
+The buffered output (BUFEN high) at tt, low-power / fast, from the CI run of commit c516380 (`signoff run signoff/vref.toml` in `.ci/run`) on the extracted core and the extracted buffer, except the start-up, the events rows and the change of VREF's PSR, which come from `signoff sim` of the startup, events and buffer benches at tt after the start-up change. `make schematic` has not been run with the buffer. The events run powers up with BUFEN high, so its supply current is taken 110 ms after power-up, once VREFBUF is up. Then the kick switches 1 pF at 0 V onto VREFBUF with its 100 pF, BUFEN falls before the six events, and BUFEN rises last, after the RANGE toggle, so in the other range.
 
 | Figure | Bench | Extracted core and buffer | Limit |
 |---|---|---|---|
 | Offset VREFBUF - VREF, worst of 0 and 10 uA | buffer | 0.46 / 0.09 mV | 2 mV or less |
 | Offset over 30 mismatch samples, sigma and worst (low-power) | buffer | 5.3 mV and 12.5 mV | 3 mV or less, out of reach |
-| Load regulation, 0 to 10 uA | buffer | 0.30 / 0.16 mV | 0.5 mV or less |
-| Least PSR of VREFBUF, 10 Hz to 80 MHz, 10 pF and 100 pF | buffer | 38.3 / 38.6 dB | 30 dB or more |
-| Largest change of VREF's PSR, BUFEN high against low | buffer | 2.69 / 2.88 dB (3.25 dB at ff_hot, low-power, open) | 3 dB or less |
+| Load regulation, 0 to 10 uA | buffer | 0.29 / 0.16 mV | 0.5 mV or less |
+| Least PSR of VREFBUF, 10 Hz to 80 MHz, 10 pF and 100 pF | buffer | 38.3 / 39.5 dB | 30 dB or more |
+| Largest change of VREF's PSR, BUFEN high against low | buffer | 2.63 / 2.90 dB | 3 dB or less |
 | Buffer phase margin, least of 0 and 10 uA, 10 pF and 100 pF | buffer | 61.7 / 59.7 deg | 45 deg or more |
 | VREF shift from the drift of the input stack, -40 to 85 C | buffer | 0.073 / 0.074 % | 0.1 % or less |
 | Supply current with BUFEN high | events | 1.87 / 7.54 uA | 2 uA and 8 uA or less |
 | Buffer supply current with BUFEN low | buffer | 0.007 nA | 1 nA or less |
 | VREFBUF back within 0.05 % after the 1 pF kick, 100 pF | events | 36.1 / 10.3 us | 50 us and 12 us or less |
-| VREF and VREFBUF 120 ms after a BUFEN edge, worst | events | 0.075 / 0.034 % | 0.1 % or less |
-| Start-up of VR to 1 % with BUFEN high | startup | 42.5 / 18.7 us | 100 us and 20 us or less |
-| VREF to 0.1 % after power-up with BUFEN high | events | 2.26 / 2.33 ms | reported |
+| VREF and VREFBUF 120 ms after a BUFEN edge, worst | events | 0.056 / 0.015 % | 0.1 % or less |
+| Start-up of VR to 1 % with BUFEN high | startup | 40.4 / 11.5 us | 100 us and 20 us or less |
+| VREF to 0.1 % after power-up with BUFEN high | events | 2.28 / 2.33 ms | reported |
 | TC of VREFBUF after its own trim | trim | 30.6 / 33.1 ppm/C | 120 ppm/C or less |
 | VREFBUF noise, 0.1 to 10 Hz, 100 pF | buffer | 22.1 / 20.9 uV | 50 uV (stretch) |
 
 Every dc, ac and start-up run also prints ibias_na, the IBIAS output current, which mirrors the bias-circuit current, and prints no figure when the core sits at zero current.
 
-Over the three corners every row of the specification is met on the extracted core. The Verilog-A model agrees with the extracted core within 0.63 dB on PSR at 1 MHz (ff_hot, low-power), within 1.42 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.05 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 61 % (tt, fast), a missed stretch row (model bench, `signoff sim`). The worst extracted figures are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 51.6 degrees (ff_hot, fast), start-up in 51.9 us (ss_cold, low-power) and 18.5 us (tt, fast), VREF 0.038 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power, events bench with the buffer), a ripple shift of 0.0089 % on VREF and 0.0265 % on VH (`signoff sim` of the ripple bench with triangle bursts, ff_hot and tt, low-power), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 36.6 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. `signoff/pending` lists the buffer's offset over mismatch, out of reach, the change of VREF's PSR with the drawn buffer at ff_hot in the low-power range (3.25 dB against 3 dB), the core's area and the compact leaf cells' areas.
+Every row of the specification is met on the extracted core at tt, ss_cold and ff_hot in both ranges, and the start-up in the fast range and the bias-loop phase margin in both ranges are also met there at 1.62 and 1.98 V and at -40 and 85 C with tt, ss and ff devices (rows startup_fast_ends and phase_margin_ends). The other ends of the supply and temperature ranges (the crossings) were run on the schematic before the layout, not on the extraction. The Verilog-A model agrees with the extracted core within 0.40 dB on PSR at 1 MHz (ff_hot, low-power), within 1.52 dB at 10 Hz, 100 kHz and 10 MHz, and within 0.071 % on VREF at -40, 27 and 85 C, but its start-up time differs by up to 57 % (ff_hot, fast), a missed stretch row (model bench, `signoff sim` after the start-up change). The worst extracted figures, from `.ci/run` on a clean clone at commit 82e739e, are a least PSR of 46.4 dB and 64.7 dB at 10 MHz (ff_hot, low-power), a phase margin of 58.4 degrees (ff_hot, fast) and 54.8 degrees at the ends (ff, 1.98 V, -40 C, fast), start-up in 48.3 us (ss_cold, low-power) and 17.1 us (ff_hot, fast), and 17.7 us at the ends (ff, 1.62 V, -40 C, fast), VREF 0.035 % off 120 ms after an event (ss_cold, TRIM MSB change, low-power, events bench with the buffer), a ripple shift of 0.0089 % on VREF and 0.0266 % on VH (ripple bench with triangle bursts, ff_hot, low-power, and ss_cold, fast), a range step of 0.017 % (ff_hot) and 0.14 % with code 11111 (ff_hot), a TC after trim of 33.5 ppm/C at the corners and 37.9 ppm/C over the mismatch samples, and 41.6 uV of noise (ff_hot, low-power). The switch is never closed during the ripple bursts. The stretch row for VH above 100 kHz is missed on the extraction, with 26.4 dB (ff_hot, fast), where the extraction adds 0.15 pF from VR to VH. The design notes compare every row on the schematic and the extraction, and keep the crossings of the corners, which were run on the schematic before the layout. The change of VREF's PSR with the buffer on is 2.94 dB at worst (ss_cold, fast, buffer bench, `signoff sim`). `signoff/pending` lists the buffer's offset over mismatch, out of reach, the core's area and the compact leaf cells' areas.
 
 ## Layout
 
@@ -80,7 +80,7 @@ The core is one drawn cell, `bight_vref_core`, built by `make layout` from the M
 
 | Figure | Value | Run |
 |---|---|---|
-| Area of the core | 135,094 um2 (bounding box) against its share of 25,900 um2, open | `signoff run signoff/vref_layout.toml`, bight_vref_core.area_um2 |
+| Area of the core | 135,298 um2 (bounding box) against its share of 25,900 um2, open | `signoff run signoff/vref_layout.toml`, bight_vref_core.area_um2 |
 | Area of the buffer | 4,029 um2 against its share of 4,100 um2 | `signoff run signoff/vref_buffer.toml`, vref_buffer.area_um2 |
 | VDD to VREF, extracted | 0.53 fF, budget 7.8 fF (Cb/256) | `make coupling` |
 | VDD to VH, VR and node 2, extracted | 0.26 fF, 133 fF and 116 fF | `make coupling` |
@@ -98,15 +98,15 @@ The core is being redrawn compactly, one leaf cell a block, with the procedures 
 | vref_trimdac | 4,649 | 2,500 |
 | vref_halver | 5,042 | 2,000 |
 | vref_lpf | 1,443 | 1,500 |
-| vref_startup | 3,498 | 3,500 |
+| vref_startup | 3,443 | 3,500 |
 
-A first floorplan of the compact core, `layout/compact_core.tcl`, places these cells as instances and is built by `make compact` into `build/layout/compact/bight_vref_core.gds`. Trimdac, refgen, ptat, startup and lpf form the lower row and face up into a middle channel, which cgbc and halver face from above, placed upside down. The seven pins stand upside down in one row at the top, facing a pin channel of their own, and a short channel over them carries the timer net. Nets that reach more than one channel and the core's ports run to metal2 spines right of the upper row. The ports are labelled on metal3 at the top edge and numbered in the netlist's order. VREF, VH, VR, node2 and timer each run between two VSS tracks, and the spines of VREF and timer stand between VSS spines. `signoff run runs/compact_core.toml --only drc,lvs,pex` finds it DRC and LVS clean, outside CI. Nothing has been simulated on its extraction yet. Its goal of 25,900 um2, the core's share of the area, is not met, because the leaf cells alone take 41,300 um2.
+A first floorplan of the compact core, `layout/compact_core.tcl`, places these cells as instances and is built by `make compact` into `build/layout/compact/bight_vref_core.gds`. Trimdac, refgen, ptat, startup and lpf form the lower row and face up into a middle channel, which cgbc and halver face from above, placed upside down. The seven pins stand upside down in one row at the top, facing a pin channel of their own, and a short channel over them carries the timer net. Nets that reach more than one channel and the core's ports run to metal2 spines right of the upper row. The ports are labelled on metal3 at the top edge and numbered in the netlist's order. VREF, VH, VR, node2 and timer each run between two VSS tracks, and the spines of VREF and timer stand between VSS spines. `signoff run runs/compact_core.toml --only drc,lvs,pex` finds it DRC and LVS clean, outside CI. Nothing has been simulated on its extraction yet. Its goal of 25,900 um2, the core's share of the area, is not met, because the leaf cells alone take 41,250 um2.
 
 | Compact core | Value |
 | --- | --- |
-| Extent | 339.2 x 151.8 um, 51,483 um2 |
-| Leaf cells | 41,300 um2 |
-| Channels (middle, pins, timer) | 8.9, 4.3 and 1.5 um high, 4,975 um2 |
+| Extent | 338.6 x 151.5 um, 51,284 um2 |
+| Leaf cells | 41,250 um2 |
+| Channels (middle, pins, timer) | 8.9, 4.3 and 1.5 um high |
 
 ## Ports
 
@@ -121,7 +121,7 @@ A first floorplan of the compact core, `layout/compact_core.tcl`, places these c
 | BUFEN | input | 0 or VDD | VDD turns the output buffer on; each edge closes the precharge again |
 | VREFBUF | output | VREF | buffered VREF, 0 to 10 uA sourced into 10 to 100 pF; pulled to VSS while BUFEN is low |
 
-After power-up, VREF is valid once the precharge switch opens, 53.7 to 95.4 ms after power-up at the three corners of the specification, latest at ff_hot in the fast range (ripple bench, release_ms, `signoff sim`, extracted). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (50 to 95 ms over the corners, events bench, extracted core with the buffer), so VREF then follows the new state. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
+After power-up, VREF is valid once the precharge switch opens, 53.7 to 95.3 ms after power-up at the three corners of the specification, latest at ff_hot in the fast range (ripple bench, release_ms, extracted). An edge of RANGE, BUFEN or of any TRIM bit, in either direction and at edge rates from 10 ns to 1 ms, and a supply dip that takes the core out of bias close the switch again for the whole release delay (50 to 95 ms over the corners, events bench, extracted core with the buffer), so VREF then follows the new state. After every such event, as after power-up, VREF is valid only once the switch opens again, which a reading 120 ms after the event covers. Until then VREF follows VH without the filter, with VH's supply rejection. Pins are judged by level: a runt that does not cross the trigger's levels (0.61 to 0.63 VDD rising, 0.28 to 0.31 VDD falling) changes nothing. Temperature moves VH with no edge, and the filter then carries the change to VREF slowly, within VH's own box over temperature.
 
 ## Trim on a tester
 
