@@ -219,20 +219,8 @@ class Bench:
         # the sweep runs from the hot end and starts each point from the one before, as a slow
         # temperature change does; a fresh solution at each cold point can land on a false state
         temperatures = sweep_temperatures()
-        step = (COLD - HOT) / (len(temperatures) - 1)
-        before = self.spice.plot()
-        self.spice.command(f"dc temp {HOT} {COLD} {step}")
-        plot = self.spice.plot()
-        if not plot or plot == before:
-            raise TrimError(f"temperature sweep at code {code} left no new plot")
-
-        names = ["vref", "vsupply#branch", "vibias#branch"] + (["vrefbuf"] if self.buffered else [])
-        columns = {}
-        for name in names:
-            values = self.spice.vector(f"{plot}.{name}")
-            if values is None or len(values) != len(temperatures) or not all(map(math.isfinite, values)):
-                raise TrimError(f"temperature sweep at code {code}: vector {name} is missing, short or not finite")
-            columns[name] = list(reversed(values))
+        columns = {name: list(reversed(values))
+                   for name, values in self.hot_sweep(code, COLD, len(temperatures) - 1).items()}
 
         # a point where the sweep lost the bias is swept to again from the hot end in finer steps,
         # then solved on its own, and only a third failure ends the run
@@ -246,6 +234,23 @@ class Bench:
             values.append(value if value is not None else self.vref(code, temperature, fast))
         return values
 
+    def hot_sweep(self, code, stop, steps):
+        """The columns of a dc sweep of temperature from the hot end to stop in equal steps, hot first."""
+        before = self.spice.plot()
+        self.spice.command(f"dc temp {HOT} {stop} {(stop - HOT) / steps}")
+        plot = self.spice.plot()
+        if not plot or plot == before:
+            raise TrimError(f"temperature sweep at code {code} left no new plot")
+
+        names = ["vref", "vsupply#branch", "vibias#branch"] + (["vrefbuf"] if self.buffered else [])
+        columns = {}
+        for name in names:
+            values = self.spice.vector(f"{plot}.{name}")
+            if values is None or len(values) != steps + 1 or not all(map(math.isfinite, values)):
+                raise TrimError(f"temperature sweep at code {code}: vector {name} is missing, short or not finite")
+            columns[name] = list(values)
+        return columns
+
     def good(self, columns, index, fast):
         supply = -columns["vsupply#branch"][index]
         bias = columns["vibias#branch"][index]
@@ -255,21 +260,13 @@ class Bench:
     def refine(self, code, temperature, fast, fine=REFINE_STEPS):
         """The reading at one temperature from a sweep down from the hot end in steps a fine-th of the sweep's, or None."""
         steps = max(1, round((HOT - temperature) / (HOT - COLD) * (SWEEP_POINTS - 1) * fine))
-        before = self.spice.plot()
-        self.spice.command(f"dc temp {HOT} {temperature} {(temperature - HOT) / steps}")
-        plot = self.spice.plot()
-        if not plot or plot == before:
+        try:
+            columns = self.hot_sweep(code, temperature, steps)
+        except TrimError:
             return None
-        names = ["vref", "vsupply#branch", "vibias#branch"] + (["vrefbuf"] if self.buffered else [])
-        columns = {}
-        for name in names:
-            values = self.spice.vector(f"{plot}.{name}")
-            if not values or not all(map(math.isfinite, values)):
-                return None
-            columns[name] = [values[-1]]
-        if not self.good(columns, 0, fast):
+        if not self.good(columns, -1, fast):
             return None
-        return columns["vrefbuf" if self.buffered else "vref"][0]
+        return columns["vrefbuf" if self.buffered else "vref"][-1]
 
 
 def biased(supply, bias, fast):

@@ -265,32 +265,29 @@ class TemperatureSweep(unittest.TestCase):
         with self.assertRaises(trim.TrimError):
             self.bench(vectors).sweep(13)
 
-    def test_false_state_in_the_sweep_solved_again(self):
+    def false_state_at_minus_15(self, lost):
+        """A sweep whose point at -15 C sits on a state of many times the bias after the commands that lost() picks."""
         spice = FakeSpice(healthy)
 
         def vectors(code, temperature, fast):
             found = healthy(code, temperature, fast)
-            if temperature == -15.0 and spice.commands[-1].startswith("dc"):
+            if temperature == -15.0 and lost(spice.commands[-1]):
                 found["vibias#branch"] = [2e-6]
             return found
         spice.vectors = vectors
         values = trim.Bench(spice, "deck.sp", 1.8).sweep(13)
+        return spice, values[trim.sweep_temperatures().index(-15.0)]
+
+    def test_false_state_in_the_sweep_solved_again(self):
+        spice, value = self.false_state_at_minus_15(lambda command: command.startswith("dc"))
         self.assertEqual(spice.commands.count("op"), 1)
-        self.assertAlmostEqual(values[trim.sweep_temperatures().index(-15.0)], linear_reference(13.4)(13, -15.0))
+        self.assertAlmostEqual(value, linear_reference(13.4)(13, -15.0))
 
     def test_false_state_in_the_sweep_refined(self):
-        spice = FakeSpice(healthy)
-
-        def vectors(code, temperature, fast):
-            found = healthy(code, temperature, fast)
-            if temperature == -15.0 and spice.commands[-1].endswith(" -12.5"):
-                found["vibias#branch"] = [2e-6]
-            return found
-        spice.vectors = vectors
-        values = trim.Bench(spice, "deck.sp", 1.8).sweep(13)
+        spice, value = self.false_state_at_minus_15(lambda command: command.endswith(" -12.5"))
         self.assertIn("dc temp 85.0 -15.0 -3.125", spice.commands)
         self.assertEqual(spice.commands.count("op"), 0)
-        self.assertAlmostEqual(values[trim.sweep_temperatures().index(-15.0)], linear_reference(13.4)(13, -15.0))
+        self.assertAlmostEqual(value, linear_reference(13.4)(13, -15.0))
 
     def test_bias_window(self):
         self.assertTrue(trim.biased(1.3e-6, 1e-7, False))
